@@ -1,0 +1,50 @@
+* estimated wire loads, one subcircuit for each leaf, on the nets that leave it
+* figures are route-length estimates for a 300 um x 250 um macro at about 0.1 fF/um to substrate
+
+.subckt wl_dt_bias VSS PBIAS NBIAS VCM
+cpbias PBIAS VSS 25f
+cnbias NBIAS VSS 10f
+cvcm VCM VSS 40f
+.ends
+
+.subckt wl_dt_frontend VSS DEM[5] DEM[4] DEM[3] DEM[2] DEM[1] DEM[0] SWAP VE1 VE5
+cdem5 DEM[5] VSS 8f
+cdem4 DEM[4] VSS 8f
+cdem3 DEM[3] VSS 8f
+cdem2 DEM[2] VSS 8f
+cdem1 DEM[1] VSS 8f
+cdem0 DEM[0] VSS 8f
+cswap SWAP VSS 10f
+cve1 VE1 VSS 30f
+cve5 VE5 VSS 30f
+.ends
+
+* the phase lines run the length of the capacitor array
+.subckt wl_dt_loopfilter VSS PA PAE PB PBE SELP SELN DITHER FRST V2P V2N
+cpa PA VSS 40f
+cpae PAE VSS 40f
+cpb PB VSS 40f
+cpbe PBE VSS 40f
+cselp SELP VSS 20f
+cseln SELN VSS 20f
+cdither DITHER VSS 15f
+cfrst FRST VSS 20f
+cv2p V2P VSS 15f
+cv2n V2N VSS 15f
+.ends
+
+.subckt wl_dt_preamp VSS EQ OUTP OUTN
+ceq EQ VSS 10f
+coutp OUTP VSS 8f
+coutn OUTN VSS 8f
+.ends
+
+.subckt wl_dt_latch VSS STROBE Q QB
+cstrobe STROBE VSS 15f
+cq Q VSS 10f
+cqb QB VSS 5f
+.ends
+
+.subckt wl_dt_clkgen VSS CLK
+cclk CLK VSS 10f
+.ends

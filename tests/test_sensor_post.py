@@ -1,0 +1,142 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "model"))
+import sensor_post  # noqa: E402
+from loopfilter import weighted_mean  # noqa: E402
+
+PERIOD = 10e-6
+VDD = 1.8
+
+
+def synthetic(bits, reset_cycles=3, step_dem=True, double_step_at=None):
+    """Waveforms as the deck writes them: BS holds the previous cycle's bit."""
+    cycles = reset_cycles + len(bits) + 2
+    points = 40
+    time = np.arange((cycles + 1) * points) * PERIOD / points
+    shifted = time - PERIOD / 4
+    clk = np.where((shifted >= 0) & ((shifted % PERIOD) < PERIOD / 2), VDD, 0.0)
+    table = {"time": time, "clk": clk}
+    bs = np.zeros(cycles)
+    frst = np.zeros(cycles)
+    frst[:reset_cycles] = 1
+    dem = np.zeros((cycles, 6))
+    swap = np.zeros(cycles)
+    position, swapped = 0, 0
+    for n in range(cycles):
+        if n > reset_cycles:
+            bit = bits[n - reset_cycles - 1] if n - reset_cycles - 1 < len(bits) else 0
+            bs[n] = bit
+            if step_dem and bit == 0:
+                position = (position + 1) % 6
+                if position == 0:
+                    swapped ^= 1
+            if double_step_at is not None and n == double_step_at:
+                position = (position + 1) % 6
+        dem[n, position] = 1
+        swap[n] = swapped
+    cycle_of = np.clip(np.floor(shifted / PERIOD).astype(int), 0, cycles - 1)
+    table["bs"] = bs[cycle_of] * VDD
+    table["frst"] = frst[cycle_of] * VDD
+    table["swap"] = swap[cycle_of] * VDD
+    for i in range(6):
+        table[f"dem{i}"] = dem[cycle_of, i] * VDD
+    return table
+
+
+def write_table(path, table):
+    names = list(table)
+    rows = np.stack([table[name] for name in names], axis=1)
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        np.savetxt(handle, rows)
+
+
+def levels_for(table):
+    return sensor_post.cycle_table(table, VDD, 2.5e-6)
+
+
+def test_bits_and_mean_known_answer():
+    rng = np.random.default_rng(3)
+    bits = (rng.random(256) < 0.3).astype(int)
+    first, got = sensor_post.conversion_bits(levels_for(synthetic(bits)))
+    assert first == 3
+    assert np.array_equal(got, bits)
+    assert abs(weighted_mean(got) - weighted_mean(bits)) < 1e-12
+    assert 0.2 < weighted_mean(got) < 0.4
+
+
+def test_rising_edges_known_times():
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0, 5.0])
+    wave = np.array([0.0, 0.0, 1.8, 1.8, 0.0, 0.0])
+    assert np.allclose(sensor_post.rising_edges(time, wave, 0.9), [1.5])
+    assert np.allclose(sensor_post.rising_edges(time, 1.8 - wave, 0.9), [3.5])
+
+
+def test_short_run_fails():
+    table = synthetic(np.zeros(100, dtype=int))
+    with pytest.raises(ValueError):
+        sensor_post.conversion_bits(levels_for(table))
+
+
+def test_dem_clean_and_double_step():
+    bits = np.tile([0, 1], 128)
+    levels = levels_for(synthetic(bits))
+    first, got = sensor_post.conversion_bits(levels)
+    faults, states = sensor_post.dem_check(levels, first, got)
+    assert faults == 0 and states == 6
+    levels = levels_for(synthetic(bits, double_step_at=50))
+    first, got = sensor_post.conversion_bits(levels)
+    faults, _ = sensor_post.dem_check(levels, first, got)
+    assert faults >= 1
+
+
+def test_dem_frozen_is_caught():
+    bits = np.zeros(256, dtype=int)
+    levels = levels_for(synthetic(bits, step_dem=False))
+    first, got = sensor_post.conversion_bits(levels)
+    faults, states = sensor_post.dem_check(levels, first, got)
+    assert faults == 256 and states == 1
+
+
+def test_reading_sign_and_scale():
+    constants = {"a0": -270.0, "a1": 600.0, "a2": 0.0}
+    assert sensor_post.reading(0.5, constants) == pytest.approx(30.0)
+    assert sensor_post.reading(0.6, constants) > sensor_post.reading(0.5, constants)
+
+
+def test_file_round_trip(tmp_path):
+    bits = (np.arange(256) % 3 == 0).astype(int)
+    write_table(tmp_path / "sensor.dat", synthetic(bits))
+    table = sensor_post.read_table(tmp_path / "sensor.dat")
+    _, got = sensor_post.conversion_bits(levels_for(table))
+    assert np.array_equal(got, bits)
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        sensor_post.read_table(tmp_path / "sensor.dat")
+
+
+def test_garbled_file_fails(tmp_path):
+    (tmp_path / "sensor.dat").write_text("time clk bs\n0 0 0\n1e-6 x 0\n2e-6 0 0\n")
+    with pytest.raises(ValueError):
+        sensor_post.read_table(tmp_path / "sensor.dat")
+
+
+def test_missing_signal_fails():
+    table = synthetic(np.zeros(256, dtype=int))
+    del table["frst"]
+    with pytest.raises(KeyError):
+        levels_for(table)
+
+
+def test_missing_constant_fails(tmp_path):
+    (tmp_path / "constants.json").write_text('{"a0": 1.0, "a1": 2.0}')
+    with pytest.raises(KeyError):
+        sensor_post.load_constants(tmp_path / "constants.json")
