@@ -3,7 +3,7 @@ LEAVES := dt_bias dt_frontend dt_loopfilter dt_preamp dt_latch dt_clkgen
 NETLISTS := $(LEAVES:%=build/%.spice)
 PYTHON ?= python3
 
-.PHONY: all netlist rtl test clean
+.PHONY: all netlist rtl test loop constants sensor clean
 
 all: netlist rtl
 
@@ -19,6 +19,19 @@ rtl: build/dt_ctrl
 
 build/dt_ctrl: rtl/dt_ctrl.sv | build
 	iverilog -g2012 -o $@ $<
+
+test: all
+	$(PYTHON) -m pytest -q tests
+
+loop:
+	cd model && $(PYTHON) loop_design.py
+
+# generated: model/constants.json, committed with its generator
+constants: build/dt_bias.spice build/dt_frontend.spice
+	cd model && $(PYTHON) fit_constants.py
+
+sensor: all
+	signoff sim signoff/deltatherm.toml sensor --corner tt
 
 build:
 	mkdir -p build
