@@ -89,6 +89,14 @@ def dem_check(levels, first, bits):
     return faults, int(np.unique(position).size)
 
 
+def select_faults(selects, first, bits):
+    """Cycles whose phase-B select line does not carry that cycle's own decision."""
+    seln = selects[first:first + bits.size]
+    if seln.size != bits.size:
+        raise ValueError("select line ends before the conversion")
+    return int(np.sum(seln != bits))
+
+
 def reading(mu, constants):
     return constants["a0"] + constants["a1"] * mu + constants["a2"] * mu * mu
 
@@ -108,6 +116,10 @@ def main():
     table = read_table(folder / "sensor.dat")
     levels = cycle_table(table, vdd, 2.5e-6)
     first, bits = conversion_bits(levels)
+    if "seln" not in table:
+        raise KeyError("signal seln is missing")
+    edges = rising_edges(table["time"], table["clk"], vdd / 2)
+    phase_b = sample(table["time"], table["seln"], edges + 7.5e-6, vdd / 2)
     mu = weighted_mean(bits)
     temp_read = reading(mu, load_constants(ROOT / "model" / "constants.json"))
     dem_faults, dem_states = dem_check(levels, first, bits)
@@ -119,6 +131,7 @@ def main():
     print(f"longest_run = {longest_run(bits)}")
     print(f"dem_states = {dem_states}")
     print(f"dem_faults = {dem_faults}")
+    print(f"select_faults = {select_faults(phase_b, first, bits)}")
     print(f"swap_changes = {int(np.sum(np.diff(levels['swap'][first:first + bits.size]) != 0))}")
 
 

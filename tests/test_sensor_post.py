@@ -140,3 +140,13 @@ def test_missing_constant_fails(tmp_path):
     (tmp_path / "constants.json").write_text('{"a0": 1.0, "a1": 2.0}')
     with pytest.raises(KeyError):
         sensor_post.load_constants(tmp_path / "constants.json")
+
+
+def test_select_faults_own_cycle_and_late_by_one():
+    bits = np.array([0, 1, 1, 0, 1, 0, 0, 1])
+    own = np.concatenate(([0, 0], bits, [0]))
+    assert sensor_post.select_faults(own, 2, bits) == 0
+    late = np.concatenate(([0, 0, 0], bits))
+    assert sensor_post.select_faults(late, 2, bits) == 5
+    with pytest.raises(ValueError):
+        sensor_post.select_faults(own[:6], 2, bits)

@@ -1,0 +1,316 @@
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+VCM = 0.4
+C2_UNITS = 107
+PERIOD = 10e-6
+FIRST_FALL = 0.5e-6
+TRIP_SPAN = 20e-3
+TRIP_STEPS = 14
+PRIOR = 50e-3
+OVERDRIVE = 300e-6
+DELTA_LOW = 0.0
+DELTA_HIGH = 4.8e-6
+DELTA_STEPS = 12
+WINDOW = 100e-9
+MAX_LINES = 100000
+
+# interface timing, seconds after the clock edge
+STROBE_DELAY = 10e-9
+PHASE_A_OFF = 20e-9
+PHASE_B_ON = 150e-9
+PHASE_A_ON = 100e-9
+EDGE = 1e-9
+
+FAILURE = re.compile(r"^\s*((error|fatal)\b|.*error:)|simulation\(s\) aborted|timestep too small|no such command|"
+                     r"not available or has zero length|unable to open|cannot open|undefined parameter|singular matrix",
+                     re.I)
+
+
+class BenchError(Exception):
+    pass
+
+
+def timing(delta):
+    """Edge times of one run: a decision at the end of phase A, phase B, then the step and a strobe delta later."""
+    second_rise = FIRST_FALL + PERIOD / 2
+    step = second_rise + PHASE_A_ON
+    return {
+        "strobe_up": FIRST_FALL + STROBE_DELAY,
+        "phase_a_down": FIRST_FALL + PHASE_A_OFF,
+        "equalise_up": FIRST_FALL + PHASE_B_ON,
+        "change": FIRST_FALL + PERIOD / 4,
+        "strobe_down": second_rise + STROBE_DELAY,
+        "equalise_down": second_rise + STROBE_DELAY,
+        "step": step,
+        "strobe_again": step + delta,
+    }
+
+
+def pwl(levels, edges):
+    """PWL text for a source that starts at levels[0] and moves to levels[i + 1] at the parameter edges[i]."""
+    points = [f"0 {levels[0]}"]
+    for name, before, after in zip(edges, levels, levels[1:]):
+        points.append(f"{{{name}}} {before}")
+        points.append(f"{{{name}+{EDGE:g}}} {after}")
+    return "PWL(" + " ".join(points) + ")"
+
+
+def deck(header, netlist):
+    # sources drive kit inverters, so each PWL carries the complement of its signal
+    strobe = pwl(["{vdd}", 0, "{vdd}", 0], ["strobe_up", "strobe_down", "strobe_again"])
+    equalise = pwl(["{vdd}", 0, "{vdd}"], ["equalise_up", "equalise_down"])
+    phase_a = pwl([0, "{vdd}", 0], ["phase_a_down", "step"])
+    source_p = pwl(["{vcm+first/2}", "{vcm+second/2}"], ["change"])
+    source_n = pwl(["{vcm-first/2}", "{vcm-second/2}"], ["change"])
+    params = " ".join(f"{name}={value:.6e}" for name, value in timing(0.0).items())
+    return f"""comparator resolve bench
+.include {header}
+.include {netlist}
+.param vcm={VCM} c2_units={C2_UNITS} first=0 second=0 {params}
+
+VDD vdd 0 {{vdd}}
+VSS vss 0 0
+
+* bias from the bias block itself
+XBIAS vdd vss pbias nbias vcm_bias dt_bias
+
+* phases through kit inverters
+VSTROBE strobe_in vss {strobe}
+VEQUALISE equalise_in vss {equalise}
+VPHASEA phase_a_in vss {phase_a}
+{inverter("strobe")}
+{inverter("equalise")}
+{inverter("phase_a")}
+
+* inputs: bench sources through kit resistors and switches onto C2
+VSRCP srcp vss {source_p}
+VSRCN srcn vss {source_n}
+XRP srcp swp vss sky130_fd_pr__res_high_po W=1 L=6 mult=1 m=1
+XRN srcn swn vss sky130_fd_pr__res_high_po W=1 L=6 mult=1 m=1
+XSP inp phase_a swp vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSN inn phase_a swn vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XC2P inp vss sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF={{c2_units}} m={{c2_units}}
+XC2N inn vss sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF={{c2_units}} m={{c2_units}}
+
+XPRE vdd vss pbias inp inn equalise outp outn dt_preamp
+XLAT vdd vss outp outn strobe q qb dt_latch
+
+* Q into the logic: a bridge and an estimated 10 fF of wire
+AQ [q] [q_digital] bridge
+.model bridge adc_bridge(in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=1e-12 fall_delay=1e-12)
+XWQ q vss sky130_fd_pr__cap_mim_m3_1 W=2.1 L=2.1 MF=1 m=1
+XWQB qb vss sky130_fd_pr__cap_mim_m3_1 W=2.1 L=2.1 MF=1 m=1
+.nodeset v(q)=0 v(qb)={{vdd}} v(outp)=0.38 v(outn)=0.38
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+.endc
+.end
+"""
+
+
+def inverter(name):
+    return (f"XI{name}p {name} {name}_in vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58\n"
+            f"XI{name}n {name} {name}_in vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58")
+
+
+class Session:
+    """One ngspice process, fed commands through a pipe so that every step reuses the loaded circuit."""
+
+    def __init__(self, deck_path, log_path):
+        self.log = open(log_path, "w")
+        self.process = subprocess.Popen(["ngspice", "-p", str(deck_path)], stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                        stderr=subprocess.STDOUT, text=True, bufsize=1, cwd=Path(deck_path).parent)
+        self.command("echo loaded")
+
+    def command(self, text):
+        self.process.stdin.write(text + "\necho @@done\n")
+        self.process.stdin.flush()
+        lines = []
+        for _ in range(MAX_LINES):
+            line = self.process.stdout.readline()
+            if not line:
+                break
+            self.log.write(line)
+            if line.strip() == "@@done":
+                check_output(lines)
+                return lines
+            lines.append(line.rstrip("\n"))
+        raise BenchError(f"ngspice stopped during: {text}")
+
+    def close(self):
+        try:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.close()
+        except BrokenPipeError:
+            pass
+        self.process.wait()
+        self.log.close()
+
+
+def check_output(lines):
+    bad = [line for line in lines if FAILURE.search(line)]
+    if bad:
+        raise BenchError(f"ngspice: {bad[0].strip()}")
+
+
+def read_waveforms(path):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames, by vector name."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"no waveform file {path}")
+    lines = path.read_text().split("\n")
+    names = lines[0].split()
+    if len(names) < 2 or names[0] != "time":
+        raise BenchError(f"{path}: no header line with the vector names")
+    try:
+        data = np.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])
+    except ValueError:
+        raise BenchError(f"{path}: a value is not a number") from None
+    if data.ndim != 2 or data.shape[0] < 3 or data.shape[1] != len(names):
+        raise BenchError(f"{path}: {len(names)} columns named, rows do not match")
+    if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) <= 0):
+        raise BenchError(f"{path}: time does not increase or a value is not finite")
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def crossing(time, values, level, rising, after=0.0):
+    """First time after `after` at which values pass level in the given direction, interpolated."""
+    above = values > level
+    change = (~above[:-1] & above[1:]) if rising else (above[:-1] & ~above[1:])
+    for index in np.flatnonzero(change):
+        t0, t1, v0, v1 = time[index], time[index + 1], values[index], values[index + 1]
+        moment = t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+        if moment >= after:
+            return float(moment)
+    raise BenchError(f"no {'rising' if rising else 'falling'} crossing of {level:.3g} V after {after:.4g} s")
+
+
+def level_at(time, values, moment, vdd, allow_middle=False):
+    """The logic level of a node at a moment: 1 above 90 % of VDD, 0 below 10 %.
+
+    A value in between is an error, or None with allow_middle, for a latch that has not settled yet."""
+    if not time[0] <= moment <= time[-1]:
+        raise BenchError(f"{moment:.4g} s lies outside the run")
+    value = float(np.interp(moment, time, values))
+    if value > 0.9 * vdd:
+        return 1
+    if value < 0.1 * vdd:
+        return 0
+    if allow_middle:
+        return None
+    raise BenchError(f"Q is {value:.3f} V at {moment:.4g} s, not a logic level")
+
+
+def bisect(decides_high, low, high, steps):
+    """Bracket the point where decides_high turns true, in a fixed number of steps. Returns (low, high)."""
+    if decides_high(low):
+        raise BenchError(f"already true at the low end {low:.4g}")
+    if not decides_high(high):
+        raise BenchError(f"still false at the high end {high:.4g}")
+    for _ in range(steps):
+        middle = (low + high) / 2
+        if decides_high(middle):
+            high = middle
+        else:
+            low = middle
+    return low, high
+
+
+def worst(results):
+    if not results:
+        raise BenchError("no results to compare")
+    name = max(results, key=lambda key: results[key])
+    return name, results[name]
+
+
+class Comparator:
+    def __init__(self, session, folder, vdd):
+        self.session, self.folder, self.vdd, self.runs = session, Path(folder), vdd, 0
+
+    def run(self, first, second, delta, stop):
+        """One transient; returns the waveforms of the phase-A switch gate, STROBE and Q."""
+        self.runs += 1
+        path = self.folder / "waves.txt"
+        path.unlink(missing_ok=True)
+        self.session.command(f"alterparam first={first:.9e}\nalterparam second={second:.9e}\n"
+                             f"alterparam strobe_again={timing(delta)['strobe_again']:.9e}\nreset")
+        self.session.command(f"destroy all\ntran 2n {stop:.9e} 0 10n\nwrdata {path} v(phase_a) v(strobe) v(q)")
+        wave = read_waveforms(path)
+        if wave["time"][-1] < stop * (1 - 1e-6):
+            raise BenchError(f"run {self.runs} ended at {wave['time'][-1]:.4g} s, not {stop:.4g} s")
+        return wave
+
+    def first_decision(self, difference):
+        edges = timing(0.0)
+        wave = self.run(difference, difference, DELTA_HIGH, edges["strobe_up"] + WINDOW)
+        return level_at(wave["time"], wave["v(q)"], wave["time"][-1], self.vdd)
+
+    def trip(self):
+        low, high = bisect(lambda difference: self.first_decision(difference) == 1, -TRIP_SPAN, TRIP_SPAN, TRIP_STEPS)
+        return (low + high) / 2
+
+    def resolve(self, trip, sign):
+        """Shortest step-to-valid-Q time for trip + sign * OVERDRIVE after a decision at trip - sign * PRIOR."""
+        expected, latch = (1 if sign > 0 else 0), {}
+
+        def correct(delta):
+            edges = timing(delta)
+            wave = self.run(trip - sign * PRIOR, trip + sign * OVERDRIVE, delta, edges["strobe_again"] + WINDOW)
+            time, q = wave["time"], wave["v(q)"]
+            if level_at(time, q, edges["step"], self.vdd) != 1 - expected:
+                raise BenchError(f"the {PRIOR * 1e3:.0f} mV decision before the step is wrong")
+            if level_at(time, q, time[-1], self.vdd, allow_middle=True) != expected:
+                return False
+            step = crossing(time, wave["v(phase_a)"], self.vdd / 2, True, edges["step"] - 10 * EDGE)
+            strobe = crossing(time, wave["v(strobe)"], self.vdd / 2, True, step)
+            valid = crossing(time, q, self.vdd / 2, expected == 1, strobe)
+            latch[delta] = (strobe - step, valid - strobe)
+            return True
+
+        _, high = bisect(correct, DELTA_LOW, DELTA_HIGH, DELTA_STEPS)
+        delta, latch_time = latch[high]
+        return delta + latch_time, latch_time
+
+
+def main():
+    environment = {name: os.environ.get(f"SIGNOFF_{name}") for name in ("DIR", "HEADER", "NETLIST", "VDD")}
+    missing = [name for name, value in environment.items() if not value]
+    if missing:
+        raise BenchError("not set: " + " ".join(f"SIGNOFF_{name}" for name in missing))
+    folder = Path(environment["DIR"])
+    deck_path = folder / "comparator.sp"
+    deck_path.write_text(deck(environment["HEADER"], environment["NETLIST"]))
+    session = Session(deck_path, folder / "comparator.log")
+    try:
+        bench = Comparator(session, folder, float(environment["VDD"]))
+        trip = bench.trip()
+        results, latches = {}, {}
+        for sign, name in ((1, "resolve_pos_ns"), (-1, "resolve_neg_ns")):
+            total, latch_time = bench.resolve(trip, sign)
+            results[name], latches[name] = total * 1e9, latch_time * 1e9
+    finally:
+        session.close()
+    name, value = worst(results)
+    print(f"trip_uv = {trip * 1e6:.3f}")
+    for key, total in results.items():
+        print(f"{key} = {total:.2f}")
+    print(f"latch_ns = {latches[name]:.3f}")
+    print(f"resolve_ns = {value:.2f}")
+    print(f"runs = {bench.runs}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except BenchError as error:
+        sys.stderr.write(f"comparator bench failed: {error}\n")
+        sys.exit(1)

@@ -1,0 +1,80 @@
+preamp noise and operating point with the loop filter at its inputs
+.param vcm=0.4 c2_units=101 cr2_units=6
+
+VDD vdd 0 {vdd}
+VSS vss 0 0
+
+* bias from the bias block itself
+XBIAS vdd vss pbias nbias vcm_bias dt_bias
+
+* loop filter outputs: C2 with the dither unit, and CR2, on each input (units of Cu = 50 fF), held at VCM by an open switch
+* The open switch is a PMOS with its well on VCM, so junction leakage pulls each input to VCM
+* and not to VSS. Its gate is on VDD to keep channel noise out of the band.
+VCMP vcmp vss {vcm}
+VCMN vcmn vss {vcm}
+XSWP inp vdd vcmp vcmp sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSWN inn vdd vcmn vcmn sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+VSIGP botp vss dc 0 ac 0.5
+VSIGN botn vss dc 0 ac 0.5 180
+XC2P inp botp sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF={c2_units} m={c2_units}
+XC2N inn botn sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF={c2_units} m={c2_units}
+XCRP inp vss sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF={cr2_units} m={cr2_units}
+XCRN inn vss sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF={cr2_units} m={cr2_units}
+
+* phase A: EQ low and STROBE low, both from kit inverters
+XIEP equalise vdd vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XIEN equalise vdd vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XISP strobe vdd vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XISN strobe vdd vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+VDDPRE vddpre vdd 0
+XPRE vddpre vss pbias inp inn equalise outp outn dt_preamp
+XLAT vdd vss outp outn strobe q qb dt_latch
+XCQ q vss sky130_fd_pr__cap_mim_m3_1 W=2.1 L=2.1 MF=1 m=1
+XCQB qb vss sky130_fd_pr__cap_mim_m3_1 W=2.1 L=2.1 MF=1 m=1
+.nodeset v(q)=0 v(qb)={vdd} v(inp)={vcm} v(inn)={vcm} v(outp)=0.38 v(outn)=0.38
+
+.control
+op
+let vout_cm = (v(outp) + v(outn))/2
+let pair_vsd = v(xpre.tail) - vout_cm
+let tail_vds = v(vdd) - v(xpre.tail)
+let preamp_ua = -i(VDDPRE)*1e6
+print vout_cm pair_vsd tail_vds preamp_ua
+
+* A latch left between states or an input off VCM makes every figure below wrong.
+let latch_split = abs(v(q) - v(qb))/v(vdd)
+let input_error = abs(v(inp) - v(vcmp)) + abs(v(inn) - v(vcmn))
+if latch_split < 0.9
+  echo "Error: the operating point leaves the latch between states"
+end
+if input_error > 1e-3
+  echo "Error: the inputs are not held at VCM"
+end
+
+* low-frequency differential gain from the DC slope
+dc VCMP 0.399 0.401 0.002
+let gain = (v(outp)[1] - v(outn)[1] - v(outp)[0] + v(outn)[0])/(v(inp)[1] - v(inp)[0])
+print gain
+set gain_value = "$&gain"
+
+* bandwidth with the signal on the C2 bottom plates
+ac dec 40 50 100meg
+let response = abs(v(outp) - v(outn))
+meas ac response_1khz find response at=1e3
+let corner = response_1khz/sqrt(2)
+meas ac f3_hz when response=corner fall=1
+let bw_khz = f3_hz/1e3
+print bw_khz
+
+* noise over 50 Hz to 100 MHz, referred by the DC gain
+noise v(outp,outn) VSIGP dec 40 50 100meg 1
+setplot noise2
+let vn_uv = onoise_total/$gain_value*1e6
+let load_noise_uv = sqrt(onoise_total_r.xpre.xr1.rbody^2 + onoise_total_r.xpre.xr2.rbody^2)/$gain_value*1e6
+print vn_uv load_noise_uv
+if load_noise_uv < 1
+  echo "Error: the load resistors make no noise"
+end
+.endc
+.end

@@ -1,0 +1,46 @@
+.include $ROOT/netlist/deltatherm.spice
+.include $ROOT/netlist/wireloads.spice
+.include $ROOT/netlist/dt_ctrl_cosim.spice
+.model dt_ctrl_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/dt_ctrl"]
+
+* supply, clock and reset through real source impedance
+vdd vdd 0 {vdd}
+vclk clk_drive 0 pulse(0 {vdd} 2.5u 5n 5n 4.995u 10u)
+xrclk clk_drive clk 0 sky130_fd_pr__res_high_po_0p35 l=10.8
+vrst rst_drive 0 pwl(0 0 17.5u 0 17.505u {vdd})
+xrrst rst_drive rst_n 0 sky130_fd_pr__res_high_po_0p35 l=10.8
+xrstart start 0 0 sky130_fd_pr__res_high_po_0p35 l=10.8
+
+xdut vdd 0 clk rst_n start bs
++ code20 code19 code18 code17 code16 code15 code14 code13 code12 code11 code10
++ code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 busy done deltatherm
+
+* decimator input as the load on BS
+xbsp bs_load bs vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xbsn bs_load bs 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+.control
+set num_threads=1
+save v(clk) v(bs) v(xdut.frst) v(xdut.swap) v(xdut.dem[0]) v(xdut.dem[1]) v(xdut.dem[2]) v(xdut.dem[3]) v(xdut.dem[4]) v(xdut.dem[5]) v(xdut.seln) v(vdd) vdd#branch
+tran 100n 2610u 0 200n
+let supply_power = -v(vdd) * vdd#branch
+meas tran power avg supply_power from=32.5u to=2592.5u
+let power_uw = power * 1e6
+echo "power_uw = $&power_uw"
+let clk = v(clk)
+let bs = v(bs)
+let frst = v(xdut.frst)
+let swap = v(xdut.swap)
+let dem0 = v(xdut.dem[0])
+let dem1 = v(xdut.dem[1])
+let dem2 = v(xdut.dem[2])
+let dem3 = v(xdut.dem[3])
+let dem4 = v(xdut.dem[4])
+let dem5 = v(xdut.dem[5])
+let seln = v(xdut.seln)
+set wr_singlescale
+set wr_vecnames
+wrdata sensor.dat clk bs frst swap dem0 dem1 dem2 dem3 dem4 dem5 seln
+rusage time
+.endc
+

@@ -1,0 +1,167 @@
+import importlib.util
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+SCRIPT = ROOT / "benches" / "comparator.py"
+CASES = ROOT / "tests" / "cases"
+
+spec = importlib.util.spec_from_file_location("comparator", SCRIPT)
+comparator = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(comparator)
+BenchError = comparator.BenchError
+
+
+# crossings and levels
+
+def test_crossing_of_a_ramp():
+    time = np.array([0.0, 1e-6, 2e-6, 3e-6])
+    values = np.array([0.0, 0.0, 1.8, 1.8])
+    assert comparator.crossing(time, values, 0.9, True) == pytest.approx(1.5e-6, rel=1e-9)
+    assert comparator.crossing(time, values, 0.45, True) == pytest.approx(1.25e-6, rel=1e-9)
+
+
+def test_crossing_tells_edges_apart():
+    time = np.array([0.0, 1e-6, 2e-6, 3e-6, 4e-6])
+    values = np.array([0.0, 1.8, 1.8, 0.0, 0.0])
+    assert comparator.crossing(time, values, 0.9, True) == pytest.approx(0.5e-6)
+    assert comparator.crossing(time, values, 0.9, False) == pytest.approx(2.5e-6)
+    with pytest.raises(BenchError):
+        comparator.crossing(time, values, 0.9, True, after=1e-6)
+
+
+def test_level_at_refuses_a_middle_value():
+    time = np.array([0.0, 1e-6])
+    values = np.array([0.0, 1.8])
+    assert comparator.level_at(time, values, 0.0, 1.8) == 0
+    assert comparator.level_at(time, values, 1e-6, 1.8) == 1
+    with pytest.raises(BenchError):
+        comparator.level_at(time, values, 0.5e-6, 1.8)
+    assert comparator.level_at(time, values, 0.5e-6, 1.8, allow_middle=True) is None
+    with pytest.raises(BenchError):
+        comparator.level_at(time, values, 2e-6, 1.8, allow_middle=True)
+
+
+# search and worst case
+
+def test_bisect_finds_a_positive_and_a_negative_threshold():
+    for threshold in (0.1234, -0.1234):
+        low, high = comparator.bisect(lambda x: x > threshold, -1.0, 1.0, 14)
+        assert low <= threshold <= high
+        assert high - low == pytest.approx(2.0 / 2**14)
+
+
+def test_bisect_uses_a_fixed_count_and_checks_its_ends():
+    calls = []
+    comparator.bisect(lambda x: calls.append(x) or x > 0.3, 0.0, 1.0, 12)
+    assert len(calls) == 14
+    with pytest.raises(BenchError):
+        comparator.bisect(lambda x: True, 0.0, 1.0, 12)
+    with pytest.raises(BenchError):
+        comparator.bisect(lambda x: False, 0.0, 1.0, 12)
+
+
+def test_worst_picks_the_larger_in_either_order():
+    assert comparator.worst({"resolve_pos_ns": 1200.0, "resolve_neg_ns": 1900.0}) == ("resolve_neg_ns", 1900.0)
+    assert comparator.worst({"resolve_pos_ns": 1900.0, "resolve_neg_ns": 1200.0}) == ("resolve_pos_ns", 1900.0)
+    with pytest.raises(BenchError):
+        comparator.worst({})
+
+
+# ngspice output
+
+def test_waveform_file_is_read_by_name():
+    wave = comparator.read_waveforms(CASES / "comparator_waves.txt")
+    assert sorted(wave) == ["time", "v(phase_a)", "v(q)", "v(strobe)"]
+    assert comparator.crossing(wave["time"], wave["v(q)"], 0.9, True) == pytest.approx(2.5e-9)
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "0 0 0 0\n1e-9 0.0 0.0 0.0\n2e-9 1.8 1.8 1.8\n3e-9 1.8 1.8 1.8\n4e-9 1.8 1.8 1.8\n",
+    "time v(phase_a) v(strobe) v(q)\n0 0 0 0\n1e-9 1.8 x 0\n2e-9 1.8 1.8 1.8\n",
+    "time v(phase_a) v(strobe) v(q)\n0 0 0 0\n1e-9 1.8 1.8\n2e-9 1.8 1.8 1.8\n",
+    "time v(phase_a) v(strobe) v(q)\n0 0 0 0\n2e-9 1.8 1.8 0\n1e-9 1.8 1.8 1.8\n",
+])
+def test_garbled_waveform_file_fails(tmp_path, text):
+    path = tmp_path / "waves.txt"
+    path.write_text(text)
+    with pytest.raises(BenchError):
+        comparator.read_waveforms(path)
+
+
+def test_missing_waveform_file_fails(tmp_path):
+    with pytest.raises(BenchError):
+        comparator.read_waveforms(tmp_path / "absent.txt")
+
+
+@pytest.mark.parametrize("line", [
+    "Error: measure  tq  trig(TRIG) : bad syntax",
+    "doAnalyses: TRAN:  Timestep too small; time = 5.6e-06",
+    "bogus: no such command available in ngspice",
+    "Warning from checkvalid: vector q is not available or has zero length.",
+])
+def test_ngspice_failures_are_caught(line):
+    comparator.check_output(["Doing analysis at TEMP = 27.000000", "No. of Data Rows : 1"])
+    with pytest.raises(BenchError):
+        comparator.check_output(["No. of Data Rows : 1", line])
+
+
+def test_missing_environment_exits_non_zero():
+    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    done = subprocess.run([sys.executable, str(SCRIPT)], env=environment, capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "resolve_ns" not in done.stdout
+
+
+# the searches on a model comparator
+
+class ModelComparator(comparator.Comparator):
+    """Decides like a comparator with a trip point, a settling time and a fixed latch delay."""
+
+    def __init__(self, trip, settle, latch, forgetful=False):
+        super().__init__(session=None, folder=".", vdd=1.8)
+        self.trip_point, self.settle, self.latch, self.forgetful = trip, settle, latch, forgetful
+
+    def run(self, first, second, delta, stop):
+        self.runs += 1
+        edges = comparator.timing(delta)
+        time = np.linspace(0.0, stop, 200001)
+
+        def step_at(moment, high=True):
+            return np.clip((time - moment) / 1e-9, 0.0, 1.0) * 1.8 if high else 1.8 - step_at(moment)
+
+        first_bit = (first > self.trip_point) != self.forgetful
+        q = np.full_like(time, 1.8 if first_bit else 0.0)
+        if stop > edges["strobe_again"]:
+            second_bit = second > self.trip_point if delta >= self.settle else first_bit
+            if second_bit != first_bit:
+                q = step_at(edges["strobe_again"] + self.latch, second_bit)
+        phase_a = step_at(edges["step"])
+        strobe = step_at(edges["strobe_again"])
+        return {"time": time, "v(phase_a)": phase_a, "v(strobe)": strobe, "v(q)": q}
+
+
+def test_trip_search_on_a_model():
+    for trip in (37e-6, -410e-6):
+        model = ModelComparator(trip, 1e-6, 5e-9)
+        assert model.trip() == pytest.approx(trip, abs=3e-6)
+
+
+def test_resolve_search_on_a_model():
+    model = ModelComparator(0.0, 1.3e-6, 5e-9)
+    for sign in (1, -1):
+        total, latch = model.resolve(0.0, sign)
+        assert latch == pytest.approx(5e-9, abs=0.1e-9)
+        assert total == pytest.approx(1.3e-6 + 5e-9, abs=3e-9)
+
+
+def test_resolve_refuses_a_wrong_prior_decision():
+    model = ModelComparator(0.0, 1.3e-6, 5e-9, forgetful=True)
+    with pytest.raises(BenchError, match="decision before the step"):
+        model.resolve(0.0, 1)
