@@ -1,7 +1,11 @@
 .include $ROOT/netlist/deltatherm.spice
 .include $ROOT/netlist/wireloads.spice
 .include $ROOT/netlist/dt_ctrl_cosim.spice
-.model dt_ctrl_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/dt_ctrl"]
+.model dt_ctrl_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/dt_ctrl"] delay=1n
+
+* KLU and device bypass halve the CPU time of this deck; the comparator input moved by
+* under 20 uV against a run without them
+.option klu bypass=1
 
 * supply, clock and reset through real source impedance
 vdd vdd 0 {vdd}
@@ -21,7 +25,7 @@ xbsn bs_load bs 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.12 as=0.12 pd=1.4
 
 .control
 set num_threads=1
-save v(clk) v(bs) v(xdut.frst) v(xdut.swap) v(xdut.dem[0]) v(xdut.dem[1]) v(xdut.dem[2]) v(xdut.dem[3]) v(xdut.dem[4]) v(xdut.dem[5]) v(xdut.seln) v(vdd) vdd#branch
+save v(clk) v(bs) v(xdut.frst) v(xdut.swap) v(xdut.dem0) v(xdut.dem1) v(xdut.dem2) v(xdut.dem3) v(xdut.dem4) v(xdut.dem5) v(xdut.seln) v(vdd) vdd#branch
 tran 100n 2610u 0 200n
 let supply_power = -v(vdd) * vdd#branch
 meas tran power avg supply_power from=32.5u to=2592.5u
@@ -31,13 +35,14 @@ let clk = v(clk)
 let bs = v(bs)
 let frst = v(xdut.frst)
 let swap = v(xdut.swap)
-let dem0 = v(xdut.dem[0])
-let dem1 = v(xdut.dem[1])
-let dem2 = v(xdut.dem[2])
-let dem3 = v(xdut.dem[3])
-let dem4 = v(xdut.dem[4])
-let dem5 = v(xdut.dem[5])
+let dem0 = v(xdut.dem0)
+let dem1 = v(xdut.dem1)
+let dem2 = v(xdut.dem2)
+let dem3 = v(xdut.dem3)
+let dem4 = v(xdut.dem4)
+let dem5 = v(xdut.dem5)
 let seln = v(xdut.seln)
+linearize clk bs frst swap dem0 dem1 dem2 dem3 dem4 dem5 seln
 set wr_singlescale
 set wr_vecnames
 wrdata sensor.dat clk bs frst swap dem0 dem1 dem2 dem3 dem4 dem5 seln

@@ -6,19 +6,19 @@
 
 * analog blocks
 xbias VDD VSS PBIAS NBIAS VCM dt_bias
-xfrontend VDD VSS PBIAS DEM[5] DEM[4] DEM[3] DEM[2] DEM[1] DEM[0] SWAP VE1 VE5 dt_frontend
+xfrontend VDD VSS PBIAS DEM5 DEM4 DEM3 DEM2 DEM1 DEM0 SWAP VE1 VE5 dt_frontend
 xloopfilter VDD VSS VCM VE1 VE5 PA PAE PB PBE SELP SELN DITHER FRST V2P V2N dt_loopfilter
 xpreamp VDD VSS PBIAS V2P V2N EQ OUTP OUTN dt_preamp
 xlatch VDD VSS OUTP OUTN STROBE Q QB dt_latch
 xclkgen VDD VSS CLK PA PAE PB PBE STROBE EQ dt_clkgen
 
 * loop logic
-xctrl VDD VSS CLK RST_N START Q SELP SELN DEM[5] DEM[4] DEM[3] DEM[2] DEM[1] DEM[0] SWAP DITHER FRST BS
+xctrl VDD VSS CLK RST_N START Q SELP SELN DEM5 DEM4 DEM3 DEM2 DEM1 DEM0 SWAP DITHER FRST BS
 + dt_ctrl_analog
 
 * wire loads
 xwl_bias VSS PBIAS NBIAS VCM wl_dt_bias
-xwl_frontend VSS DEM[5] DEM[4] DEM[3] DEM[2] DEM[1] DEM[0] SWAP VE1 VE5 wl_dt_frontend
+xwl_frontend VSS DEM5 DEM4 DEM3 DEM2 DEM1 DEM0 SWAP VE1 VE5 wl_dt_frontend
 xwl_loopfilter VSS PA PAE PB PBE SELP SELN DITHER FRST V2P V2N wl_dt_loopfilter
 xwl_preamp VSS EQ OUTP OUTN wl_dt_preamp
 xwl_latch VSS STROBE Q QB wl_dt_latch

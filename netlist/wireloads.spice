@@ -7,13 +7,13 @@ cnbias NBIAS VSS 10f
 cvcm VCM VSS 40f
 .ends
 
-.subckt wl_dt_frontend VSS DEM[5] DEM[4] DEM[3] DEM[2] DEM[1] DEM[0] SWAP VE1 VE5
-cdem5 DEM[5] VSS 8f
-cdem4 DEM[4] VSS 8f
-cdem3 DEM[3] VSS 8f
-cdem2 DEM[2] VSS 8f
-cdem1 DEM[1] VSS 8f
-cdem0 DEM[0] VSS 8f
+.subckt wl_dt_frontend VSS DEM5 DEM4 DEM3 DEM2 DEM1 DEM0 SWAP VE1 VE5
+cdem5 DEM5 VSS 8f
+cdem4 DEM4 VSS 8f
+cdem3 DEM3 VSS 8f
+cdem2 DEM2 VSS 8f
+cdem1 DEM1 VSS 8f
+cdem0 DEM0 VSS 8f
 cswap SWAP VSS 10f
 cve1 VE1 VSS 30f
 cve5 VE5 VSS 30f

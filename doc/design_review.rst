@@ -1,0 +1,117 @@
+Design review
+=============
+
+The plan was reviewed before design work by readers who had no part in it and were given only the requirements and the plan. Each fault below was shown with a failing case. The table keeps the fault, its severity, the fix now in the design and the run that covers it. A row whose cover is marked *not yet covered* belongs to a part that is not built, and the same item stands in ``signoff/pending``.
+
+Figures in the last column name the run that made them. "Model" is ``make loop`` (the loop model in ``model/loop_design.py``), "schematic" is a ``signoff`` run on the xschem netlists with estimated wire loads.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - CR2 sampled C1 in phase A and fed C2 in phase B, so each bit reached the comparator two cycles later; at μ = 1/2 the bits ran 000000111111 with ±3.7 mV at the comparator.
+     - serious
+     - CR2 shares with C1 in phase B and with C2 in phase A; the comparator decides at the end of phase A and the bit steers phase B of the same cycle; the zero is the C2/CZ split of Sen's filter.
+     - Model: over μ = 0.30 to 0.60 the longest run of equal bits is at most 7 and the comparator input peaks at 3.1 mV (dither on). Schematic: ``sensor.longest_run``.
+   * - DR2
+     - Switch injection left out of the model moved μ by about 0.014.
+     - serious
+     - The filter is differential in the schematic (two halves, each with its own array, C1, CR2, C2, CZ and dither unit), so injection is common mode.
+     - Schematic: dt_loopfilter. The charge-packet block run and the agreement bench are *not yet covered*.
+   * - DR3
+     - A DEM pointer stepping every cycle aliases with the bit pattern, so at μ = 1/2 only three of six units supply the PTAT packet.
+     - serious
+     - DEM advances only after a bit-0 cycle, at the start of phase A.
+     - Schematic: ``sensor.dem_states`` (six states visited) in every sensor run.
+   * - DR4
+     - A bit captured on the edge that resets the latch reads the reset level at ff, −40 C.
+     - serious
+     - An SR latch in dt_latch holds Q through the reset; dt_ctrl registers Q at CLK rise, while it is held.
+     - Schematic: ``conversion_corners`` at ff, −40 C.
+   * - DR5
+     - A comparator row taken at the end of a full tracking phase cannot be timed.
+     - serious
+     - ``resolve_ns`` is the shortest input-to-strobe time that decides 300 uV beyond the trip point after a 50 mV decision of the other sign, plus the latch's time to a valid Q.
+     - Schematic: comparator bench, every corner at −40 and 85 C.
+   * - DR6
+     - The leaky loop locks into patterns near μ = 2/5, 3/7 and 1/2 and the reading sticks over up to 2 C.
+     - fatal
+     - First-differenced LFSR dither into C2 of both halves, one unit stepping by ΔVBE, about 0.8 mV at the comparator.
+     - Model, 0.05 C steps over ±1 C: peak-to-peak reading error with dither 0.22, 0.25 and 0.28 C around μ = 2/5, 3/7 and 1/2; without dither 1.29, 0.74 and 1.55 C, with flats of 1.30, 0.75 and 1.40 C.
+   * - DR7
+     - Filter capacitors never reset, so the first 28 to 61 bits after power-up were all 0.
+     - serious
+     - FRST holds C1, CR2, C2 and CZ of both halves at VCM during reset and the first cycle after START.
+     - Schematic: the sensor deck from reset, and ``sensor_start_low`` and ``sensor_start_high`` with the filter started at VSS and VDD.
+   * - DR8
+     - pnp IS mismatch of the small device came to about 1.8 C trimmed at the worst seed.
+     - serious
+     - pnp_05v5_W3p40L3p40 and a swap of the two devices' roles once every DEM round.
+     - Schematic: dt_frontend and ``sensor.swap_changes``. The model's trimmed error over seeds is *not yet covered*.
+   * - DR9
+     - The planned fault "PTAT array one unit short" moved the trimmed error by only 0.7 to 1.4 C.
+     - serious
+     - The fault is the CTAT unit's phase-A bottom plate on VE5.
+     - *Not yet covered*: it comes with the model bench.
+   * - DR10
+     - CI time and reltol: at reltol 1e-3 a 0.4 V node carries more tolerance than the 0.3 mV step.
+     - serious
+     - reltol = 1e-4 in every run; searches in one ngspice session; CPU per bench recorded.
+     - CPU per bench in the datasheet; CI wall time in the README.
+   * - DR11
+     - The preamplifier's output common mode is PTAT and cannot hold 0.30 to 0.45 V.
+     - minor
+     - Window 0.29 to 0.46 V, pair VSD checked at 0.46 V.
+     - Schematic: ``preamp_noise`` prints the output common mode, pair VSD and tail VDS at ss, 85 C; the same deck at ff, 85 C is recorded in the datasheet.
+   * - DR12
+     - A 20-bit accumulator gives the same code as a 21-bit one for streams with μ below 0.6.
+     - serious
+     - All-ones and all-zeros streams, START while busy, recorded 2048-bit streams.
+     - *Not yet covered*: dt_decim is not built.
+   * - DR13
+     - With the bridge defaults a clock edge passes through x and clocks the Verilog twice.
+     - minor
+     - Every bridge into d_cosim switches at VDD/2.
+     - Schematic: ``sensor.dem_faults`` counts every cycle in which DEM did not move exactly one place after a bit 0, or moved after a bit 1.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R2-1
+     - Charge injection and leakage change with temperature, but charge packets measured only at the corner's own temperature let the trim remove a drift of about 3 C at ff, 85 C.
+     - serious
+     - The model bench measures the charge packets at −40, 27 and 85 C for every corner and seed, with full 5 us phases, and interpolates them.
+     - *Not yet covered*: rule recorded for the model bench.
+   * - R2-2
+     - Preamplifier flicker noise entered the model as white noise, so slow noise across conversions was averaged away.
+     - serious
+     - The model takes the .noise spectrum extended to 0.01 Hz and draws noise of that spectrum continuously across conversions; the preamp_noise row is unchanged.
+     - *Not yet covered*: rule recorded for the model bench. The preamplifier's flicker corner is about 1.9 kHz at ss, 85 C (schematic).
+   * - R2-3
+     - A bit register clocked by the CLK fall captures the previous Q, so each decision would steer the next cycle's phase B and the loop would have two cycles of delay.
+     - serious
+     - SELP and SELN are combinational from the held Q and valid before PB; only BS, DEM and the dither are registered, at CLK rise.
+     - Schematic: ``sensor.select_faults`` counts cycles whose phase-B select line is not that cycle's own decision.
+   * - R2-4
+     - START during a conversion resets the modulator while the decimator carries on, and a START held high holds FRST.
+     - serious
+     - dt_ctrl takes FRST from the rising edge of START only, so a held START does not hold it. The decimator is to own START, ignore it while busy and send dt_ctrl a one-cycle begin pulse.
+     - Edge detection: the dt_ctrl Icarus bench. The decimator's part is *not yet covered*.

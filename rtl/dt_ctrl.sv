@@ -1,0 +1,70 @@
+`timescale 1ns/1ps
+
+module dt_ctrl #(
+    parameter logic [15:0] LFSR_SEED = 16'hACE1
+) (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       start,
+    input  logic       q,
+    output logic       sel_p,
+    output logic       sel_n,
+    output logic [5:0] dem,
+    output logic       swap,
+    output logic       dither,
+    output logic       frst,
+    output logic       bs
+);
+
+    logic        start_d;
+    logic        first;
+    logic [15:0] lfsr;
+    logic        frst_next;
+    logic [15:0] lfsr_next;
+
+    // x^16 + x^14 + x^13 + x^11 + 1, period 65535
+    assign lfsr_next = {lfsr[14:0], lfsr[15] ^ lfsr[13] ^ lfsr[12] ^ lfsr[10]};
+
+    // the cycle after reset, or after a start edge
+    assign frst_next = first | (start & ~start_d);
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            start_d <= 1'b0;
+            first   <= 1'b1;
+            frst    <= 1'b1;
+            bs      <= 1'b0;
+            dem     <= 6'b000001;
+            swap    <= 1'b0;
+            lfsr    <= LFSR_SEED;
+            dither  <= 1'b0;
+        end else begin
+            start_d <= start;
+            first   <= 1'b0;
+            frst    <= frst_next;
+            bs      <= q;
+
+            if (frst_next) begin
+                dem    <= 6'b000001;
+                swap   <= 1'b0;
+                lfsr   <= LFSR_SEED;
+                dither <= 1'b0;
+            end else if (frst) begin
+                dither <= lfsr[15];
+            end else begin
+                lfsr   <= lfsr_next;
+                dither <= lfsr_next[15];
+                if (!q) begin
+                    dem <= {dem[4:0], dem[5]};
+                    if (dem[5])
+                        swap <= ~swap;
+                end
+            end
+        end
+    end
+
+    // both select lines low while the filter is held
+    assign sel_p = ~q & ~frst;
+    assign sel_n = q & ~frst;
+
+endmodule

@@ -1,0 +1,28 @@
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+TOTALS = re.compile(r"^(\d+) passed, (\d+) failed$", re.M)
+
+
+def run_bench(folder):
+    binary = folder / "dt_ctrl_tb"
+    subprocess.run(
+        ["iverilog", "-g2012", "-o", str(binary), str(ROOT / "tests/dt_ctrl_tb.sv"), str(ROOT / "rtl/dt_ctrl.sv")],
+        check=True, capture_output=True, text=True, timeout=120)
+    return subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True, timeout=300)
+
+
+def test_dt_ctrl_bench(tmp_path):
+    result = run_bench(tmp_path)
+    log = result.stdout + result.stderr
+    errors = [line for line in log.splitlines() if re.match(r"\s*(error|fatal)", line, re.I)]
+    totals = TOTALS.findall(log)
+
+    assert result.returncode == 0, log[-2000:]
+    assert not errors, "\n".join(errors[:20])
+    assert len(totals) == 1, "no pass and fail totals in the bench output"
+    passed, failed = map(int, totals[0])
+    assert failed == 0
+    assert passed > 0
