@@ -3,7 +3,7 @@ LEAVES := dt_bias dt_frontend dt_loopfilter dt_preamp dt_latch dt_clkgen
 NETLISTS := $(LEAVES:%=build/%.spice)
 PYTHON ?= python3
 
-.PHONY: all netlist rtl test loop constants sensor clean
+.PHONY: all netlist rtl test loop constants sensor filter-start plots clean
 
 all: netlist rtl
 
@@ -30,8 +30,17 @@ loop:
 constants: build/dt_bias.spice build/dt_frontend.spice
 	cd model && $(PYTHON) fit_constants.py
 
+# generated: doc/img/*.png, committed with their generator
+plots:
+	cd model && $(PYTHON) plots.py
+
 sensor: all
 	signoff sim signoff/deltatherm.toml sensor --corner tt
+
+# the filter's capacitors started at VSS and at VDD, at tt
+filter-start: all
+	signoff sim signoff/deltatherm.toml sensor_start_low --corner tt
+	signoff sim signoff/deltatherm.toml sensor_start_high --corner tt
 
 build:
 	mkdir -p build

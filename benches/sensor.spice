@@ -3,9 +3,10 @@
 .include $ROOT/netlist/dt_ctrl_cosim.spice
 .model dt_ctrl_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/dt_ctrl"] delay=1n
 
-* KLU and device bypass halve the CPU time of this deck; the comparator input moved by
-* under 20 uV against a run without them
-.option klu bypass=1
+* a charge tolerance of 0.1 fC (ten times the default) cuts the time points by a third; against
+* a run at reltol 1e-5 it moved V2P - V2N by under 12 uV over 11 cycles. Device bypass is
+* not used: it shifted V2P - V2N by 45 uV.
+.option klu chgtol=1e-13
 
 * supply, clock and reset through real source impedance
 vdd vdd 0 {vdd}

@@ -21,7 +21,7 @@ First review
      - CR2 sampled C1 in phase A and fed C2 in phase B, so each bit reached the comparator two cycles later; at μ = 1/2 the bits ran 000000111111 with ±3.7 mV at the comparator.
      - serious
      - CR2 shares with C1 in phase B and with C2 in phase A; the comparator decides at the end of phase A and the bit steers phase B of the same cycle; the zero is the C2/CZ split of Sen's filter.
-     - Model: over μ = 0.30 to 0.60 the longest run of equal bits is at most 7 and the comparator input peaks at 3.1 mV (dither on). Schematic: ``sensor.longest_run``.
+     - Model: over μ = 0.30 to 0.60 the longest run of equal bits is at most 6 and the comparator input peaks at 3.4 mV (dither on). Schematic: ``sensor.longest_run``.
    * - DR2
      - Switch injection left out of the model moved μ by about 0.014.
      - serious
@@ -46,7 +46,7 @@ First review
      - The leaky loop locks into patterns near μ = 2/5, 3/7 and 1/2 and the reading sticks over up to 2 C.
      - fatal
      - First-differenced LFSR dither into C2 of both halves, one unit stepping by ΔVBE, about 0.8 mV at the comparator.
-     - Model, 0.05 C steps over ±1 C: peak-to-peak reading error with dither 0.22, 0.25 and 0.28 C around μ = 2/5, 3/7 and 1/2; without dither 1.29, 0.74 and 1.55 C, with flats of 1.30, 0.75 and 1.40 C.
+     - Model, 0.05 C steps over ±1 C: peak-to-peak reading error with dither 0.22, 0.22 and 0.30 C around μ = 2/5, 3/7 and 1/2, widest flat 0.10 C; without dither 1.29, 0.74 and 1.55 C, with flats of 1.30, 0.75 and 1.40 C.
    * - DR7
      - Filter capacitors never reset, so the first 28 to 61 bits after power-up were all 0.
      - serious

@@ -57,15 +57,20 @@ def reading(filt, temp_c, cycles, dither, noise=None):
 
 
 def dead_zone_sweep(filt, centre_mu, dither, cycles=2048, span_c=1.0, step_c=0.05):
+    """Readings in fine temperature steps about the temperature where the ideal mu is centre_mu."""
     centre = float(temperature_for_mu(centre_mu))
     temps = centre + np.arange(-span_c, span_c + step_c / 2, step_c)
     readings = np.array([reading(filt, t, cycles, dither) for t in temps])
-    error = readings - temps
-    flat, widest = 0, 0
+    return temps, readings
+
+
+def flat_width(temps, readings, step_c=0.05):
+    """Widest span of temperature over which the reading moves by under a fifth of the step."""
+    flat = widest = 0
     for change in np.diff(readings):
         flat = flat + 1 if abs(change) < 0.2 * step_c else 0
         widest = max(widest, flat)
-    return centre, float(np.ptp(error)), widest * step_c
+    return widest * step_c
 
 
 def main():
@@ -85,12 +90,17 @@ def main():
         print(f"  {mu:.2f}  {run:3d}  {peak * 1e3:6.3f}  {step * 1e3:6.3f}")
     print(f"worst longest run {max(r[1] for r in rows)}, worst peak {max(r[2] for r in rows) * 1e3:.3f} mV")
 
-    print("\ndead zones, 0.05 C steps over +-1 C, 2048 cycles: centre, peak-to-peak error (C), widest flat (C)")
+    print("\ndead zones: reading against temperature in 0.05 C steps, 2048 cycles, dither on and off")
     for name, mu in (("2/5", 0.4), ("3/7", 3 / 7), ("1/2", 0.5)):
-        for label, sequence in (("on ", dither), ("off", None)):
-            centre, spread, flat = dead_zone_sweep(filt, mu, sequence, args.cycles)
-            print(f"  mu {name} ({centre:6.2f} C) dither {label}: {spread:5.3f} C p-p, flat {flat:4.2f} C")
-
+        temps, with_dither = dead_zone_sweep(filt, mu, dither, args.cycles)
+        _, without = dead_zone_sweep(filt, mu, None, args.cycles)
+        print(f"  mu = {name}: temperature, reading with dither, reading without (C)")
+        for temp, on, off in zip(temps, with_dither, without):
+            print(f"    {temp:8.2f}  {on:8.3f}  {off:8.3f}")
+        for label, values in (("on ", with_dither), ("off", without)):
+            error = values - temps
+            print(f"  mu = {name} dither {label}: error {np.ptp(error):5.3f} C peak to peak, "
+                  f"widest flat {flat_width(temps, values):4.2f} C")
 
 if __name__ == "__main__":
     main()
