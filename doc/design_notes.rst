@@ -9,6 +9,9 @@ Loop filter and loop design
 Dither far larger than the ripple
    Cause: the first dither capacitor was switched between VCM and VSS, so one unit moved the comparator node by about 20 mV, some 20 times the cycle ripple, and the reading scattered by several degrees. Fix: the dither unit's bottom plate moves between VE1 and VE5, so each step is one unit times ΔVBE (about 0.8 mV at V2P − V2N) and scales with temperature like the ripple.
 
+Bottom-plate switches open at ss, −40 C
+   Cause: the transmission gates that move the bottom plates between VE1 and VE5 were minimum standard-threshold devices. At ss, −40 C and 1.62 V the emitters sit near 0.8 V, where neither device conducts well (4 MΩ), so the PTAT packet fell short and the whole-circuit run read −68.8 C at −40 C (an error of −28.8 C). Fix: the PMOS half of every such gate is pfet_01v8_lvt, W = 0.84 um, L = 0.35 um (136 kΩ at that corner, and under 1 pA off); the loop filter alone then followed the loop model within 0.5 % at ss, −40 C.
+
 Comparator node with no zero
    Cause: with CR2 sharing straight into the comparator node and nothing else on it, the filter had two real poles and no zero, and the loop ran in long limit cycles (runs of 13 equal bits and 70 mV at the comparator in the loop model). Fix: the comparator node C2 is kept apart from a memory capacitor CZ, which shares with C2 in phase B. The comparator then sees a weighted sum of V1 and the slow CZ state, the switched-capacitor form of the series RC zero in Sen's passive filter (Design of Sampling Mixer and A/D Converter for High IF Digitization, sections 4.2 and 4.4.1).
 
@@ -38,3 +41,69 @@ Slow VCM after a fast ramp
 
 Save list lost across reset
    Cause: ngspice drops a ``save`` list given inside .control at ``reset``, so the second ramp of the startup bench read back a single value and its measure failed. Fix: the bench uses a ``.save`` card.
+
+PMOS output select with its body on VDD
+   Cause: the VE1/VE5 select devices were PMOS gated by SWAP; body effect raised their threshold to about the emitter voltage, so VE1 never settled at tt, 27 C (it moved 5 mV between DEM states) and took 5 to 8 us at ff, 85 C. Fix: low-threshold NMOS select devices and one SWAP inverter shared by all units.
+
+PMOS steering into the junctions
+   Cause: PMOS switches between the current buses and the pnp emitters need their source near 1.1 V at ss, −40 C and 1.62 V, which pushed the units out of saturation (unit current a tenth of its value, ΔVBE 63 mV in place of 33 mV). Fix: all four bus-to-junction switches are low-threshold NMOS gated by SWAP and its complement.
+
+Gate charge of shared steering gates
+   Cause: in the leaner front end both steering switches of a unit share the DEM line, so their overlap charge adds; at W = 1 um the cascode drain jumped about 200 mV on each DEM edge and the cascode current dipped by 4 %. Fix: W = 0.42 um switches bring the jump to 100 to 130 mV and the dip to 2 %, and the unit current stays within 0.02 % of its DC value.
+
+Preamplifier and latch
+----------------------
+
+Gain short at −40 C with plain resistor loads
+   Cause: pfet_01v8_lvt has a subthreshold slope factor of about 1.9 and the output common mode is near 0.29 V at −40 C, so resistor loads alone gave a gain of 5.6 to 5.9 against the floor of 6. Fix: two NMOS sinks (W = 4 um, L = 16 um, 0.4 uA each from one more PBIAS unit) carry a fifth of each load current and the loads are 238.5 um long; the gain is 7.2 to 8.8 at every corner.
+
+Tail headroom with a standard-threshold pair
+   Cause: a pfet_01v8 input pair left 0.11 to 0.15 V across the tail at ss, −40 C and 1.62 V. Fix: a pfet_01v8_lvt pair with its wells on VDD; the tail keeps at least 0.47 V.
+
+Flicker noise of short sinks
+   Cause: W = 1 um, L = 4 um sinks put the flicker corner near 10 kHz and the noise at 27 uV. Fix: W = 4 um, L = 16 um sinks and diode, corner about 1.9 kHz.
+
+Bandwidth over 500 kHz at ff
+   Cause: 0.46 pF load capacitors gave 517 kHz at ff, −40 C. Fix: 16 um x 16 um MIM capacitors, giving 270 to 454 kHz.
+
+Latch leakage at ff, 85 C
+   Cause: minimum-length devices held off leak about 50 nA/um at ff, 85 C, so the latch drew 0.44 uA. Fix: L = 0.35 um PMOS and L = 0.3 um NMOS throughout the latch.
+
+Open switch in the noise deck
+   Cause: an NMOS held open let gmin across its junctions pull the C2 nodes to 0.16 to 0.31 V in .noise. Fix: the open switch is a PMOS with its well on VCM and its gate on VDD.
+
+SR latch between states in an operating point
+   Cause: when gmin stepping dropped the nodesets, the SR latch settled between its states. Fix: nodesets on the latch inputs and outputs as well as Q and QB, and the noise deck fails a run whose latch is left between states.
+
+Clock generator and loop logic
+------------------------------
+
+Shoot-through in restoring inverters
+   Cause: 0.15 um restoring inverters behind the slow delay taps drew 0.010 uA in crowbar current. Fix: 0.5 um restoring inverters, 0.004 uA.
+
+Late trip of a sense inverter at ss, −40 C
+   Cause: a pfet_01v8 pull-up (threshold about 1.0 V at ss, −40 C) tripped only in the slow tail of the delay line, so the PAE-to-PA lead on the falling edge reached 52 ns. Fix: a low-threshold pull-up, 17 to 31 ns.
+
+Short rising lead at ff
+   Cause: the third tap sat too close to the second, leaving an 8.4 ns PAE-to-PA lead at ff, −40 C. Fix: a longer segment and longer sense devices, at least 14 ns.
+
+Lumped poly capacitance in one long resistor
+   Cause: the kit's resistor model puts its poly capacitance at the two ends, which distorts the taps of one long delay resistor. Fix: the line is made of 225 um to 250 um segments.
+
+Vector order in d_cosim
+   Cause: with Icarus, d_cosim maps a vector output in declaration order, so ``dem[5:0]`` arrives MSB first. Fix: the wrapper lists dem5 to dem0, checked by the rotation direction in a plumbing run.
+
+Kit cards without the hsa behaviour
+   Cause: without ``set ngbehavior=hsa`` the kit's MOS cards read differently; at tt the falling gap came out 219 ns in place of 151 ns. Fix: every run uses a start-up file with hsa, as signoff provides.
+
+Asynchronous reset with no edge
+   Cause: a reset input that is low from time zero gives Icarus no falling edge, so the asynchronous reset branch never ran at time zero. Fix: the Icarus bench starts its inputs at x; in the transient dt_ctrl is reset at the first CLK rise while RST_N is low, and its outputs sit at 0 V until then.
+
+Whole-circuit transient
+-----------------------
+
+Bracketed node names in .control
+   Cause: ngspice reads ``v(xdut.dem[0])`` inside .control as an index into a vector, so the sensor deck could not save the DEM lines. Fix: the top level names them DEM0 to DEM5; the leaves keep their bracketed port names.
+
+Device bypass shifts the loop
+   Cause: ngspice's device bypass sped the 256-cycle run by a third but moved V2P − V2N by about 45 uV against a run without it, about 0.3 C of reading. Fix: no bypass; the charge tolerance is raised to 0.1 fC instead, which moved V2P − V2N by under 12 uV over 11 cycles against a run at reltol 1e-5.

@@ -280,18 +280,19 @@ C {devices/lab_pin.sym} -20 2150 0 0 {name=l182 lab=Y0}
 C {devices/lab_pin.sym} 20 2180 0 0 {name=l183 lab=VE1}
 C {devices/lab_pin.sym} 20 2150 0 0 {name=l184 lab=VSS}
 T {ptat array to ve1} 40 2135 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 250 2150 0 0 {name=MBAPp L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 250 2150 0 0 {name=MBAPp L=0.35 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 270 2180 0 0 {name=l185 lab=BPP}
 C {devices/lab_pin.sym} 230 2150 0 0 {name=l186 lab=Y0B}
 C {devices/lab_pin.sym} 270 2120 0 0 {name=l187 lab=VE1}
 C {devices/lab_pin.sym} 270 2150 0 0 {name=l188 lab=VDD}
+T {lvt: conducts at 0.8 v, ss -40 c} 290 2135 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 2150 0 0 {name=MBBPn L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 520 2120 0 0 {name=l189 lab=BPP}
 C {devices/lab_pin.sym} 480 2150 0 0 {name=l190 lab=X0}
 C {devices/lab_pin.sym} 520 2180 0 0 {name=l191 lab=VE5}
 C {devices/lab_pin.sym} 520 2150 0 0 {name=l192 lab=VSS}
 T {ptat array to ve5 on bit 0} 540 2135 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 750 2150 0 0 {name=MBBPp L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 750 2150 0 0 {name=MBBPp L=0.35 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 770 2180 0 0 {name=l193 lab=BPP}
 C {devices/lab_pin.sym} 730 2150 0 0 {name=l194 lab=X0B}
 C {devices/lab_pin.sym} 770 2120 0 0 {name=l195 lab=VE5}
@@ -302,7 +303,7 @@ C {devices/lab_pin.sym} 980 2150 0 0 {name=l198 lab=Y1}
 C {devices/lab_pin.sym} 1020 2180 0 0 {name=l199 lab=VE1}
 C {devices/lab_pin.sym} 1020 2150 0 0 {name=l200 lab=VSS}
 T {ctat unit to ve1} 1040 2135 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1250 2150 0 0 {name=MCAPp L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1250 2150 0 0 {name=MCAPp L=0.35 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1270 2180 0 0 {name=l201 lab=BCP}
 C {devices/lab_pin.sym} 1230 2150 0 0 {name=l202 lab=Y1B}
 C {devices/lab_pin.sym} 1270 2120 0 0 {name=l203 lab=VE1}
@@ -319,7 +320,7 @@ C {devices/lab_pin.sym} 1730 2150 0 0 {name=l210 lab=DITHER}
 C {devices/lab_pin.sym} 1770 2180 0 0 {name=l211 lab=VE5}
 C {devices/lab_pin.sym} 1770 2150 0 0 {name=l212 lab=VSS}
 T {dither unit to ve5} 1790 2135 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 2150 0 0 {name=MDAPp L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 2150 0 0 {name=MDAPp L=0.35 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2020 2180 0 0 {name=l213 lab=BDP}
 C {devices/lab_pin.sym} 1980 2150 0 0 {name=l214 lab=DITHERB}
 C {devices/lab_pin.sym} 2020 2120 0 0 {name=l215 lab=VE5}
@@ -330,7 +331,7 @@ C {devices/lab_pin.sym} 2230 2150 0 0 {name=l218 lab=DITHERB}
 C {devices/lab_pin.sym} 2270 2180 0 0 {name=l219 lab=VE1}
 C {devices/lab_pin.sym} 2270 2150 0 0 {name=l220 lab=VSS}
 T {dither unit to ve1} 2290 2135 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2500 2150 0 0 {name=MDBPp L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2500 2150 0 0 {name=MDBPp L=0.35 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2520 2180 0 0 {name=l221 lab=BDP}
 C {devices/lab_pin.sym} 2480 2150 0 0 {name=l222 lab=DITHER}
 C {devices/lab_pin.sym} 2520 2120 0 0 {name=l223 lab=VE1}
@@ -460,7 +461,7 @@ C {devices/lab_pin.sym} -20 3300 0 0 {name=l302 lab=Y0}
 C {devices/lab_pin.sym} 20 3330 0 0 {name=l303 lab=VE5}
 C {devices/lab_pin.sym} 20 3300 0 0 {name=l304 lab=VSS}
 T {ptat array to ve5} 40 3285 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 250 3300 0 0 {name=MBANp L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 250 3300 0 0 {name=MBANp L=0.35 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 270 3330 0 0 {name=l305 lab=BPN}
 C {devices/lab_pin.sym} 230 3300 0 0 {name=l306 lab=Y0B}
 C {devices/lab_pin.sym} 270 3270 0 0 {name=l307 lab=VE5}
@@ -471,11 +472,12 @@ C {devices/lab_pin.sym} 480 3300 0 0 {name=l310 lab=X0}
 C {devices/lab_pin.sym} 520 3330 0 0 {name=l311 lab=VE1}
 C {devices/lab_pin.sym} 520 3300 0 0 {name=l312 lab=VSS}
 T {ptat array to ve1 on bit 0} 540 3285 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 750 3300 0 0 {name=MBBNp L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 750 3300 0 0 {name=MBBNp L=0.35 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 770 3330 0 0 {name=l313 lab=BPN}
 C {devices/lab_pin.sym} 730 3300 0 0 {name=l314 lab=X0B}
 C {devices/lab_pin.sym} 770 3270 0 0 {name=l315 lab=VE1}
 C {devices/lab_pin.sym} 770 3300 0 0 {name=l316 lab=VDD}
+T {lvt: conducts at 0.8 v, ss -40 c} 790 3285 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 3300 0 0 {name=MCAN L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 3270 0 0 {name=l317 lab=BCN}
 C {devices/lab_pin.sym} 980 3300 0 0 {name=l318 lab=Y1}
@@ -488,7 +490,7 @@ C {devices/lab_pin.sym} 1230 3300 0 0 {name=l322 lab=X1}
 C {devices/lab_pin.sym} 1270 3330 0 0 {name=l323 lab=VE1}
 C {devices/lab_pin.sym} 1270 3300 0 0 {name=l324 lab=VSS}
 T {ctat unit to ve1 on bit 1} 1290 3285 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 3300 0 0 {name=MCBNp L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 3300 0 0 {name=MCBNp L=0.35 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1520 3330 0 0 {name=l325 lab=BCN}
 C {devices/lab_pin.sym} 1480 3300 0 0 {name=l326 lab=X1B}
 C {devices/lab_pin.sym} 1520 3270 0 0 {name=l327 lab=VE1}
@@ -499,7 +501,7 @@ C {devices/lab_pin.sym} 1730 3300 0 0 {name=l330 lab=DITHER}
 C {devices/lab_pin.sym} 1770 3330 0 0 {name=l331 lab=VE1}
 C {devices/lab_pin.sym} 1770 3300 0 0 {name=l332 lab=VSS}
 T {dither unit to ve1} 1790 3285 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 3300 0 0 {name=MDANp L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 3300 0 0 {name=MDANp L=0.35 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2020 3330 0 0 {name=l333 lab=BDN}
 C {devices/lab_pin.sym} 1980 3300 0 0 {name=l334 lab=DITHERB}
 C {devices/lab_pin.sym} 2020 3270 0 0 {name=l335 lab=VE1}
@@ -510,7 +512,7 @@ C {devices/lab_pin.sym} 2230 3300 0 0 {name=l338 lab=DITHERB}
 C {devices/lab_pin.sym} 2270 3330 0 0 {name=l339 lab=VE5}
 C {devices/lab_pin.sym} 2270 3300 0 0 {name=l340 lab=VSS}
 T {dither unit to ve5} 2290 3285 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2500 3300 0 0 {name=MDBNp L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2500 3300 0 0 {name=MDBNp L=0.35 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2520 3330 0 0 {name=l341 lab=BDN}
 C {devices/lab_pin.sym} 2480 3300 0 0 {name=l342 lab=DITHER}
 C {devices/lab_pin.sym} 2520 3270 0 0 {name=l343 lab=VE5}
