@@ -82,13 +82,22 @@ Shoot-through in restoring inverters
    Cause: 0.15 um restoring inverters behind the slow delay taps drew 0.010 uA in crowbar current. Fix: 0.5 um restoring inverters, 0.004 uA.
 
 Late trip of a sense inverter at ss, −40 C
-   Cause: a pfet_01v8 pull-up (threshold about 1.0 V at ss, −40 C) tripped only in the slow tail of the delay line, so the PAE-to-PA lead on the falling edge reached 52 ns. Fix: a low-threshold pull-up, 17 to 31 ns.
-
-Short rising lead at ff
-   Cause: the third tap sat too close to the second, leaving an 8.4 ns PAE-to-PA lead at ff, −40 C. Fix: a longer segment and longer sense devices, at least 14 ns.
+   Cause: a pfet_01v8 pull-up (threshold about 1.0 V at ss, −40 C) tripped only in the slow tail of the delay line, so the PAE-to-PA lead on the falling edge reached 52 ns. Fix: a low-threshold pull-up on that sense inverter.
 
 Lumped poly capacitance in one long resistor
-   Cause: the kit's resistor model puts its poly capacitance at the two ends, which distorts the taps of one long delay resistor. Fix: the line is made of 225 um to 250 um segments.
+   Cause: the kit's resistor model puts its poly capacitance at the two ends, which distorted the tap delays of one long delay resistor (PA − PAE moved from 17 ns to 38 ns). Fix: every delay line is made of segments of 250 um or less.
+
+Restoring stages that cost time steps
+   Cause: fast restoring inverters after each slow sense stage added node transitions, and the tapped delay line with its gate tree cost about a third of the whole-circuit run's CPU time. Fix: one delay line sets both gaps, PA and PB are delayed copies of PAE and PBE through short lines of their own, and each sense inverter drives its output stage directly.
+
+Delay asymmetry of the PA and PB sense stages
+   Cause: standard-threshold sense inverters made the delay about 1.6 times longer on a falling input, so the short lead fell under 10 ns at ff, −40 C. Fix: a low-threshold pull-up on the PA sense stage and a strong pull-down on the PB sense stage put the long delay on PA's rise and PB's fall.
+
+Lighter load, shorter lead at ff
+   Cause: with the loop filter's real load the PAE edge is faster than on the block bench, and the PAE-to-PA lead at ff, −40 C fell to 10.2 ns. Fix: a 650 um PA line and a 2350 um main line, giving 12.3 ns with a 112 ns gap.
+
+Two-stage output buffers
+   Cause: a two-stage buffer behind every d_cosim output bridge put 24 more devices into every Newton iteration. Fix: the output bridges give inverted levels and one inverter drives each line, with edges of 0.8 ns to 2.4 ns into 220 fF.
 
 Vector order in d_cosim
    Cause: with Icarus, d_cosim maps a vector output in declaration order, so ``dem[5:0]`` arrives MSB first. Fix: the wrapper lists dem5 to dem0, checked by the rotation direction in a plumbing run.
@@ -104,6 +113,9 @@ Whole-circuit transient
 
 Bracketed node names in .control
    Cause: ngspice reads ``v(xdut.dem[0])`` inside .control as an index into a vector, so the sensor deck could not save the DEM lines. Fix: the top level names them DEM0 to DEM5; the leaves keep their bracketed port names.
+
+Whole-circuit run over its CPU budget
+   Cause: the first cut of the whole circuit took 7 to 9.5 CPU minutes for 256 cycles. The front end had 99 MOS devices (a transmission-gate XOR and a driver pair for every unit), and the clock generator and the logic's drivers took about a third of every cycle's Newton iterations. Fix: a front end of 39 devices whose steering switches take DEM directly, a clock generator of 28 devices and single-inverter drivers, and a charge tolerance of 0.1 fC; a 256-cycle run then takes 4.4 to 4.7 CPU minutes.
 
 Device bypass shifts the loop
    Cause: ngspice's device bypass sped the 256-cycle run by a third but moved V2P − V2N by about 45 uV against a run without it, about 0.3 C of reading. Fix: no bypass; the charge tolerance is raised to 0.1 fC instead, which moved V2P − V2N by under 12 uV over 11 cycles against a run at reltol 1e-5.

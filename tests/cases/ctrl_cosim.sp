@@ -61,7 +61,7 @@ Xcbs BS VSS sky130_fd_pr__cap_mim_m3_1 W=9.8 L=9.8 MF=1 m=1
 set num_threads=1
 save CLK Q PB PBE SELP SELN dem0 dem1 dem2 dem3 dem4 dem5 SWAP DITHER FRST BS
 tran 10n 402u 0 100n
-wrdata ctrl_cosim.txt v(CLK) v(Q) v(PB) v(PBE) v(SELP) v(SELN) v(dem0) v(dem1) v(dem2) v(dem3) v(dem4) v(dem5) v(SWAP) v(DITHER) v(FRST) v(BS)
+wrdata build/ctrl_cosim.txt v(CLK) v(Q) v(PB) v(PBE) v(SELP) v(SELN) v(dem0) v(dem1) v(dem2) v(dem3) v(dem4) v(dem5) v(SWAP) v(DITHER) v(FRST) v(BS)
 rusage all
 .endc
 .end
