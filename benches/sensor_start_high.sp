@@ -1,4 +1,11 @@
 deltatherm sensor: filter capacitors started at VDD
-.ic v(xdut.xloopfilter.V1P)={vdd} v(xdut.xloopfilter.V2P)={vdd} v(xdut.xloopfilter.RP)={vdd} v(xdut.xloopfilter.ZP)={vdd} v(xdut.xloopfilter.V1N)={vdd} v(xdut.xloopfilter.V2N)={vdd} v(xdut.xloopfilter.RN)={vdd} v(xdut.xloopfilter.ZN)={vdd}
+.ic v(xdut.xloopfilter.V1P)={vdd}
+.ic v(xdut.v2p)={vdd}
+.ic v(xdut.xloopfilter.RP)={vdd}
+.ic v(xdut.xloopfilter.ZP)={vdd}
+.ic v(xdut.xloopfilter.V1N)={vdd}
+.ic v(xdut.v2n)={vdd}
+.ic v(xdut.xloopfilter.RN)={vdd}
+.ic v(xdut.xloopfilter.ZN)={vdd}
 .include $ROOT/benches/sensor.spice
 .end
