@@ -51,7 +51,7 @@ First review
      - Filter capacitors never reset, so the first 28 to 61 bits after power-up were all 0.
      - serious
      - FRST holds C1, CR2, C2 and CZ of both halves at VCM during reset and the first cycle after START.
-     - Schematic: the sensor deck from reset, and ``sensor_start_low`` and ``sensor_start_high`` with the filter started at VSS and VDD.
+     - Schematic, tt, 27 C (``make filter-start``): with C1, CR2, C2 and CZ started at VSS the 256-cycle reading error is −0.11 C, started at VDD +0.36 C, both within the conversion_typical limits of ±5 C.
    * - DR8
      - pnp IS mismatch of the small device came to about 1.8 C trimmed at the worst seed.
      - serious
