@@ -117,5 +117,8 @@ Bracketed node names in .control
 Whole-circuit run over its CPU budget
    Cause: the first cut of the whole circuit took 7 to 9.5 CPU minutes for 256 cycles. The front end had 99 MOS devices (a transmission-gate XOR and a driver pair for every unit), and the clock generator and the logic's drivers took about a third of every cycle's Newton iterations. Fix: a front end of 39 devices whose steering switches take DEM directly, a clock generator of 28 devices and single-inverter drivers, and a charge tolerance of 0.1 fC; a 256-cycle run then takes 4.4 to 4.7 CPU minutes.
 
+Time reversal in the Icarus shim
+   Cause: when ngspice rejects a time step after d_cosim has advanced the logic, the Icarus shim prints an error if the step goes back by more than one tick of the Verilog time precision. With a 1 ps precision three of ten sensor runs reported such a step of about 50 ps, and each such run is void. Fix: dt_ctrl has a 1 ns time precision; it has no delays, so its behaviour is unchanged.
+
 Device bypass shifts the loop
    Cause: ngspice's device bypass sped the 256-cycle run by a third but moved V2P − V2N by about 45 uV against a run without it, about 0.3 C of reading. Fix: no bypass; the charge tolerance is raised to 0.1 fC instead, which moved V2P − V2N by under 12 uV over 11 cycles against a run at reltol 1e-5.

@@ -1,4 +1,6 @@
-`timescale 1ns/1ps
+`timescale 1ns/1ns
+// The 1 ns precision is on purpose. d_cosim's Icarus shim reports an error when ngspice rejects
+// a step by more than one tick after the logic has advanced, and such steps are about 50 ps.
 
 module dt_ctrl #(
     parameter logic [15:0] LFSR_SEED = 16'hACE1
