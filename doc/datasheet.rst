@@ -119,7 +119,206 @@ The two halves hold 26.2 pF of MIM. Top-plate and reset switches are minimum nfe
 Results
 -------
 
-RESULTS_DETAIL
+All figures below are schematic (xschem netlists with the estimated wire loads of ``netlist/wireloads.spice``) and come from one clean-clone run of ``.ci/run`` on this revision, unless a line names another run. The loop figures come from the loop model (``make loop``).
+
+.. list-table:: Whole circuit, 256 cycles from reset (sensor bench)
+   :header-rows: 1
+
+   * - Corner
+     - Die temperature
+     - μ (triangular)
+     - Reading
+     - Error
+     - Power
+     - Longest run
+     - CPU
+   * - tt, 1.8 V
+     - −40 C
+     - 0.37067
+     - −40.14 C
+     - −0.14 C
+     - 11.94 uW
+     - 5
+     - 253 s
+   * - tt, 1.8 V
+     - 27 C
+     - 0.47369
+     - 26.89 C
+     - −0.11 C
+     - 14.87 uW
+     - 4
+     - 233 s
+   * - tt, 1.8 V
+     - 85 C
+     - 0.56464
+     - 85.06 C
+     - +0.06 C
+     - 17.36 uW
+     - 5
+     - 240 s
+   * - ss, 1.62 V
+     - −40 C
+     - 0.37091
+     - −39.98 C
+     - +0.03 C
+     - 9.63 uW
+     - 6
+     - 243 s
+   * - ss, 1.62 V
+     - 85 C
+     - 0.56360
+     - 84.40 C
+     - −0.60 C
+     - 13.95 uW
+     - 5
+     - 227 s
+   * - ff, 1.98 V
+     - −40 C
+     - 0.37067
+     - −40.14 C
+     - −0.14 C
+     - 15.11 uW
+     - 5
+     - 255 s
+   * - ff, 1.98 V
+     - 85 C
+     - 0.56500
+     - 85.29 C
+     - +0.29 C
+     - 23.55 uW
+     - 5
+     - 238 s
+
+In every run the DEM word visited all six states, moved exactly one place after every bit-0 cycle and never after a bit 1 (``dem_faults`` = 0), and every phase B was steered by the decision of its own cycle (``select_faults`` = 0). Power at ff, 85 C and 1.98 V is above 23 uW; the power row is stated at tt, 27 C, 1.8 V only. With the filter's capacitors started at VSS and at VDD (``make filter-start``, tt, 27 C, on this revision) the readings were 26.89 C and 27.36 C, against 26.89 C from reset.
+
+.. list-table:: Comparator (comparator bench, input from 107 Cu of MIM through kit switches)
+   :header-rows: 1
+
+   * - Corner
+     - Trip point
+     - Latch to valid Q
+     - resolve_ns (worse sign)
+   * - tt, −40 C
+     - 37.8 uV
+     - 4.7 ns
+     - 1756 ns
+   * - tt, 85 C
+     - 6.1 uV
+     - 2.8 ns
+     - 1741 ns
+   * - ss, −40 C
+     - 25.6 uV
+     - 23.5 ns
+     - 2094 ns
+   * - ss, 85 C
+     - 11.0 uV
+     - 5.8 ns
+     - 2128 ns
+   * - ff, −40 C
+     - 1.2 uV
+     - 2.2 ns
+     - 1356 ns
+   * - ff, 85 C
+     - −6.1 uV
+     - 1.7 ns
+     - 1393 ns
+
+.. list-table:: Preamplifier (preamp_noise bench, .noise estimate over 50 Hz to 100 MHz, referred by the DC gain)
+   :header-rows: 1
+
+   * - Corner
+     - Noise
+     - Gain
+     - −3 dB bandwidth
+     - Output common mode
+     - Pair VSD
+     - Tail VDS
+     - Current
+   * - ss, 85 C
+     - 22.9 uV rms
+     - 8.87
+     - 270 kHz
+     - 0.461 V
+     - 0.509 V
+     - 0.650 V
+     - 4.66 uA
+   * - ff, 85 C (``signoff sim ... preamp_noise --corner ff --at temp=85``)
+     - 26.1 uV rms
+     - 8.72
+     - 433 kHz
+     - 0.461 V
+     - 0.435 V
+     - 1.084 V
+     - 5.85 uA
+
+The load resistors contribute 6.9 uV of the noise at ss, 85 C, and the flicker corner there is about 1.9 kHz. The output common mode at 85 C sits 1 mV above the planned 0.46 V window edge; no row bounds it.
+
+.. list-table:: Start-up (startup bench, supply ramps from 0 V in 10 us and in 1 ms)
+   :header-rows: 1
+
+   * - Corner
+     - −40 C
+     - 85 C
+   * - tt
+     - 12.9 us
+     - 10.1 us
+   * - ss
+     - 19.1 us
+     - 14.6 us
+   * - ff
+     - 8.2 us
+     - 6.6 us
+
+With the 1 ms ramp the bias current is already within 1 % when the ramp ends. The start-up branch carries under 1 pA once the core runs.
+
+.. list-table:: Loop model (``make loop``)
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - longest run of equal bits, μ = 0.30 to 0.60, dither on
+     - 6
+   * - peak V2P − V2N over the same sweep
+     - 3.43 mV
+   * - reading error peak to peak over ±1 C in 0.05 C steps, dither on (μ = 2/5, 3/7, 1/2)
+     - 0.22, 0.22, 0.30 C
+   * - the same, dither off
+     - 1.29, 0.74, 1.55 C
+   * - conversion constants (``make constants``, tt, front end and bias schematics)
+     - a0 = −291.17, a1 = 698.15, a2 = −56.38; fit residual 0.14 C
+
+.. figure:: img/loop_dead_zone.png
+
+   Reading error around μ = 1/2 with and without dither, in 0.05 C steps (loop model, ``make plots``).
+
+.. figure:: img/loop_stability.png
+
+   Longest run of equal bits and peak comparator input over μ (loop model, ``make plots``).
+
+.. figure:: img/junction_voltages.png
+
+   VE1 and VE5 − VE1 of the front end at tt (schematic, the junction table of ``make constants``).
+
+.. list-table:: CPU time of each bench run
+   :header-rows: 1
+
+   * - Bench
+     - CPU per run
+     - Runs in CI
+   * - sensor (256 cycles, whole circuit)
+     - 227 to 255 s
+     - 8 (tt runs 27 C twice, once for power and once for conversion_typical)
+   * - comparator (44 transients in one ngspice session)
+     - about 17 s
+     - 6
+   * - startup (two ramps)
+     - about 4 s
+     - 6, and 6 more for the planted fault
+   * - preamp_noise
+     - under 2 s
+     - 1
+
+The bench CPU times other than the sensor's were taken with ``/usr/bin/time`` around ``signoff sim`` at ss and include signoff's own work.
 
 Not yet built
 -------------

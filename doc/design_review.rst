@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before design work by readers who had no part in it and were given only the requirements and the plan. Each fault below was shown with a failing case. The table keeps the fault, its severity, the fix now in the design and the run that covers it. A row whose cover is marked *not yet covered* belongs to a part that is not built, and the same item stands in ``signoff/pending``.
 
-Figures in the last column name the run that made them. "Model" is ``make loop`` (the loop model in ``model/loop_design.py``), "schematic" is a ``signoff`` run on the xschem netlists with estimated wire loads.
+Figures in the last column name the run that made them. "Model" is ``make loop`` (the loop model in ``model/loop_design.py``). "Schematic" is a ``signoff`` run on the xschem netlists with estimated wire loads; unless a line names another run, it is the clean-clone ``.ci/run`` whose figures stand in the README.
 
 First review
 ------------
@@ -21,7 +21,7 @@ First review
      - CR2 sampled C1 in phase A and fed C2 in phase B, so each bit reached the comparator two cycles later; at μ = 1/2 the bits ran 000000111111 with ±3.7 mV at the comparator.
      - serious
      - CR2 shares with C1 in phase B and with C2 in phase A; the comparator decides at the end of phase A and the bit steers phase B of the same cycle; the zero is the C2/CZ split of Sen's filter.
-     - Model: over μ = 0.30 to 0.60 the longest run of equal bits is at most 6 and the comparator input peaks at 3.4 mV (dither on). Schematic: ``sensor.longest_run``.
+     - Model: over μ = 0.30 to 0.60 the longest run of equal bits is at most 6 and the comparator input peaks at 3.4 mV (dither on). Schematic: ``sensor.longest_run`` is 4 to 6 in the seven corner runs.
    * - DR2
      - Switch injection left out of the model moved μ by about 0.014.
      - serious
@@ -31,17 +31,17 @@ First review
      - A DEM pointer stepping every cycle aliases with the bit pattern, so at μ = 1/2 only three of six units supply the PTAT packet.
      - serious
      - DEM advances only after a bit-0 cycle, at the start of phase A.
-     - Schematic: ``sensor.dem_states`` (six states visited) in every sensor run.
+     - Schematic: ``sensor.dem_states`` is 6 in every sensor run.
    * - DR4
      - A bit captured on the edge that resets the latch reads the reset level at ff, −40 C.
      - serious
      - An SR latch in dt_latch holds Q through the reset; dt_ctrl registers Q at CLK rise, while it is held.
-     - Schematic: ``conversion_corners`` at ff, −40 C.
+     - Schematic: ``conversion_corners`` at ff, −40 C reads −0.14 C of error.
    * - DR5
      - A comparator row taken at the end of a full tracking phase cannot be timed.
      - serious
      - ``resolve_ns`` is the shortest input-to-strobe time that decides 300 uV beyond the trip point after a 50 mV decision of the other sign, plus the latch's time to a valid Q.
-     - Schematic: comparator bench, every corner at −40 and 85 C.
+     - Schematic: comparator bench, every corner at −40 and 85 C; worst 2128 ns at ss, 85 C.
    * - DR6
      - The leaky loop locks into patterns near μ = 2/5, 3/7 and 1/2 and the reading sticks over up to 2 C.
      - fatal
@@ -51,7 +51,7 @@ First review
      - Filter capacitors never reset, so the first 28 to 61 bits after power-up were all 0.
      - serious
      - FRST holds C1, CR2, C2 and CZ of both halves at VCM during reset and the first cycle after START.
-     - Schematic, tt, 27 C (``make filter-start``): with C1, CR2, C2 and CZ started at VSS the 256-cycle reading error is −0.11 C, started at VDD +0.36 C, both within the conversion_typical limits of ±5 C.
+     - Schematic, tt, 27 C (``make filter-start``): with C1, CR2, C2 and CZ started at VSS the 256-cycle reading error is −0.11 C, started at VDD +0.36 C, against −0.11 C from reset, all within the conversion_typical limits of ±5 C.
    * - DR8
      - pnp IS mismatch of the small device came to about 1.8 C trimmed at the worst seed.
      - serious
@@ -66,12 +66,12 @@ First review
      - CI time and reltol: at reltol 1e-3 a 0.4 V node carries more tolerance than the 0.3 mV step.
      - serious
      - reltol = 1e-4 in every run; searches in one ngspice session; CPU per bench recorded.
-     - CPU per bench in the datasheet; CI wall time in the README.
+     - CPU per bench in the datasheet (227 to 255 s for a 256-cycle whole-circuit run); CI wall time in the README (about 9 minutes on 8 cores).
    * - DR11
      - The preamplifier's output common mode is PTAT and cannot hold 0.30 to 0.45 V.
      - minor
      - Window 0.29 to 0.46 V, pair VSD checked at 0.46 V.
-     - Schematic: ``preamp_noise`` prints the output common mode, pair VSD and tail VDS at ss, 85 C; the same deck at ff, 85 C is recorded in the datasheet.
+     - Schematic: ``preamp_noise`` prints the output common mode, pair VSD and tail VDS; at ss, 85 C they are 0.461 V, 0.509 V and 0.650 V, and at ff, 85 C (recorded in the datasheet) 0.461 V, 0.435 V and 1.084 V.
    * - DR12
      - A 20-bit accumulator gives the same code as a 21-bit one for streams with μ below 0.6.
      - serious
@@ -81,7 +81,7 @@ First review
      - With the bridge defaults a clock edge passes through x and clocks the Verilog twice.
      - minor
      - Every bridge into d_cosim switches at VDD/2.
-     - Schematic: ``sensor.dem_faults`` counts every cycle in which DEM did not move exactly one place after a bit 0, or moved after a bit 1.
+     - Schematic: ``sensor.dem_faults`` counts every cycle in which DEM did not move exactly one place after a bit 0, or moved after a bit 1; it is 0 in every sensor run.
 
 Second review
 -------------
@@ -109,7 +109,7 @@ Second review
      - A bit register clocked by the CLK fall captures the previous Q, so each decision would steer the next cycle's phase B and the loop would have two cycles of delay.
      - serious
      - SELP and SELN are combinational from the held Q and valid before PB; only BS, DEM and the dither are registered, at CLK rise.
-     - Schematic: ``sensor.select_faults`` counts cycles whose phase-B select line is not that cycle's own decision.
+     - Schematic: ``sensor.select_faults`` counts cycles whose phase-B select line is not that cycle's own decision; it is 0 in every sensor run.
    * - R2-4
      - START during a conversion resets the modulator while the decimator carries on, and a START held high holds FRST.
      - serious

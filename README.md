@@ -17,9 +17,21 @@ and the temperature is read as T = a0 + a1·μ + a2·μ². All loop gain sits in
 
 ## Results
 
-Figures from the CI run of `.ci/run` described below; "schematic" means the xschem netlists with estimated wire loads, simulated by `signoff`. No block is drawn yet, so no figure is extracted, and the model of errors and noise is not built yet.
+Figures from one run of `.ci/run` on a clean clone of this revision with an empty HOME. "Schematic" means the xschem netlists with estimated wire loads, simulated by `signoff`. No block is drawn yet, so no figure is extracted, and the model of errors and noise is not built yet.
 
-RESULTS_TABLE
+| Row | Limit | Result | Where | Source |
+|---|---|---|---|---|
+| conversion_typical: reading error, 256 cycles, untrimmed | ±5 C | −0.136 to +0.056 C | tt at −40, 27, 85 C | schematic, sensor bench |
+| conversion_corners: reading error, 256 cycles, untrimmed | ±10 C | −0.603 to +0.288 C (worst ss, 85 C) | tt, ss, ff at −40 and 85 C | schematic, sensor bench |
+| power | at most 23 uW | 14.87 uW | tt, 27 C, 1.8 V | schematic, sensor bench |
+| comparator_resolve | at most 5000 ns | 2128 ns (worst ss, 85 C) | tt, ss, ff at −40 and 85 C | schematic (the row asks for extracted; the core is not drawn) |
+| preamp_noise | at most 60 uV rms | 22.9 uV rms (.noise estimate) | ss, 85 C | schematic |
+| startup | at most 50 us | 19.1 us (worst ss, −40 C) | tt, ss, ff at −40 and 85 C | schematic |
+| trimmed_error, untrimmed_error, resolution | 2.5 C, 5 C, 0.15 C rms | not measured: the model is not built | | pending |
+| model_agreement | 0.01 | not measured: the agreement bench is not built | | pending |
+| logic_bench, logic_reset, logic_setup_slack, logic_hold_slack, logic_routed | | not measured: dt_decim and the flow are not built | | pending |
+
+Every sensor run also reported six DEM states visited, no DEM fault, no select-line fault and a longest run of equal bits of 4 to 6. The planted fault (the bias start-up branch disconnected) failed the startup row, as it must. The run took about 9 minutes of wall time on 8 cores, and each 256-cycle whole-circuit transient took 227 to 255 CPU seconds. The last line was SIGNOFF OPEN: everything that failed stands in `signoff/pending`.
 
 ## Quick start
 
