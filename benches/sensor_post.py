@@ -56,6 +56,7 @@ def cycle_table(table, vdd, offset):
     levels = {name: sample(table["time"], table[name], at, vdd / 2)
               for name in ["bs", "frst", "swap"] + DEM_BITS}
     levels["dem"] = np.stack([levels[name] for name in DEM_BITS], axis=1)
+    levels["edges"] = edges[:at.size]
     return levels
 
 
@@ -118,8 +119,7 @@ def main():
     first, bits = conversion_bits(levels)
     if "seln" not in table:
         raise KeyError("signal seln is missing")
-    edges = rising_edges(table["time"], table["clk"], vdd / 2)
-    phase_b = sample(table["time"], table["seln"], edges + 7.5e-6, vdd / 2)
+    phase_b = sample(table["time"], table["seln"], levels["edges"] + 7.5e-6, vdd / 2)
     mu = weighted_mean(bits)
     temp_read = reading(mu, load_constants(ROOT / "model" / "constants.json"))
     dem_faults, dem_states = dem_check(levels, first, bits)
