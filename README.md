@@ -50,7 +50,7 @@ On a machine with the kit in `$PDK_ROOT` (sky130A), ngspice 45 with d_cosim, xsc
 | netlist/ | hand-written SPICE above the leaves: deltatherm, the logic's d_cosim wrapper with its drivers, estimated wire loads |
 | rtl/ | dt_ctrl, the loop logic |
 | benches/ | ngspice decks and command benches, with their post-processing |
-| model/ | loop design (`make loop`), conversion constants (`make constants`, generated), plots (`make plots`, generated) |
+| model/ | loop design (`make loop`), conversion constants (`make constants`, generated), plots in doc/img (`make plots`, generated; needs matplotlib) |
 | signoff/ | the configuration, the locked limits and the pending list |
 | tests/ | pytest tests of the measurement code, the Icarus bench of dt_ctrl, planted faults, inputs |
 | doc/ | datasheet, design review, design notes |
