@@ -139,7 +139,7 @@ All figures below are schematic (xschem netlists with the estimated wire loads o
      - −0.14 C
      - 11.94 uW
      - 5
-     - 253 s
+     - 284 s
    * - tt, 1.8 V
      - 27 C
      - 0.47369
@@ -147,7 +147,7 @@ All figures below are schematic (xschem netlists with the estimated wire loads o
      - −0.11 C
      - 14.87 uW
      - 4
-     - 233 s
+     - 276 s
    * - tt, 1.8 V
      - 85 C
      - 0.56464
@@ -155,7 +155,7 @@ All figures below are schematic (xschem netlists with the estimated wire loads o
      - +0.06 C
      - 17.36 uW
      - 5
-     - 240 s
+     - 277 s
    * - ss, 1.62 V
      - −40 C
      - 0.37091
@@ -163,7 +163,7 @@ All figures below are schematic (xschem netlists with the estimated wire loads o
      - +0.03 C
      - 9.63 uW
      - 6
-     - 243 s
+     - 280 s
    * - ss, 1.62 V
      - 85 C
      - 0.56360
@@ -171,7 +171,7 @@ All figures below are schematic (xschem netlists with the estimated wire loads o
      - −0.60 C
      - 13.95 uW
      - 5
-     - 227 s
+     - 267 s
    * - ff, 1.98 V
      - −40 C
      - 0.37067
@@ -179,7 +179,7 @@ All figures below are schematic (xschem netlists with the estimated wire loads o
      - −0.14 C
      - 15.11 uW
      - 5
-     - 255 s
+     - 306 s
    * - ff, 1.98 V
      - 85 C
      - 0.56500
@@ -187,9 +187,9 @@ All figures below are schematic (xschem netlists with the estimated wire loads o
      - +0.29 C
      - 23.55 uW
      - 5
-     - 238 s
+     - 280 s
 
-In every run the DEM word visited all six states, moved exactly one place after every bit-0 cycle and never after a bit 1 (``dem_faults`` = 0), and every phase B was steered by the decision of its own cycle (``select_faults`` = 0). Power at ff, 85 C and 1.98 V is above 23 uW; the power row is stated at tt, 27 C, 1.8 V only. With the filter's capacitors started at VSS and at VDD (``make filter-start``, tt, 27 C, on this revision) the readings were 26.89 C and 27.36 C, against 26.89 C from reset.
+The CPU column is ngspice's analysis time with eight runs sharing the 8 cores of the CI machine; the same tt, 27 C deck alone took 222 s. In every run the DEM word visited all six states, moved exactly one place after every bit-0 cycle and never after a bit 1 (``dem_faults`` = 0), and every phase B was steered by the decision of its own cycle (``select_faults`` = 0). Power at ff, 85 C and 1.98 V is above 23 uW; the power row is stated at tt, 27 C, 1.8 V only. With the filter's capacitors started at VSS and at VDD (``make filter-start``, tt, 27 C, on this revision) the readings were 26.89 C and 27.36 C, against 26.89 C from reset.
 
 .. list-table:: Comparator (comparator bench, input from 107 Cu of MIM through kit switches)
    :header-rows: 1
@@ -306,7 +306,7 @@ With the 1 ms ramp the bias current is already within 1 % when the ramp ends. Th
      - CPU per run
      - Runs in CI
    * - sensor (256 cycles, whole circuit)
-     - 227 to 255 s
+     - 267 to 306 s with eight runs sharing 8 cores, 222 s alone
      - 8 (tt runs 27 C twice, once for power and once for conversion_typical)
    * - comparator (44 transients in one ngspice session)
      - about 17 s

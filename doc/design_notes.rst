@@ -115,7 +115,7 @@ Bracketed node names in .control
    Cause: ngspice reads ``v(xdut.dem[0])`` inside .control as an index into a vector, so the sensor deck could not save the DEM lines. Fix: the top level names them DEM0 to DEM5; the leaves keep their bracketed port names.
 
 Whole-circuit run over its CPU budget
-   Cause: the first cut of the whole circuit took 7 to 9.5 CPU minutes for 256 cycles. The front end had 99 MOS devices (a transmission-gate XOR and a driver pair for every unit), and the clock generator and the logic's drivers took about a third of every cycle's Newton iterations. Fix: a front end of 39 devices whose steering switches take DEM directly, a clock generator of 28 devices and single-inverter drivers, and a charge tolerance of 0.1 fC; a 256-cycle run then takes 4.4 to 4.7 CPU minutes.
+   Cause: the first cut of the whole circuit took 7 to 9.5 CPU minutes for 256 cycles. The front end had 99 MOS devices (a transmission-gate XOR and a driver pair for every unit), and the clock generator and the logic's drivers took about a third of every cycle's Newton iterations. Fix: a front end of 39 devices whose steering switches take DEM directly, a clock generator of 28 devices and single-inverter drivers, and a charge tolerance of 0.1 fC; a 256-cycle run then takes 222 CPU seconds alone, and up to 306 s when eight runs share the machine.
 
 Time reversal in the Icarus shim
    Cause: when ngspice rejects a time step after d_cosim has advanced the logic, the Icarus shim prints an error if the step goes back by more than one tick of the Verilog time precision. With a 1 ps precision three of ten sensor runs reported such a step of about 50 ps, and each such run is void. Fix: dt_ctrl has a 1 ns time precision; it has no delays, so its behaviour is unchanged.

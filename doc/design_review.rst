@@ -66,7 +66,7 @@ First review
      - CI time and reltol: at reltol 1e-3 a 0.4 V node carries more tolerance than the 0.3 mV step.
      - serious
      - reltol = 1e-4 in every run; searches in one ngspice session; CPU per bench recorded.
-     - CPU per bench in the datasheet (227 to 255 s for a 256-cycle whole-circuit run); CI wall time in the README (about 9 minutes on 8 cores).
+     - CPU per bench in the datasheet (222 s for a 256-cycle whole-circuit run alone, up to 306 s with eight sharing the machine); CI wall time in the README (about 10 minutes on 8 cores).
    * - DR11
      - The preamplifier's output common mode is PTAT and cannot hold 0.30 to 0.45 V.
      - minor

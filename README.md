@@ -31,7 +31,7 @@ Figures from one run of `.ci/run` on a clean clone of this revision with an empt
 | model_agreement | 0.01 | not measured: the agreement bench is not built | | pending |
 | logic_bench, logic_reset, logic_setup_slack, logic_hold_slack, logic_routed | | not measured: dt_decim and the flow are not built | | pending |
 
-Every sensor run also reported six DEM states visited, no DEM fault, no select-line fault and a longest run of equal bits of 4 to 6. The planted fault (the bias start-up branch disconnected) failed the startup row, as it must. The run took about 9 minutes of wall time on 8 cores, and each 256-cycle whole-circuit transient took 227 to 255 CPU seconds. The last line was SIGNOFF OPEN: everything that failed stands in `signoff/pending`.
+Every sensor run also reported six DEM states visited, no DEM fault, no select-line fault and a longest run of equal bits of 4 to 6. The planted fault (the bias start-up branch disconnected) failed the startup row, as it must. The run took about 10 minutes of wall time on 8 cores. Each 256-cycle whole-circuit transient took 267 to 306 CPU seconds there, with eight of them sharing the machine; the same deck run alone took 222 CPU seconds. The last line was SIGNOFF OPEN: everything that failed stands in `signoff/pending`.
 
 ## Quick start
 
