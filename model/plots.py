@@ -4,7 +4,7 @@ from pathlib import Path
 import matplotlib
 import numpy as np
 
-from loop_design import lfsr, reading, stability_sweep, temperature_for_mu
+from loop_design import dead_zone_sweep, lfsr, stability_sweep, temperature_for_mu
 from loopfilter import LoopFilter
 
 matplotlib.use("Agg")
@@ -16,10 +16,9 @@ OUT = ROOT / "doc" / "img"
 
 def dead_zone_plot(filt, dither):
     centre = float(temperature_for_mu(0.5))
-    temps = centre + np.arange(-1.0, 1.025, 0.05)
     figure, axes = plt.subplots(figsize=(5, 3), dpi=100)
     for label, sequence in (("dither on", dither), ("dither off", None)):
-        readings = np.array([reading(filt, t, 2048, sequence) for t in temps])
+        temps, readings = dead_zone_sweep(filt, 0.5, sequence)
         axes.plot(temps - centre, readings - temps - np.mean(readings - temps), ".-", label=label)
     axes.set_xlabel("temperature from the mu = 1/2 point (C)")
     axes.set_ylabel("reading error, mean removed (C)")
