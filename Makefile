@@ -3,7 +3,7 @@ LEAVES := dt_bias dt_frontend dt_loopfilter dt_preamp dt_latch dt_clkgen
 NETLISTS := $(LEAVES:%=build/%.spice)
 PYTHON ?= python3
 
-.PHONY: all netlist rtl test loop constants sensor filter-start plots clean
+.PHONY: all netlist rtl layout test loop constants sensor filter-start plots clean
 
 all: netlist rtl
 
@@ -16,6 +16,11 @@ build/%.spice: xschem/%.sch | build
 	@test -s $@
 
 rtl: build/dt_ctrl
+
+# the drawn core: dt_preamp, dt_latch and dt_loopfilter into build/gds
+layout: | build
+	mkdir -p build/gds
+	cd build && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../layout/core.tcl
 
 build/dt_ctrl: rtl/dt_ctrl.sv | build
 	iverilog -g2012 -o $@ $<
