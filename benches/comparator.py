@@ -9,23 +9,17 @@ import numpy as np
 VCM = 0.4
 C2_UNITS = 107
 PERIOD = 10e-6
-FIRST_FALL = 0.5e-6
-TRIP_SPAN = 20e-3
-TRIP_STEPS = 14
+FIRST_FALL = 1e-6
+TRIP_SPAN = 10e-3
+TRIP_STEPS = 12
 PRIOR = 50e-3
 OVERDRIVE = 300e-6
-DELTA_LOW = 0.0
+DELTA_LOW = 20e-9
 DELTA_HIGH = 4.8e-6
 DELTA_STEPS = 12
 WINDOW = 100e-9
+CLOCK_EDGE = 5e-9
 MAX_LINES = 100000
-
-# interface timing, seconds after the clock edge
-STROBE_DELAY = 10e-9
-PHASE_A_OFF = 20e-9
-PHASE_B_ON = 150e-9
-PHASE_A_ON = 100e-9
-EDGE = 1e-9
 
 FAILURE = re.compile(r"^\s*((error|fatal)\b|.*error:)|simulation\(s\) aborted|timestep too small|no such command|"
                      r"not available or has zero length|unable to open|cannot open|undefined parameter|singular matrix",
@@ -37,41 +31,34 @@ class BenchError(Exception):
 
 
 def timing(delta):
-    """Edge times of one run: a decision at the end of phase A, phase B, then the step and a strobe delta later."""
+    """Clock edges of one run: phase A ends in a first decision, then phase B, then a phase A of length delta."""
     second_rise = FIRST_FALL + PERIOD / 2
-    step = second_rise + PHASE_A_ON
     return {
-        "strobe_up": FIRST_FALL + STROBE_DELAY,
-        "phase_a_down": FIRST_FALL + PHASE_A_OFF,
-        "equalise_up": FIRST_FALL + PHASE_B_ON,
+        "first_fall": FIRST_FALL,
         "change": FIRST_FALL + PERIOD / 4,
-        "strobe_down": second_rise + STROBE_DELAY,
-        "equalise_down": second_rise + STROBE_DELAY,
-        "step": step,
-        "strobe_again": step + delta,
+        "second_rise": second_rise,
+        "second_fall": second_rise + delta,
     }
 
 
-def pwl(levels, edges):
+def pwl(levels, edges, edge=CLOCK_EDGE):
     """PWL text for a source that starts at levels[0] and moves to levels[i + 1] at the parameter edges[i]."""
     points = [f"0 {levels[0]}"]
     for name, before, after in zip(edges, levels, levels[1:]):
         points.append(f"{{{name}}} {before}")
-        points.append(f"{{{name}+{EDGE:g}}} {after}")
+        points.append(f"{{{name}+{edge:g}}} {after}")
     return "PWL(" + " ".join(points) + ")"
 
 
-def deck(header, netlist):
-    # sources drive kit inverters, so each PWL carries the complement of its signal
-    strobe = pwl(["{vdd}", 0, "{vdd}", 0], ["strobe_up", "strobe_down", "strobe_again"])
-    equalise = pwl(["{vdd}", 0, "{vdd}"], ["equalise_up", "equalise_down"])
-    phase_a = pwl([0, "{vdd}", 0], ["phase_a_down", "step"])
-    source_p = pwl(["{vcm+first/2}", "{vcm+second/2}"], ["change"])
-    source_n = pwl(["{vcm-first/2}", "{vcm-second/2}"], ["change"])
-    params = " ".join(f"{name}={value:.6e}" for name, value in timing(0.0).items())
+def deck(header, netlist, wireloads):
+    clock = pwl(["{vdd}", 0, "{vdd}", 0], ["first_fall", "second_rise", "second_fall"])
+    source_p = pwl(["{vcm+first/2}", "{vcm+second/2}"], ["change"], 1e-9)
+    source_n = pwl(["{vcm-first/2}", "{vcm-second/2}"], ["change"], 1e-9)
+    params = " ".join(f"{name}={value:.6e}" for name, value in timing(DELTA_HIGH).items())
     return f"""comparator resolve bench
 .include {header}
 .include {netlist}
+.include {wireloads}
 .param vcm={VCM} c2_units={C2_UNITS} first=0 second=0 {params}
 
 VDD vdd 0 {{vdd}}
@@ -79,33 +66,39 @@ VSS vss 0 0
 
 * bias from the bias block itself
 XBIAS vdd vss pbias nbias vcm_bias dt_bias
+XWLBIAS vss pbias nbias vcm_bias wl_dt_bias
 
-* phases through kit inverters
-VSTROBE strobe_in vss {strobe}
-VEQUALISE equalise_in vss {equalise}
-VPHASEA phase_a_in vss {phase_a}
-{inverter("strobe")}
-{inverter("equalise")}
-{inverter("phase_a")}
+* phases from the clock generator, its clock through a kit resistor as in the sensor bench
+VCLK clk_drive vss {clock}
+XRCLK clk_drive clk vss sky130_fd_pr__res_high_po_0p35 l=10.8
+XCLKGEN vdd vss clk pa pae pb pbe strobe equalise dt_clkgen
+XWLCLKGEN vss clk wl_dt_clkgen
 
-* inputs: bench sources through kit resistors and switches onto C2
+* the loop filter as the load on the phases, held in reset
+VVE1 ve1 vss 0.65
+VVE5 ve5 vss 0.69
+XLOAD vdd vss vcm_bias ve1 ve5 pa pae pb pbe vss vss vss vdd load_p load_n dt_loopfilter
+XWLLOAD vss pa pae pb pbe vss vss vss vdd load_p load_n wl_dt_loopfilter
+
+* inputs: bench sources through kit resistors and switches onto C2, the switches closed by PAE like CR2
 VSRCP srcp vss {source_p}
 VSRCN srcn vss {source_n}
 XRP srcp swp vss sky130_fd_pr__res_high_po W=1 L=6 mult=1 m=1
 XRN srcn swn vss sky130_fd_pr__res_high_po W=1 L=6 mult=1 m=1
-XSP inp phase_a swp vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSN inn phase_a swn vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XC2P inp vss sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF={{c2_units}} m={{c2_units}}
-XC2N inn vss sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF={{c2_units}} m={{c2_units}}
+XSP inp pae swp vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSN inn pae swn vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XC2P inp vss sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 m={{c2_units}}
+XC2N inn vss sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 m={{c2_units}}
 
 XPRE vdd vss pbias inp inn equalise outp outn dt_preamp
+XWLPRE vss equalise outp outn wl_dt_preamp
 XLAT vdd vss outp outn strobe q qb dt_latch
+XWLLAT vss strobe q qb wl_dt_latch
 
-* Q into the logic: a bridge and an estimated 10 fF of wire
+* Q into the logic: a bridge and the logic's input pin
 AQ [q] [q_digital] bridge
 .model bridge adc_bridge(in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=1e-12 fall_delay=1e-12)
-XWQ q vss sky130_fd_pr__cap_mim_m3_1 W=2.1 L=2.1 MF=1 m=1
-XWQB qb vss sky130_fd_pr__cap_mim_m3_1 W=2.1 L=2.1 MF=1 m=1
+XCQ q vss sky130_fd_pr__cap_mim_m3_1 W=1 L=1 m=1
 .nodeset v(q)=0 v(qb)={{vdd}} v(outp)=0.38 v(outn)=0.38
 
 .control
@@ -115,11 +108,6 @@ set wr_vecnames
 .endc
 .end
 """
-
-
-def inverter(name):
-    return (f"XI{name}p {name} {name}_in vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58\n"
-            f"XI{name}n {name} {name}_in vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58")
 
 
 class Session:
@@ -237,21 +225,20 @@ class Comparator:
         self.session, self.folder, self.vdd, self.runs = session, Path(folder), vdd, 0
 
     def run(self, first, second, delta, stop):
-        """One transient; returns the waveforms of the phase-A switch gate, STROBE and Q."""
+        """One transient; returns the waveforms of PAE, STROBE and Q."""
         self.runs += 1
         path = self.folder / "waves.txt"
         path.unlink(missing_ok=True)
         self.session.command(f"alterparam first={first:.9e}\nalterparam second={second:.9e}\n"
-                             f"alterparam strobe_again={timing(delta)['strobe_again']:.9e}\nreset")
-        self.session.command(f"destroy all\ntran 2n {stop:.9e} 0 10n\nwrdata {path} v(phase_a) v(strobe) v(q)")
+                             f"alterparam second_fall={timing(delta)['second_fall']:.9e}\nreset")
+        self.session.command(f"destroy all\ntran 2n {stop:.9e} 0 10n\nwrdata {path} v(pae) v(strobe) v(q)")
         wave = read_waveforms(path)
         if wave["time"][-1] < stop * (1 - 1e-6):
             raise BenchError(f"run {self.runs} ended at {wave['time'][-1]:.4g} s, not {stop:.4g} s")
         return wave
 
     def first_decision(self, difference):
-        edges = timing(0.0)
-        wave = self.run(difference, difference, DELTA_HIGH, edges["strobe_up"] + WINDOW)
+        wave = self.run(difference, difference, DELTA_HIGH, FIRST_FALL + WINDOW)
         return level_at(wave["time"], wave["v(q)"], wave["time"][-1], self.vdd)
 
     def trip(self):
@@ -259,18 +246,18 @@ class Comparator:
         return (low + high) / 2
 
     def resolve(self, trip, sign):
-        """Shortest step-to-valid-Q time for trip + sign * OVERDRIVE after a decision at trip - sign * PRIOR."""
+        """Shortest PAE-to-valid-Q time for trip + sign * OVERDRIVE after a decision at trip - sign * PRIOR."""
         expected, latch = (1 if sign > 0 else 0), {}
 
         def correct(delta):
             edges = timing(delta)
-            wave = self.run(trip - sign * PRIOR, trip + sign * OVERDRIVE, delta, edges["strobe_again"] + WINDOW)
+            wave = self.run(trip - sign * PRIOR, trip + sign * OVERDRIVE, delta, edges["second_fall"] + WINDOW)
             time, q = wave["time"], wave["v(q)"]
-            if level_at(time, q, edges["step"], self.vdd) != 1 - expected:
+            if level_at(time, q, edges["second_rise"], self.vdd) != 1 - expected:
                 raise BenchError(f"the {PRIOR * 1e3:.0f} mV decision before the step is wrong")
             if level_at(time, q, time[-1], self.vdd, allow_middle=True) != expected:
                 return False
-            step = crossing(time, wave["v(phase_a)"], self.vdd / 2, True, edges["step"] - 10 * EDGE)
+            step = crossing(time, wave["v(pae)"], self.vdd / 2, True, edges["second_rise"])
             strobe = crossing(time, wave["v(strobe)"], self.vdd / 2, True, step)
             valid = crossing(time, q, self.vdd / 2, expected == 1, strobe)
             latch[delta] = (strobe - step, valid - strobe)
@@ -287,8 +274,9 @@ def main():
     if missing:
         raise BenchError("not set: " + " ".join(f"SIGNOFF_{name}" for name in missing))
     folder = Path(environment["DIR"])
+    wireloads = Path(__file__).resolve().parent.parent / "netlist" / "wireloads.spice"
     deck_path = folder / "comparator.sp"
-    deck_path.write_text(deck(environment["HEADER"], environment["NETLIST"]))
+    deck_path.write_text(deck(environment["HEADER"], environment["NETLIST"], wireloads))
     session = Session(deck_path, folder / "comparator.log")
     try:
         bench = Comparator(session, folder, float(environment["VDD"]))

@@ -9,10 +9,11 @@
 .option klu chgtol=1e-13
 
 * supply, clock and reset through real source impedance
+* RST_N starts high and falls at 1 us, so the asynchronous reset sees an edge as on a chip
 vdd vdd 0 {vdd}
 vclk clk_drive 0 pulse(0 {vdd} 2.5u 5n 5n 4.995u 10u)
 xrclk clk_drive clk 0 sky130_fd_pr__res_high_po_0p35 l=10.8
-vrst rst_drive 0 pwl(0 0 17.5u 0 17.505u {vdd})
+vrst rst_drive 0 pwl(0 {vdd} 1u {vdd} 1.005u 0 17.5u 0 17.505u {vdd})
 xrrst rst_drive rst_n 0 sky130_fd_pr__res_high_po_0p35 l=10.8
 xrstart start 0 0 sky130_fd_pr__res_high_po_0p35 l=10.8
 

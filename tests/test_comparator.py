@@ -77,16 +77,16 @@ def test_worst_picks_the_larger_in_either_order():
 
 def test_waveform_file_is_read_by_name():
     wave = comparator.read_waveforms(CASES / "comparator_waves.txt")
-    assert sorted(wave) == ["time", "v(phase_a)", "v(q)", "v(strobe)"]
+    assert sorted(wave) == ["time", "v(pae)", "v(q)", "v(strobe)"]
     assert comparator.crossing(wave["time"], wave["v(q)"], 0.9, True) == pytest.approx(2.5e-9)
 
 
 @pytest.mark.parametrize("text", [
     "",
     "0 0 0 0\n1e-9 0.0 0.0 0.0\n2e-9 1.8 1.8 1.8\n3e-9 1.8 1.8 1.8\n4e-9 1.8 1.8 1.8\n",
-    "time v(phase_a) v(strobe) v(q)\n0 0 0 0\n1e-9 1.8 x 0\n2e-9 1.8 1.8 1.8\n",
-    "time v(phase_a) v(strobe) v(q)\n0 0 0 0\n1e-9 1.8 1.8\n2e-9 1.8 1.8 1.8\n",
-    "time v(phase_a) v(strobe) v(q)\n0 0 0 0\n2e-9 1.8 1.8 0\n1e-9 1.8 1.8 1.8\n",
+    "time v(pae) v(strobe) v(q)\n0 0 0 0\n1e-9 1.8 x 0\n2e-9 1.8 1.8 1.8\n",
+    "time v(pae) v(strobe) v(q)\n0 0 0 0\n1e-9 1.8 1.8\n2e-9 1.8 1.8 1.8\n",
+    "time v(pae) v(strobe) v(q)\n0 0 0 0\n2e-9 1.8 1.8 0\n1e-9 1.8 1.8 1.8\n",
 ])
 def test_garbled_waveform_file_fails(tmp_path, text):
     path = tmp_path / "waves.txt"
@@ -122,7 +122,9 @@ def test_missing_environment_exits_non_zero():
 # the searches on a model comparator
 
 class ModelComparator(comparator.Comparator):
-    """Decides like a comparator with a trip point, a settling time and a fixed latch delay."""
+    """Decides like a comparator with a trip point, a settling time and a fixed latch delay.
+
+    PAE rises 60 ns after the clock and STROBE 4 ns after it falls, as a clock generator would give them."""
 
     def __init__(self, trip, settle, latch, forgetful=False):
         super().__init__(session=None, folder=".", vdd=1.8)
@@ -136,15 +138,17 @@ class ModelComparator(comparator.Comparator):
         def step_at(moment, high=True):
             return np.clip((time - moment) / 1e-9, 0.0, 1.0) * 1.8 if high else 1.8 - step_at(moment)
 
+        step = edges["second_rise"] + 60e-9
+        strobe_again = edges["second_fall"] + 4e-9
         first_bit = (first > self.trip_point) != self.forgetful
         q = np.full_like(time, 1.8 if first_bit else 0.0)
-        if stop > edges["strobe_again"]:
-            second_bit = second > self.trip_point if delta >= self.settle else first_bit
+        if stop > strobe_again:
+            second_bit = second > self.trip_point if strobe_again - step >= self.settle else first_bit
             if second_bit != first_bit:
-                q = step_at(edges["strobe_again"] + self.latch, second_bit)
-        phase_a = step_at(edges["step"])
-        strobe = step_at(edges["strobe_again"])
-        return {"time": time, "v(phase_a)": phase_a, "v(strobe)": strobe, "v(q)": q}
+                q = step_at(strobe_again + self.latch, second_bit)
+        pae = step_at(step)
+        strobe = step_at(strobe_again)
+        return {"time": time, "v(pae)": pae, "v(strobe)": strobe, "v(q)": q}
 
 
 def test_trip_search_on_a_model():

@@ -1,8 +1,11 @@
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+from loop_design import lfsr  # noqa: E402
 TOTALS = re.compile(r"^(\d+) passed, (\d+) failed$", re.M)
 
 
@@ -26,3 +29,16 @@ def test_dt_ctrl_bench(tmp_path):
     passed, failed = map(int, totals[0])
     assert failed == 0
     assert passed > 0
+
+
+def test_model_dither_is_the_logic_dither(tmp_path):
+    binary = tmp_path / "dither_tb"
+    subprocess.run(
+        ["iverilog", "-g2012", "-o", str(binary), str(ROOT / "tests/dt_ctrl_dither_tb.sv"), str(ROOT / "rtl/dt_ctrl.sv")],
+        check=True, capture_output=True, text=True, timeout=120)
+    result = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True, timeout=120)
+    found = re.findall(r"^dither = ([01x]+)$", result.stdout, re.M)
+    assert result.returncode == 0 and len(found) == 1, result.stdout[-2000:]
+    logic = [int(level) for level in found[0]]
+    assert len(logic) == 200
+    assert logic == list(lfsr(200))

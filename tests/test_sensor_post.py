@@ -44,6 +44,9 @@ def synthetic(bits, reset_cycles=3, step_dem=True, double_step_at=None):
     table["bs"] = bs[cycle_of] * VDD
     table["frst"] = frst[cycle_of] * VDD
     table["swap"] = swap[cycle_of] * VDD
+    seln = np.zeros(cycles)
+    seln[reset_cycles:reset_cycles + len(bits)] = bits
+    table["seln"] = seln[cycle_of] * VDD
     for i in range(6):
         table[f"dem{i}"] = dem[cycle_of, i] * VDD
     return table
@@ -108,6 +111,47 @@ def test_reading_sign_and_scale():
     constants = {"a0": -270.0, "a1": 600.0, "a2": 0.0}
     assert sensor_post.reading(0.5, constants) == pytest.approx(30.0)
     assert sensor_post.reading(0.6, constants) > sensor_post.reading(0.5, constants)
+
+
+def test_reading_with_the_fitted_constants():
+    constants = sensor_post.load_constants(ROOT / "model" / "constants.json")
+    residual = constants["fit_residual_c"]
+    assert 0 < residual < 0.5
+    for temp, mu in zip(constants["temps_c"], constants["mu"]):
+        assert sensor_post.reading(mu, constants) == pytest.approx(temp, abs=residual + 1e-3)
+    # the square term is worth several degrees over the range, so a2 * mu in its place shows
+    mu = 0.45
+    linear = constants["a0"] + constants["a1"] * mu + constants["a2"] * mu
+    assert abs(sensor_post.reading(mu, constants) - linear) > 5.0
+
+
+def test_main_on_a_synthetic_record(tmp_path, monkeypatch, capsys):
+    bits = np.tile([0, 1, 1, 0, 1, 0, 0], 40)[:256]
+    write_table(tmp_path / "sensor.dat", synthetic(bits))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    sensor_post.main()
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    constants = sensor_post.load_constants(ROOT / "model" / "constants.json")
+    mu = weighted_mean(bits)
+    assert float(printed["mu"]) == pytest.approx(mu, abs=1e-6)
+    assert float(printed["mu_plain"]) == pytest.approx(bits.mean(), abs=1e-6)
+    assert float(printed["temp_error_c"]) == pytest.approx(sensor_post.reading(mu, constants) - 27, abs=2e-3)
+    assert int(printed["longest_run"]) == 3
+    assert int(printed["dem_states"]) == 6
+    assert int(printed["dem_faults"]) == 0
+    assert int(printed["select_faults"]) == 0
+    assert int(printed["swap_changes"]) >= 1
+    assert np.array_equal(np.loadtxt(tmp_path / "bits.txt", dtype=int), bits)
+
+
+def test_main_without_a_record_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    with pytest.raises(FileNotFoundError):
+        sensor_post.main()
 
 
 def test_file_round_trip(tmp_path):

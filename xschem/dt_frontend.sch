@@ -238,10 +238,10 @@ C {devices/lab_pin.sym} 2970 570 0 1 {name=l339 lab=EA}
 C {devices/lab_pin.sym} 2930 600 0 0 {name=l340 lab=SWAP}
 C {devices/lab_pin.sym} 2970 630 0 1 {name=l341 lab=VE5}
 C {devices/lab_pin.sym} 2970 600 0 1 {name=l342 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 850 0 0 {name=C_VE1 model=cap_mim_m3_1 W=31 L=31 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 850 0 0 {name=C_VE1 model=cap_mim_m3_1 W=31 L=31 MF=1 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L m=@MF"}
 C {devices/lab_pin.sym} 2200 820 0 0 {name=l343 lab=VE1}
 C {devices/lab_pin.sym} 2200 880 0 0 {name=l344 lab=VSS}
 T {2 pf absorbs filter charge} 2140 900 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2450 850 0 0 {name=C_VE5 model=cap_mim_m3_1 W=31 L=31 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2450 850 0 0 {name=C_VE5 model=cap_mim_m3_1 W=31 L=31 MF=1 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L m=@MF"}
 C {devices/lab_pin.sym} 2450 820 0 0 {name=l345 lab=VE5}
 C {devices/lab_pin.sym} 2450 880 0 0 {name=l346 lab=VSS}
