@@ -2,8 +2,9 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES := dt_bias dt_frontend dt_loopfilter dt_preamp dt_latch dt_clkgen
 NETLISTS := $(LEAVES:%=build/%.spice)
 PYTHON ?= python3
+JOBS ?= 4
 
-.PHONY: all netlist rtl layout test loop constants sensor filter-start plots clean
+.PHONY: all netlist rtl layout test loop constants sensor filter-start crossings plots clean
 
 all: netlist rtl
 
@@ -46,6 +47,10 @@ sensor: all
 filter-start: all
 	signoff sim signoff/deltatherm.toml sensor_start_low --corner tt
 	signoff sim signoff/deltatherm.toml sensor_start_high --corner tt
+
+# each block's shortest bench at the crossings of the supply, temperature and passive ranges
+crossings: all
+	signoff sim benches/crossings.toml clkgen preamp_noise startup comparator sensor -j $(JOBS)
 
 build:
 	mkdir -p build

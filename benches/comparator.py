@@ -257,7 +257,12 @@ class Comparator:
                 raise BenchError(f"the {PRIOR * 1e3:.0f} mV decision before the step is wrong")
             if level_at(time, q, time[-1], self.vdd, allow_middle=True) != expected:
                 return False
-            step = crossing(time, wave["v(pae)"], self.vdd / 2, True, edges["second_rise"])
+
+            # a clock pulse too short for the clock generator gives a runt PAE, and no phase A to time
+            try:
+                step = crossing(time, wave["v(pae)"], self.vdd / 2, True, edges["second_rise"])
+            except BenchError:
+                return False
             strobe = crossing(time, wave["v(strobe)"], self.vdd / 2, True, step)
             valid = crossing(time, q, self.vdd / 2, expected == 1, strobe)
             latch[delta] = (strobe - step, valid - strobe)

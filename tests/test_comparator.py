@@ -126,9 +126,10 @@ class ModelComparator(comparator.Comparator):
 
     PAE rises 60 ns after the clock and STROBE 4 ns after it falls, as a clock generator would give them."""
 
-    def __init__(self, trip, settle, latch, forgetful=False):
+    def __init__(self, trip, settle, latch, forgetful=False, runt=0.0):
         super().__init__(session=None, folder=".", vdd=1.8)
         self.trip_point, self.settle, self.latch, self.forgetful = trip, settle, latch, forgetful
+        self.runt = runt
 
     def run(self, first, second, delta, stop):
         self.runs += 1
@@ -143,10 +144,11 @@ class ModelComparator(comparator.Comparator):
         first_bit = (first > self.trip_point) != self.forgetful
         q = np.full_like(time, 1.8 if first_bit else 0.0)
         if stop > strobe_again:
-            second_bit = second > self.trip_point if strobe_again - step >= self.settle else first_bit
+            settled = strobe_again - step >= self.settle or delta < self.runt
+            second_bit = second > self.trip_point if settled else first_bit
             if second_bit != first_bit:
                 q = step_at(strobe_again + self.latch, second_bit)
-        pae = step_at(step)
+        pae = step_at(step) if delta >= self.runt else np.minimum(step_at(step), 0.7)
         strobe = step_at(strobe_again)
         return {"time": time, "v(pae)": pae, "v(strobe)": strobe, "v(q)": q}
 
@@ -163,6 +165,13 @@ def test_resolve_search_on_a_model():
         total, latch = model.resolve(0.0, sign)
         assert latch == pytest.approx(5e-9, abs=0.1e-9)
         assert total == pytest.approx(1.3e-6 + 5e-9, abs=3e-9)
+
+
+def test_resolve_ignores_a_runt_phase():
+    # a clock pulse under 100 ns gives PAE no full edge, although the latch happens to decide right
+    model = ModelComparator(0.0, 1.3e-6, 5e-9, runt=100e-9)
+    total, _ = model.resolve(0.0, 1)
+    assert total == pytest.approx(1.3e-6 + 5e-9, abs=3e-9)
 
 
 def test_resolve_refuses_a_wrong_prior_decision():
