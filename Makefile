@@ -36,9 +36,10 @@ loop:
 constants: build/dt_bias.spice build/dt_frontend.spice
 	cd model && $(PYTHON) fit_constants.py
 
-# generated: doc/img/*.png, committed with their generator
-plots:
+# generated: doc/img/*.png, committed with their generators
+plots: layout
 	cd model && $(PYTHON) plots.py
+	$(PYTHON) layout/render.py
 
 sensor: all
 	signoff sim signoff/deltatherm.toml sensor --corner tt
