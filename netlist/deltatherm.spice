@@ -5,7 +5,7 @@
 + CODE[9] CODE[8] CODE[7] CODE[6] CODE[5] CODE[4] CODE[3] CODE[2] CODE[1] CODE[0] BUSY DONE
 
 * analog blocks
-xbias VDD VSS PBIAS NBIAS VCM dt_bias
+xbias VDD VSS PBIAS VCM dt_bias
 xfrontend VDD VSS PBIAS DEM5 DEM4 DEM3 DEM2 DEM1 DEM0 SWAP VE1 VE5 dt_frontend
 xloopfilter VDD VSS VCM VE1 VE5 PA PAE PB PBE SELP SELN DITHER FRST V2P V2N dt_loopfilter
 xpreamp VDD VSS PBIAS V2P V2N EQ OUTP OUTN dt_preamp
@@ -17,7 +17,7 @@ xctrl VDD VSS CLK RST_N START Q SELP SELN DEM5 DEM4 DEM3 DEM2 DEM1 DEM0 SWAP DIT
 + dt_ctrl_analog
 
 * wire loads
-xwl_bias VSS PBIAS NBIAS VCM wl_dt_bias
+xwl_bias VSS PBIAS VCM wl_dt_bias
 xwl_frontend VSS DEM5 DEM4 DEM3 DEM2 DEM1 DEM0 SWAP VE1 VE5 wl_dt_frontend
 xwl_loopfilter VSS PA PAE PB PBE SELP SELN DITHER FRST V2P V2N wl_dt_loopfilter
 xwl_preamp VSS EQ OUTP OUTN wl_dt_preamp

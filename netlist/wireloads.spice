@@ -1,9 +1,8 @@
 * estimated wire loads, one subcircuit for each leaf, on the nets that leave it
 * figures are route-length estimates for a 300 um x 250 um macro at about 0.1 fF/um to substrate
 
-.subckt wl_dt_bias VSS PBIAS NBIAS VCM
+.subckt wl_dt_bias VSS PBIAS VCM
 cpbias PBIAS VSS 25f
-cnbias NBIAS VSS 10f
 cvcm VCM VSS 40f
 .ends
 
