@@ -1,14 +1,18 @@
 deltatherm startup: bias current after supply ramps from 0 V and after supply dips
 .include $ROOT/netlist/wireloads.spice
 
-* loop design units held at vcm while frst is high
+* vcm load from the loop design, per half
 .param cu = 50f
 .param c1 = {100 * cu}
 .param cr2 = {6 * cu}
 .param c2 = {100 * cu}
 .param cz = {40 * cu}
 .param dither = {1 * cu}
-.param array = {15 * cu}
+
+* sampling array top plates through their reset switches
+.param array = {(14 + 1) * cu}
+
+* both halves while frst is high
 .param vcm_load = {2 * (c1 + cr2 + c2 + cz + dither + array)}
 .param vcm_side = {sqrt(vcm_load / 2e-15)}
 
@@ -81,6 +85,9 @@ let settle_first = 190u
 let fall_now = 1u
 let hold_now = 30u
 let back_now = 10u
+alterparam fall = $&fall_now
+alterparam hold = $&hold_now
+alterparam back = $&back_now
 let settle = vector(runs - 1)
 let branch = vector(runs - 1)
 let vcm_settle = vector(runs - 1)
@@ -92,7 +99,8 @@ let unit_high = 0
 * The settled time is the last sample outside 1 % of the final unit current, counted from the
 * end of the run's last ramp. A unit current still moving at the end of the window, under a
 * quarter of its nominal 0.4 uA there (a dead core), or away from its level before a dip by
-* more than 1 % counts as not settled, and the window length is printed as the time.
+* more than 1 % counts as not settled, and the window length is printed as the time. VCM is
+* timed the same way to within 4 mV, and a VCM left under 0.2 V counts as not settled.
 let run = 0
 while run < runs
   let ramp_now = 10u
@@ -166,6 +174,9 @@ while run < runs
     let vcm_settled = vecmax(time * common_off) - done
     if vcm_settled < 0
       let vcm_settled = 0
+    end
+    if common[last] < 0.2
+      let vcm_settled = window
     end
     let vcm_settle[run] = vcm_settled
     if run = 0
