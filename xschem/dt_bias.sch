@@ -55,8 +55,9 @@ format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L m=@MF"}
 C {devices/lab_pin.sym} 250 570 0 0 {name=l28 lab=PBIAS}
 C {devices/lab_pin.sym} 250 630 0 0 {name=l29 lab=VDD}
 T {3.2 pf holds pbias for 16 units} 190 650 0 0 0.2 0.2 {}
-T {The bottom pair sees a fixed drain voltage, so the unit current moves} -60 720 0 0 0.2 0.2 {}
-T {by about 0.4 % from 1.62 V to 1.98 V in place of 4 %.} -60 745 0 0 0.2 0.2 {}
+T {The lvt devices above the core pair fix the pair's drain voltage. Drain-induced} -60 720 0 0 0.2 0.2 {}
+T {threshold shift in weak inversion barely falls with length in this kit, and it} -60 745 0 0 0.2 0.2 {}
+T {moved the unit current by 4 % over the supply range.} -60 770 0 0 0.2 0.2 {}
 T {start-up} 600 -120 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=MP_SENSE L=16 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 30 0 1 {name=l30 lab=STARTUP}
@@ -84,7 +85,7 @@ T {holds startup low on a fast ramp} 790 250 0 0 0.2 0.2 {}
 T {MN_SINK takes its gate from VCM, which holds its charge on the loop filter} 540 320 0 0 0.2 0.2 {}
 T {for milliseconds after the core current stops. STARTUP is then pulled low} 540 345 0 0 0.2 0.2 {}
 T {again whatever the supply did, and only a few nA flow once the core runs.} 540 370 0 0 0.2 0.2 {}
-T {vcm} 1200 -120 0 0 0.3 0.3 {}
+T {vcm and its lift} 1200 -120 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=MP_VCM L=8 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 30 0 1 {name=l44 lab=VCM}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l45 lab=PBIAS}
@@ -138,6 +139,6 @@ C {devices/lab_pin.sym} 1930 0 0 0 {name=l75 lab=LIFT}
 C {devices/lab_pin.sym} 1970 -30 0 1 {name=l76 lab=VDD}
 C {devices/lab_pin.sym} 1970 0 0 1 {name=l77 lab=VDD}
 T {about 1 uA into vcm} 1890 50 0 0 0.2 0.2 {}
-T {A long device on PBIAS whose drain swings to VDD couples its gate charge into} 1140 520 0 0 0.2 0.2 {}
-T {PBIAS and moves every unit by a few percent. VCMLOW is clamped and LIFT has} 1140 545 0 0 0.2 0.2 {}
-T {a pull-up of its own for that reason.} 1140 570 0 0 0.2 0.2 {}
+T {VCMLOW is clamped and LIFT has a pull-up of its own. A long device on PBIAS} 1140 520 0 0 0.2 0.2 {}
+T {whose drain swings to VDD couples its gate charge into PBIAS and moves every} 1140 545 0 0 0.2 0.2 {}
+T {unit by a few percent.} 1140 570 0 0 0.2 0.2 {}
