@@ -12,8 +12,8 @@ xclkgen vddclk 0 clk pa pae pb pbe strobe eq dt_clkgen
 xwl_clkgen 0 clk wl_dt_clkgen
 
 * bias for the preamplifier
-xbias vdd 0 pbias nbias vcm dt_bias
-xwl_bias 0 pbias nbias vcm wl_dt_bias
+xbias vdd 0 pbias vcm dt_bias
+xwl_bias 0 pbias vcm wl_dt_bias
 
 * loads: the loop filter running open loop, the preamplifier's equaliser and the latch
 vve1 ve1 0 0.65

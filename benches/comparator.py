@@ -65,8 +65,8 @@ VDD vdd 0 {{vdd}}
 VSS vss 0 0
 
 * bias from the bias block itself
-XBIAS vdd vss pbias nbias vcm_bias dt_bias
-XWLBIAS vss pbias nbias vcm_bias wl_dt_bias
+XBIAS vdd vss pbias vcm_bias dt_bias
+XWLBIAS vss pbias vcm_bias wl_dt_bias
 
 * phases from the clock generator, its clock through a kit resistor as in the sensor bench
 VCLK clk_drive vss {clock}

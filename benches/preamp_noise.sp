@@ -1,11 +1,13 @@
 preamp noise and operating point with the loop filter at its inputs
+.include $ROOT/netlist/wireloads.spice
 .param vcm=0.4 c2_units=101 cr2_units=6
 
 VDD vdd 0 {vdd}
 VSS vss 0 0
 
 * bias from the bias block itself
-XBIAS vdd vss pbias nbias vcm_bias dt_bias
+XBIAS vdd vss pbias vcm_bias dt_bias
+XWLBIAS vss pbias vcm_bias wl_dt_bias
 
 * loop filter outputs: C2 with the dither unit, and CR2, on each input (units of Cu = 50 fF), held at VCM by an open switch
 * The open switch is a PMOS with its well on VCM, so junction leakage pulls each input to VCM
@@ -30,6 +32,14 @@ XISN strobe vdd vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.
 VDDPRE vddpre vdd 0
 XPRE vddpre vss pbias inp inn equalise outp outn dt_preamp
 XLAT vdd vss outp outn strobe q qb dt_latch
+XWLPRE vss equalise outp outn wl_dt_preamp
+XWLLAT vss strobe q qb wl_dt_latch
+
+* Q and QB carry no DC load in the circuit, so the SR latch has a third, metastable operating
+* point, and gmin stepping can end on it. A 2 kohm kit resistor from Q to VSS is stronger than
+* the latch's own gain and leaves only Q = 0, where it carries no current. The latch is held in
+* reset while STROBE is low, so the preamplifier does not see it.
+XRQ q vss vss sky130_fd_pr__res_high_po W=1 L=6 mult=1 m=1
 XCQ q vss sky130_fd_pr__cap_mim_m3_1 W=2.1 L=2.1 MF=1 m=1
 XCQB qb vss sky130_fd_pr__cap_mim_m3_1 W=2.1 L=2.1 MF=1 m=1
 .nodeset v(q)=0 v(qb)={vdd} v(inp)={vcm} v(inn)={vcm} v(outp)=0.38 v(outn)=0.38

@@ -28,7 +28,7 @@ vdem2 dem2 0 0
 vdem1 dem1 0 0
 vdem0 dem0 0 1.8
 vswap swap 0 0
-xbias vdd 0 pbias nbias vcm dt_bias
+xbias vdd 0 pbias vcm dt_bias
 xfrontend vdd 0 pbias dem5 dem4 dem3 dem2 dem1 dem0 swap ve1 ve5 dt_frontend
 .control
 set num_threads=1
