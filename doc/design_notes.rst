@@ -39,6 +39,27 @@ Bias current over budget
 Slow VCM after a fast ramp
    Cause: the VCM node's 7 pF charged through 0.1 uA took 74 us after a 10 us supply ramp at ss, −40 C. Fix: a precharge device gated by the start-up node lifts VCM while the start-up circuit is active, which brings this to 15 us.
 
+Start-up that never re-armed
+   Cause: the start-up node was charged to VDD by the core's own current after the first start and nothing discharged it, so after a 30 us dip of VDD to 0.3 V or 0.5 V at ss, −40 C the unit current stayed at 5 nA and 0.2 nA, and a dip to 0 V restarted only 84 us after the supply was back. Fix: a long low-threshold sink (W = 0.42 um, L = 16 um) with its gate on VCM pulls the start-up node down whenever the core current is missing; VCM keeps its charge on the loop filter's 26 pF for milliseconds, so the start-up re-arms after any dip. It costs 2 nA to 4 nA once the core runs. The startup bench now dips the supply to 0, 0.3, 0.5, 0.7, 0.9 and 1.1 V and restarts within 26.4 us at every corner (schematic, ss, −40 C worst).
+
+Precharge of VCM held the start-up on
+   Cause: the VCM precharge device gated by the start-up node fought the new VCM-gated sink, and a dip to 0.7 V took 78.6 us to recover. Fix: the precharge is removed and VCM gets a lift of its own (below).
+
+Supply dependence of the core pair
+   Cause: drain-induced threshold shift in the L = 1 um core pair raised the unit current by 4.3 % from 1.62 V to 1.98 V at ss, −40 C. A longer pair did not help in weak inversion in this kit (L = 2 um gave 3.0 %, L = 4 um 4.6 %). Fix: a low-threshold self-cascode of the same width (L = 0.5 um) above each core NMOS holds their drains; the unit current now moves 0.29 % to 0.43 % over the supply range.
+
+Slow VCM on the filter's load
+   Cause: with the loop filter's 26.2 pF on VCM, which the startup bench now carries, 0.1 uA took 186 us to settle it. Fix: a small comparator against a 0.1 uA reference drives a lift of about 1 uA into VCM until it is about 12 mV below its final value; VCM settles within 36 us at ss, −40 C.
+
+Gate-charge kick into PBIAS
+   Cause: long PBIAS-gated devices whose drains swung to VDD (W = 2 um, L = 16 um) moved every unit current by 2 % to 3 % when the lift switched off, and the fast ramp took 23 us in place of 8 us. Fix: the sense node of the VCM comparator is clamped and the lift gate has its own pull-up with its gate on VSS.
+
+Sense device too strong at low current
+   Cause: a W = 0.42 um start-up sense device carried 1.4 units' worth of current at 0.5 nA in deep weak inversion, so the start-up let go too early during a dip to 0.9 V, which took 29.5 us. Fix: W = 1 um, L = 16 um, which brings the case to 18 us.
+
+Stronger start-up parts made dips slower
+   Cause: a 10 um × 10 um start-up capacitor took 70 us after a dip, and 0.4 uA in the VCM diode let VCM, and so the re-arming sink, decay faster during a dip (39 us). Fix: 5 um × 5 um and 0.2 uA.
+
 Save list lost across reset
    Cause: ngspice drops a ``save`` list given inside .control at ``reset``, so the second ramp of the startup bench read back a single value and its measure failed. Fix: the bench uses a ``.save`` card.
 
@@ -75,8 +96,14 @@ Open switch in the noise deck
 SR latch between states in an operating point
    Cause: when gmin stepping dropped the nodesets, the SR latch settled between its states. Fix: nodesets on the latch inputs and outputs as well as Q and QB, and the noise deck fails a run whose latch is left between states.
 
+SR latch between states at the crossings
+   Cause: the nodesets were not enough. At ss, −40 C, and after the bias was reworked at ss, 85 C and ff, 85 C and 1.62 V, gmin stepping still ended with Q and QB near 0.7 V, and once also with the bias block on a wrong branch (4.05 uA of preamplifier current in place of 4.66 uA). Fix: the noise deck ties Q to VSS through a 2 kΩ kit resistor, which is stronger than the SR latch's gain, so Q = 0 is the only operating point and the resistor carries no current there. The latch is held in reset during the noise analysis and does not load the preamplifier differently. The deck converges at every corner and crossing, and preamp_noise_corners keeps all six in CI.
+
 Clock generator and loop logic
 ------------------------------
+
+Runt phase in the comparator search
+   Cause: once the comparator bench took its phases from dt_clkgen, the resolve search tried clock-high times down to 20 ns. Such a pulse gives PAE a runt of about 0.7 V that half closes the input switches, the latch then sometimes decided right, and the search failed looking for a PAE edge in three of ten mismatch runs at tt. Fix: a run whose PAE never crosses half VDD counts as no decision.
 
 Shoot-through in restoring inverters
    Cause: 0.15 um restoring inverters behind the slow delay taps drew 0.010 uA in crowbar current. Fix: 0.5 um restoring inverters, 0.004 uA.
