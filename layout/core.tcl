@@ -1,0 +1,345 @@
+set track_width 0.4
+
+proc um {value} {
+    return [format %.3fum $value]
+}
+
+proc rect {layer x0 y0 x1 y1} {
+    box values [um $x0] [um $y0] [um $x1] [um $y1]
+    paint $layer
+}
+
+# vias and wires
+proc via1 {x y} {
+    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    rect metal2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+proc via2 {x y} {
+    rect metal2 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+    rect metal3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+    rect via2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+}
+
+proc via3 {x y} {
+    rect metal3 [expr {$x - 0.4}] [expr {$y - 0.4}] [expr {$x + 0.4}] [expr {$y + 0.4}]
+    rect metal4 [expr {$x - 0.4}] [expr {$y - 0.4}] [expr {$x + 0.4}] [expr {$y + 0.4}]
+    rect via3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+}
+
+proc track {y x0 x1} {
+    global track_width
+    rect metal2 $x0 [expr {$y - $track_width / 2}] $x1 [expr {$y + $track_width / 2}]
+}
+
+proc stub {x y0 y1} {
+    rect metal1 [expr {$x - 0.13}] [expr {min($y0, $y1)}] [expr {$x + 0.13}] [expr {max($y0, $y1)}]
+}
+
+proc riser {x y0 y1} {
+    rect metal3 [expr {$x - 0.3}] [expr {min($y0, $y1)}] [expr {$x + 0.3}] [expr {max($y0, $y1)}]
+    via2 $x $y0
+    via2 $x $y1
+}
+
+proc pin {name layer x0 y0 x1 y1} {
+    box values [um $x0] [um $y0] [um $x1] [um $y1]
+    label $name c $layer
+    port make
+}
+
+# taps
+proc tap {kind x0 y0 x1 y1} {
+    rect ${kind}subdiff $x0 $y0 $x1 $y1
+    rect ${kind}subdiffcont [expr {$x0 + 0.12}] [expr {$y0 + 0.12}] [expr {$x1 - 0.12}] [expr {$y1 - 0.12}]
+    rect locali $x0 $y0 $x1 $y1
+    rect viali [expr {$x0 + 0.15}] [expr {$y0 + 0.15}] [expr {$x1 - 0.15}] [expr {$y1 - 0.15}]
+    rect metal1 $x0 $y0 $x1 $y1
+}
+
+# kit devices
+# A MOS is placed with its diffusion centred on (x, y) and its gate contacts on top. The returned
+# dictionary gives the source and drain strip positions and the diffusion edges.
+proc mos {name type w l nf x y} {
+    set pitch [expr {$l + 0.29}]
+    set well [expr {[string match pfet* $type] ? 0.18 : 0.0}]
+    set endcap [expr {[string match pfet* $type] ? 0.31 : 0.13}]
+    set half [expr {$nf * $pitch / 2 + 0.145 + $well}]
+    box values [um [expr {$x - $half}]] [um [expr {$y - $w / 2 - $endcap}]] \
+        [um [expr {$x - $half}]] [um [expr {$y - $w / 2 - $endcap}]]
+    magic::gencell sky130::sky130_fd_pr__$type $name w $w l $l nf $nf guard 0 topc 1 botc 0
+    set strips {}
+    for {set k 0} {$k <= $nf} {incr k} {
+        lappend strips [expr {$x + ($k - $nf / 2.0) * $pitch}]
+    }
+    set gates {}
+    for {set k 0} {$k < $nf} {incr k} {
+        lappend gates [expr {$x + ($k + 0.5 - $nf / 2.0) * $pitch}]
+    }
+    set bottom [expr {$y - $w / 2.0}]
+    set top [expr {$y + $w / 2.0}]
+    set left [lindex $gates 0]
+    set right [lindex $gates end]
+    rect metal1 [expr {$left - min($l, 0.26) / 2}] [expr {$top + 0.205}] \
+        [expr {$right + min($l, 0.26) / 2}] [expr {$top + 0.39}]
+    return [dict create strips $strips gates $gates bottom $bottom top $top gate [expr {$top + 0.3}]]
+}
+
+# gate up to a track
+proc gate_to {device y {which 0}} {
+    set x [lindex [dict get $device gates] $which]
+    stub $x [dict get $device gate] $y
+    via1 $x $y
+}
+
+# source or drain strip down to a track
+proc strip_to {device k y} {
+    set x [lindex [dict get $device strips] $k]
+    stub $x [expr {[dict get $device bottom] + 0.1}] $y
+    via1 $x $y
+}
+
+proc bounds {name} {
+    box values 0 0 1um 1um
+    set scale [lindex [box values] 2]
+    select cell $name
+    set result {}
+    foreach value [box values] {
+        lappend result [expr {double($value) / $scale}]
+    }
+    select clear
+    return $result
+}
+
+# A resistor is placed with its x on x and its lower end at y. Returns the centres of its two
+# contact pads, bottom then top.
+proc resistor {name l x y} {
+    box values [um [expr {$x - 0.175}]] [um $y] [um [expr {$x - 0.175}]] [um $y]
+    magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 $name l $l guard 0
+    lassign [bounds $name] x0 y0 x1 y1
+    return [list [expr {$y0 + 1.08}] [expr {$y1 - 1.08}]]
+}
+
+# a MIM capacitor with its bottom plate's lower left corner at (x, y)
+proc capacitor {name side x y} {
+    box values [um $x] [um $y] [um $x] [um $y]
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $side l $side
+    return [bounds $name]
+}
+
+proc draw_dt_preamp {} {
+    cellname create dt_preamp
+    load dt_preamp
+
+    # load resistors, four segments each in ABBAABBA order between dummies
+    set pitch 2.0
+    set segment [expr {238.5 / 4}]
+    for {set i 0} {$i < 10} {incr i} {
+        set x($i) [expr {4.0 + $i * $pitch}]
+        lassign [resistor R$i $segment $x($i) 5.0] low($i) high($i)
+    }
+    set outn_low 4.2
+    set outp_low 3.4
+    set link_low 2.6
+    set link_high [expr {$high(0) + 1.9}]
+    stub $x(1) $low(1) $outn_low
+    via1 $x(1) $outn_low
+    stub $x(2) $low(2) $outp_low
+    via1 $x(2) $outp_low
+    foreach i {3 6} {
+        stub $x($i) $low($i) $link_low
+        via1 $x($i) $link_low
+    }
+    track $link_low $x(3) $x(6)
+    foreach i {1 4 5 8} {
+        stub $x($i) $high($i) $link_high
+        via1 $x($i) $link_high
+    }
+    track $link_high $x(1) $x(4)
+    track $link_high $x(5) $x(8)
+    foreach {a b y} [list 4 5 $low(4) 2 3 $high(2) 6 7 $high(6)] {
+        rect metal1 $x($a) [expr {$y - 0.2}] $x($b) [expr {$y + 0.2}]
+    }
+    foreach i {7 8} {
+        stub $x($i) $low($i) 1.0
+    }
+    foreach {i side} {0 -1.5 9 1.5} {
+        set rail [expr {$x($i) + $side}]
+        stub $rail 1.0 $high($i)
+        foreach y [list $low($i) $high($i)] {
+            rect metal1 [expr {min($x($i), $rail)}] [expr {$y - 0.2}] [expr {max($x($i), $rail)}] [expr {$y + 0.2}]
+        }
+    }
+
+    # ground strip along the bottom
+    tap p 0.5 0.5 128.0 1.3
+
+    # load capacitors, antiparallel
+    set outn_x 28.5
+    set outp_x 71.5
+    lassign [capacitor C1 16 30.0 3.0] c1x0 c1y0 c1x1 c1y1
+    lassign [capacitor C2 16 52.0 3.0] c2x0 c2y0 c2x1 c2y1
+    rect metal3 [expr {$outn_x - 0.3}] [expr {$c1y0 + 2}] $c1x0 [expr {$c1y1 - 2}]
+    rect metal3 $c2x1 [expr {$c2y0 + 2}] [expr {$outp_x + 0.3}] [expr {$c2y1 - 2}]
+    set c1 [expr {$c1x0 + 8.2}]
+    set c2 [expr {$c2x0 + 8.2}]
+    rect metal4 [expr {$c1 - 1}] [expr {($c1y0 + $c1y1) / 2}] [expr {$c1 + 1}] 21.0
+    rect metal4 [expr {$c1 - 1}] 20.2 [expr {$outp_x + 0.4}] 21.0
+    via3 $outp_x 20.6
+    rect metal4 [expr {$c2 - 1}] 1.8 [expr {$c2 + 1}] [expr {($c2y0 + $c2y1) / 2}]
+    rect metal4 [expr {$outn_x - 0.4}] 1.8 [expr {$c2 + 1}] 2.6
+    via3 $outn_x 2.2
+
+    # sinks, diode and equaliser
+    set row 27.4
+    set dummy_left [mos MSD1 nfet_01v8 4 16 1 37.0 $row]
+    set sink_n [mos MS1 nfet_01v8 4 16 1 55.0 $row]
+    set diode [mos MD nfet_01v8 4 16 1 73.0 $row]
+    set sink_p [mos MS2 nfet_01v8 4 16 1 91.0 $row]
+    set dummy_right [mos MSD2 nfet_01v8 4 16 1 109.0 $row]
+    set equaliser [mos ME nfet_01v8 2 0.15 1 122.0 $row]
+    set vss_low 22.0
+    set nb_low 22.8
+    set outp_mid 23.6
+    set outn_mid 24.4
+    set eq_high 30.6
+    set vss_high 31.4
+    set nb_high 32.2
+    foreach device [list $dummy_left $dummy_right] {
+        gate_to $device $vss_high
+        strip_to $device 0 $vss_low
+        strip_to $device 1 $vss_low
+    }
+    foreach device [list $sink_n $diode $sink_p] {
+        gate_to $device $nb_high
+    }
+    strip_to $sink_n 0 $outn_mid
+    strip_to $sink_n 1 $vss_low
+    strip_to $diode 0 $nb_low
+    strip_to $diode 1 $vss_low
+    strip_to $sink_p 0 $vss_low
+    strip_to $sink_p 1 $outp_mid
+    gate_to $equaliser $eq_high
+    strip_to $equaliser 0 $outn_mid
+    strip_to $equaliser 1 $outp_mid
+    track $vss_low 28.5 128.0
+    track $nb_low 64.5 106.3
+    track $outp_mid 71.2 122.5
+    track $outn_mid 28.2 122.5
+    track $eq_high 121.5 128.0
+    track $vss_high 36.5 128.0
+    track $nb_high 54.5 106.3
+    rect psubdiff 28.0 30.4 128.0 31.0
+    rect psubdiffcont 28.12 30.52 127.88 30.88
+    rect locali 28.0 30.4 128.0 31.0
+    rect viali 127.2 30.55 127.85 30.85
+    rect metal1 127.2 0.5 128.0 31.6
+    via1 127.6 $vss_low
+    via1 127.6 $vss_high
+    riser $outn_x 2.2 34.8
+    via2 $outn_x $outn_low
+    via2 $outn_x $outn_mid
+    riser $outp_x 3.4 34.0
+    via2 $outp_x $outp_mid
+    track $outn_low [expr {$x(1) - 0.2}] [expr {$outn_x + 0.3}]
+    track $outp_low [expr {$x(2) - 0.2}] [expr {$outp_x + 0.3}]
+
+    # input pair, units of two fingers in ABBAABBA order between dummies
+    set row 41.6
+    set order {D A B B A A B B A D}
+    set vdd_low 33.2
+    set outp_low 34.0
+    set outn_low 34.8
+    set tail_low 35.6
+    set inp_high 47.8
+    set inn_high 48.6
+    set vdd_mid 49.4
+    for {set i 0} {$i < 10} {incr i} {
+        set kind [lindex $order $i]
+        set name [dict get {D MPD A M1 B M2} $kind]$i
+        set unit [mos $name pfet_01v8_lvt 10 2 2 [expr {73.0 + ($i - 4.5) * 6.0}] $row]
+        switch $kind {
+            D {
+                gate_to $unit $vdd_mid
+                foreach k {0 1 2} { strip_to $unit $k $vdd_low }
+            }
+            A {
+                gate_to $unit $inp_high
+                strip_to $unit 0 $tail_low
+                strip_to $unit 1 $outn_low
+                strip_to $unit 2 $tail_low
+            }
+            B {
+                gate_to $unit $inn_high
+                strip_to $unit 0 $tail_low
+                strip_to $unit 1 $outp_low
+                strip_to $unit 2 $tail_low
+            }
+        }
+    }
+    track $vdd_low 41.7 102.6
+    track $outp_low 45.0 101.0
+    track $outn_low 28.2 101.0
+    track $tail_low 39.7 101.0
+    track $inp_high 45.0 101.0
+    track $inn_high 45.0 101.0
+    via2 $outp_x $outp_low
+
+    # tail and sink bias
+    set row 53.0
+    set nb_mid 50.2
+    set tail_mid 51.0
+    set pbias_high 55.2
+    set tail [mos MT pfet_01v8 2 4 10 73.0 $row]
+    set bias [mos MB pfet_01v8 2 4 1 100.0 $row]
+    gate_to $tail $pbias_high
+    gate_to $bias $pbias_high
+    for {set k 0} {$k <= 10} {incr k} {
+        strip_to $tail $k [expr {$k % 2 ? $tail_mid : $vdd_mid}]
+    }
+    strip_to $bias 0 $vdd_mid
+    strip_to $bias 1 $nb_mid
+    track $vdd_mid 41.7 104.4
+    track $nb_mid 101.5 106.3
+    track $tail_mid 39.7 95.0
+    track $pbias_high 50.5 101.0
+    riser 40.0 $tail_low $tail_mid
+    riser 42.0 $vdd_low $vdd_mid
+    riser 106.0 $nb_low $nb_mid
+    via2 106.0 $nb_high
+
+    # well and its taps
+    rect nwell 41.0 36.0 106.0 56.2
+    foreach {x0 y0} {43.0 47.6 50.0 55.0} {
+        rect nsubdiff $x0 $y0 104.4 [expr {$y0 + 0.6}]
+        rect nsubdiffcont [expr {$x0 + 0.12}] [expr {$y0 + 0.12}] 104.28 [expr {$y0 + 0.48}]
+        rect locali $x0 $y0 104.4 [expr {$y0 + 0.6}]
+        rect viali 103.75 [expr {$y0 + 0.15}] 104.25 [expr {$y0 + 0.45}]
+    }
+    rect metal1 103.6 47.6 104.4 55.6
+    via1 104.0 $vdd_mid
+
+    # ports
+    pin VDD metal2 60.0 [expr {$vdd_mid - 0.2}] 61.0 [expr {$vdd_mid + 0.2}]
+    pin VSS metal1 60.0 0.5 61.0 1.3
+    pin PBIAS metal2 60.0 [expr {$pbias_high - 0.2}] 61.0 [expr {$pbias_high + 0.2}]
+    pin INP metal2 60.0 [expr {$inp_high - 0.2}] 61.0 [expr {$inp_high + 0.2}]
+    pin INN metal2 60.0 [expr {$inn_high - 0.2}] 61.0 [expr {$inn_high + 0.2}]
+    pin EQ metal2 126.0 [expr {$eq_high - 0.2}] 127.0 [expr {$eq_high + 0.2}]
+    pin OUTP metal2 60.0 [expr {$outp_low - 0.2}] 61.0 [expr {$outp_low + 0.2}]
+    pin OUTN metal2 60.0 [expr {$outn_low - 0.2}] 61.0 [expr {$outn_low + 0.2}]
+}
+
+proc draw_dt_latch {} {
+}
+
+draw_dt_preamp
+draw_dt_latch
+
+foreach cell {dt_preamp dt_latch} {
+    load $cell
+    select top cell
+    gds write gds/$cell.gds
+}
+quit -noprompt
