@@ -66,8 +66,8 @@ proc mos {name type w l nf x y} {
     set well [expr {[string match pfet* $type] ? 0.18 : 0.0}]
     set endcap [expr {[string match pfet* $type] ? 0.31 : 0.13}]
     set half [expr {$nf * $pitch / 2 + 0.145 + $well}]
-    box values [um [expr {$x - $half}]] [um [expr {$y - $w / 2 - $endcap}]] \
-        [um [expr {$x - $half}]] [um [expr {$y - $w / 2 - $endcap}]]
+    box values [um [expr {$x - $half}]] [um [expr {$y - $w / 2.0 - $endcap}]] \
+        [um [expr {$x - $half}]] [um [expr {$y - $w / 2.0 - $endcap}]]
     magic::gencell sky130::sky130_fd_pr__$type $name w $w l $l nf $nf guard 0 topc 1 botc 0
     set strips {}
     for {set k 0} {$k <= $nf} {incr k} {
@@ -331,7 +331,120 @@ proc draw_dt_preamp {} {
     pin OUTN metal2 60.0 [expr {$outn_low - 0.2}] 61.0 [expr {$outn_low + 0.2}]
 }
 
+# One track per net in each channel, in order from the bottom. VSS is the tap strip itself.
 proc draw_dt_latch {} {
+    cellname create dt_latch
+    load dt_latch
+
+    set channels {
+        bottom {2.2 {N1 N2 STB DN DP ON OP ONB OPB QB Q}}
+        nmos_gates {13.2 {STROBE STB ON OP ONB OPB QB Q}}
+        pmos_strips {19.8 {Q QB OPB ONB OP ON DP DN X STB VDD}}
+        pmos_gates {34.0 {STROBE STB INP INN ON OP ONB OPB QB Q}}
+    }
+    foreach {channel spec} $channels {
+        lassign $spec y0 nets
+        set i 0
+        foreach net $nets {
+            set y($channel,$net) [expr {$y0 + 0.8 * $i}]
+            incr i
+        }
+    }
+
+    # left half and centre; the right half is the mirror image
+    set pmos {
+        M1 pfet_01v8_lvt 4 0.5 -3 DN X INP
+        M3 pfet_01v8 2 0.35 -6 ON DN OP
+        MB3 pfet_01v8 2 0.35 -9 ONB VDD ON
+        MN5 pfet_01v8 1 0.35 -12 QB VDD ONB
+        MN6 pfet_01v8 1 0.35 -15 QB VDD Q
+    }
+    set nmos {
+        M5 nfet_01v8 1 0.3 -3 ON VSS OP
+        MR1 nfet_01v8 0.5 0.3 -6 ON VSS STB
+        MR3 nfet_01v8 0.5 0.3 -9 DN VSS STB
+        MB4 nfet_01v8 0.42 0.3 -12 ONB VSS ON
+        MN7 nfet_01v8 1 0.3 -15 QB N2 ONB
+        MN8 nfet_01v8 1 0.3 -18 N2 VSS Q
+    }
+    set mirror {M1 M2 M3 M4 MB3 MB1 MN5 MN1 MN6 MN2 M5 M6 MR1 MR2 MR3 MR4 MB4 MB2 MN7 MN3 MN8 MN4
+        DN DP ON OP ONB OPB QB Q Q QB N2 N1 INP INN}
+    foreach row {pmos nmos} {
+        set devices [set $row]
+        foreach {name type w l x source drain gate} $devices {
+            set other {}
+            foreach item [list $name $drain $source $gate] {
+                lappend other [expr {[dict exists $mirror $item] ? [dict get $mirror $item] : \
+                    ([lsearch -exact [dict values $mirror] $item] >= 0 ? \
+                    [lindex [dict keys $mirror] [lsearch -exact [dict values $mirror] $item]] : $item)}]
+            }
+            lassign $other name2 source2 drain2 gate2
+            lappend devices $name2 $type $w $l [expr {-$x}] $source2 $drain2 $gate2
+        }
+        set $row $devices
+    }
+    lappend pmos M0 pfet_01v8 4 0.35 0 VDD X STB MI1 pfet_01v8 2 0.35 -18 STB VDD STROBE
+    lappend nmos MI2 nfet_01v8 1 0.3 0 VSS STB STROBE
+
+    # devices, gates up and strips down
+    set taps {}
+    foreach {row bottom gates strips} {pmos 28.8 pmos_gates pmos_strips nmos 11.2 nmos_gates bottom} {
+        foreach {name type w l x source drain gate} [set $row] {
+            set device [mos $name $type $w $l 1 $x [expr {$bottom + $w / 2.0}]]
+            gate_to $device $y($gates,$gate)
+            lappend reach($gates,$gate) [lindex [dict get $device gates] 0]
+            foreach k {0 1} net [list $source $drain] {
+                if {$net eq "VSS"} {
+                    stub [lindex [dict get $device strips] $k] [expr {$bottom + 0.1}] 1.0
+                } else {
+                    strip_to $device $k $y($strips,$net)
+                    lappend reach($strips,$net) [lindex [dict get $device strips] $k]
+                }
+            }
+        }
+    }
+
+    # risers between channels
+    set risers {STB 0 STROBE -21 ON -22 ONB -23 QB -24 DN -25 OP 22 OPB 23 Q 24 DP 25}
+    foreach {net x} $risers {
+        set levels {}
+        foreach channel {bottom nmos_gates pmos_strips pmos_gates} {
+            if {[info exists y($channel,$net)]} {
+                lappend levels $y($channel,$net)
+                lappend reach($channel,$net) $x
+                via2 $x $y($channel,$net)
+            }
+        }
+        set levels [lsort -real $levels]
+        rect metal3 [expr {$x - 0.3}] [lindex $levels 0] [expr {$x + 0.3}] [lindex $levels end]
+    }
+
+    # supply taps
+    tap p -27.4 0.5 19.4 1.3
+    rect nwell -28.0 28.0 19.0 43.4
+    tap n -27.4 42.2 16.4 43.0
+    stub -27.0 $y(pmos_strips,VDD) 42.6
+    via1 -27.0 $y(pmos_strips,VDD)
+    lappend reach(pmos_strips,VDD) -27.0
+    foreach net {INP INN} {
+        lappend reach(pmos_gates,$net) -26.0 26.0
+    }
+
+    # tracks
+    foreach key [array names reach] {
+        set xs [lsort -real $reach($key)]
+        track $y($key) [expr {[lindex $xs 0] - 0.3}] [expr {[lindex $xs end] + 0.3}]
+    }
+
+    # ports
+    foreach net {INP INN STROBE Q QB} {
+        set x [expr {[string match *B $net] || $net eq "INP" ? -20.0 : 20.0}]
+        if {$net eq "STROBE"} { set x -20.0 }
+        pin $net metal2 [expr {$x - 0.5}] [expr {$y(pmos_gates,$net) - 0.2}] \
+            [expr {$x + 0.5}] [expr {$y(pmos_gates,$net) + 0.2}]
+    }
+    pin VDD metal2 -26.0 [expr {$y(pmos_strips,VDD) - 0.2}] -25.0 [expr {$y(pmos_strips,VDD) + 0.2}]
+    pin VSS metal1 -26.0 0.5 -25.0 1.3
 }
 
 draw_dt_preamp
