@@ -89,11 +89,13 @@ C {devices/lab_pin.sym} 1340 -830 0 0 {name=l16 lab=OUTP}
 C {devices/lab_pin.sym} 1340 -770 0 0 {name=l17 lab=VSS}
 C {devices/lab_pin.sym} 1320 -800 0 0 {name=l18 lab=VSS}
 T {sets common mode with sinks} 1300 -755 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 -800 0 0 {name=C1 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 -800 0 0 {name=C1 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L m=@MF"}
 C {devices/lab_pin.sym} 1600 -830 0 0 {name=l19 lab=OUTP}
 C {devices/lab_pin.sym} 1600 -770 0 0 {name=l20 lab=OUTN}
 T {sets bandwidth with the latch load} 1560 -755 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -600 0 0 {name=C2 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -600 0 0 {name=C2 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L m=@MF"}
 C {devices/lab_pin.sym} 300 -630 0 0 {name=l21 lab=OUTN}
 C {devices/lab_pin.sym} 300 -570 0 0 {name=l22 lab=OUTP}
 T {antiparallel for symmetry} 260 -555 0 0 0.2 0.2 {}
