@@ -331,22 +331,30 @@ proc draw_dt_preamp {} {
     pin OUTN metal2 60.0 [expr {$outn_low - 0.2}] 61.0 [expr {$outn_low + 0.2}]
 }
 
-# One track per net in each channel, in order from the bottom. VSS is the tap strip itself.
+# Every channel is a list of slots from the bottom up. A slot holds one net, or a mirrored pair
+# (left|right) that shares the height, or a supply shield. In the bottom channel VSS is the tap.
 proc draw_dt_latch {} {
     cellname create dt_latch
     load dt_latch
 
     set channels {
-        bottom {2.2 {N1 N2 STB DN DP ON OP ONB OPB QB Q}}
-        nmos_gates {13.2 {STROBE STB ON OP ONB OPB QB Q}}
-        pmos_strips {19.8 {Q QB OPB ONB OP ON DP DN X STB VDD}}
-        pmos_gates {34.0 {STROBE STB INP INN ON OP ONB OPB QB Q}}
+        bottom 2.2 {N2|N1 DN|DP ON|OP ONB|OPB QB|Q STB}
+        nmos_gates 9.0 {STROBE VSS ON VSS OP VSS ONB|OPB STB QB VSS Q}
+        pmos_strips 17.8 {QB|Q ONB|OPB ON|OP DN|DP X VDD STB}
+        pmos_gates 28.0 {STROBE VDD INP|INN VDD OP VDD ON VDD ONB|OPB STB QB VDD Q}
     }
-    foreach {channel spec} $channels {
-        lassign $spec y0 nets
+    foreach {channel y0 slots} $channels {
         set i 0
-        foreach net $nets {
-            set y($channel,$net) [expr {$y0 + 0.8 * $i}]
+        foreach slot $slots {
+            set level [expr {$y0 + 0.8 * $i}]
+            if {$slot in {VDD VSS} && $channel ne "pmos_strips"} {
+                lappend shields($slot) $level
+            } else {
+                foreach net [split $slot |] {
+                    set y($channel,$net) $level
+                    if {[string match *|* $slot]} { set split($net) 1 }
+                }
+            }
             incr i
         }
     }
@@ -368,31 +376,39 @@ proc draw_dt_latch {} {
         MN8 nfet_01v8 1 0.3 -18 N2 VSS Q
     }
     set mirror {M1 M2 M3 M4 MB3 MB1 MN5 MN1 MN6 MN2 M5 M6 MR1 MR2 MR3 MR4 MB4 MB2 MN7 MN3 MN8 MN4
-        DN DP ON OP ONB OPB QB Q Q QB N2 N1 INP INN}
+        DN DP ON OP ONB OPB QB Q N2 N1 INP INN}
+    foreach {key value} $mirror {
+        set image($key) $value
+        set image($value) $key
+    }
     foreach row {pmos nmos} {
         set devices [set $row]
         foreach {name type w l x source drain gate} $devices {
             set other {}
             foreach item [list $name $drain $source $gate] {
-                lappend other [expr {[dict exists $mirror $item] ? [dict get $mirror $item] : \
-                    ([lsearch -exact [dict values $mirror] $item] >= 0 ? \
-                    [lindex [dict keys $mirror] [lsearch -exact [dict values $mirror] $item]] : $item)}]
+                lappend other [expr {[info exists image($item)] ? $image($item) : $item}]
             }
             lassign $other name2 source2 drain2 gate2
             lappend devices $name2 $type $w $l [expr {-$x}] $source2 $drain2 $gate2
         }
         set $row $devices
     }
-    lappend pmos M0 pfet_01v8 4 0.35 0 VDD X STB MI1 pfet_01v8 2 0.35 -18 STB VDD STROBE
+
+    # the strobe inverter's PMOS gets a dummy in its mirror place
+    lappend pmos M0 pfet_01v8 4 0.35 0 VDD X STB MI1 pfet_01v8 2 0.35 -18 STB VDD STROBE \
+        MID pfet_01v8 2 0.35 18 VDD VDD VDD
     lappend nmos MI2 nfet_01v8 1 0.3 0 VSS STB STROBE
 
     # devices, gates up and strips down
-    set taps {}
-    foreach {row bottom gates strips} {pmos 28.8 pmos_gates pmos_strips nmos 11.2 nmos_gates bottom} {
+    foreach {row bottom gates strips} {pmos 23.2 pmos_gates pmos_strips nmos 7.0 nmos_gates bottom} {
         foreach {name type w l x source drain gate} [set $row] {
             set device [mos $name $type $w $l 1 $x [expr {$bottom + $w / 2.0}]]
-            gate_to $device $y($gates,$gate)
-            lappend reach($gates,$gate) [lindex [dict get $device gates] 0]
+            if {$name eq "MID"} {
+                gate_to $device [lindex $shields(VDD) 0]
+            } else {
+                gate_to $device $y($gates,$gate)
+                lappend reach($gates,$gate) [lindex [dict get $device gates] 0]
+            }
             foreach k {0 1} net [list $source $drain] {
                 if {$net eq "VSS"} {
                     stub [lindex [dict get $device strips] $k] [expr {$bottom + 0.1}] 1.0
@@ -405,7 +421,7 @@ proc draw_dt_latch {} {
     }
 
     # risers between channels
-    set risers {STB 0 STROBE -21 ON -22 ONB -23 QB -24 DN -25 OP 22 OPB 23 Q 24 DP 25}
+    set risers {STB 0 STROBE -1.2 ON -22 ONB -23 QB -24 DN -25 OP 22 OPB 23 Q 24 DP 25}
     foreach {net x} $risers {
         set levels {}
         foreach channel {bottom nmos_gates pmos_strips pmos_gates} {
@@ -418,28 +434,47 @@ proc draw_dt_latch {} {
         set levels [lsort -real $levels]
         rect metal3 [expr {$x - 0.3}] [lindex $levels 0] [expr {$x + 0.3}] [lindex $levels end]
     }
-
-    # supply taps
-    tap p -27.4 0.5 19.4 1.3
-    rect nwell -28.0 28.0 19.0 43.4
-    tap n -27.4 42.2 16.4 43.0
-    stub -27.0 $y(pmos_strips,VDD) 42.6
-    via1 -27.0 $y(pmos_strips,VDD)
-    lappend reach(pmos_strips,VDD) -27.0
     foreach net {INP INN} {
-        lappend reach(pmos_gates,$net) -26.0 26.0
+        lappend reach(pmos_gates,$net) [expr {$net eq "INP" ? -20.5 : 20.5}]
     }
 
-    # tracks
+    # Tracks of unpaired nets are drawn symmetric about the axis, so that both halves cross the
+    # same wires.
     foreach key [array names reach] {
+        set net [lindex [split $key ,] 1]
         set xs [lsort -real $reach($key)]
-        track $y($key) [expr {[lindex $xs 0] - 0.3}] [expr {[lindex $xs end] + 0.3}]
+        set x0 [expr {[lindex $xs 0] - 0.3}]
+        set x1 [expr {[lindex $xs end] + 0.3}]
+        if {![info exists split($net)]} {
+            set x1 [expr {max(-$x0, $x1)}]
+            set x0 [expr {-$x1}]
+        }
+        track $y($key) $x0 $x1
     }
+
+    # supply taps, rails and shields
+    tap p -28.4 0.5 28.4 1.3
+    rect nwell -28.0 22.6 28.0 39.8
+    tap n -27.4 38.6 27.4 39.4
+    rect nsubdiff -27.4 28.1 27.4 28.7
+    rect nsubdiffcont -27.28 28.22 27.28 28.58
+    rect locali -27.4 28.1 27.4 28.7
+    set top_shield [lindex [lsort -real $shields(VSS)] end]
+    foreach side {-1 1} {
+        stub [expr {28.0 * $side}] 1.0 $top_shield
+        stub [expr {27.0 * $side}] $y(pmos_strips,VDD) 39.0
+        via1 [expr {27.0 * $side}] $y(pmos_strips,VDD)
+        rect metal1 [expr {27.0 * $side - 0.2}] 28.1 [expr {27.0 * $side + 0.2}] 28.7
+        rect viali [expr {27.0 * $side - 0.085}] 28.315 [expr {27.0 * $side + 0.085}] 28.485
+        foreach level $shields(VSS) { via1 [expr {28.0 * $side}] $level }
+        foreach level $shields(VDD) { via1 [expr {27.0 * $side}] $level }
+    }
+    foreach level $shields(VSS) { track $level -28.2 28.2 }
+    foreach level $shields(VDD) { track $level -27.2 27.2 }
+    track $y(pmos_strips,VDD) -27.2 27.2
 
     # ports
-    foreach net {INP INN STROBE Q QB} {
-        set x [expr {[string match *B $net] || $net eq "INP" ? -20.0 : 20.0}]
-        if {$net eq "STROBE"} { set x -20.0 }
+    foreach {net x} {INP -20.0 INN 20.0 STROBE -10.0 Q 20.0 QB -20.0} {
         pin $net metal2 [expr {$x - 0.5}] [expr {$y(pmos_gates,$net) - 0.2}] \
             [expr {$x + 0.5}] [expr {$y(pmos_gates,$net) + 0.2}]
     }
