@@ -338,26 +338,31 @@ proc draw_dt_latch {} {
     load dt_latch
 
     set channels {
-        bottom 2.2 {N2|N1 DN|DP ON|OP ONB|OPB QB|Q STB}
-        nmos_gates 9.0 {STROBE VSS ON VSS OP VSS ONB|OPB STB QB VSS Q}
-        pmos_strips 17.8 {QB|Q ONB|OPB ON|OP DN|DP X VDD STB}
-        pmos_gates 28.0 {STROBE VDD INP|INN VDD OP VDD ON VDD ONB|OPB STB QB VDD Q}
+        bottom {~VSS DN|DP ON|OP ~VSS ONB|OPB N2|N1 QB|Q STB}
+        nmos_gates {STROBE ~VSS ON ~VSS OP ~VSS ONB|OPB STB ~VSS QB ~VSS Q}
+        pmos_strips {QB|Q ~VDD ONB|OPB ON|OP DN|DP X VDD STB}
+        pmos_gates {STROBE ~VDD INP|INN ~VDD OP ~VDD ON ~VDD ONB|OPB STB ~VDD QB ~VDD Q}
     }
-    foreach {channel y0 slots} $channels {
-        set i 0
+    set gap {bottom 2.2 nmos_gates 2.2 pmos_strips 1.0 pmos_gates 5.4}
+    set level 0.0
+    foreach {channel slots} $channels {
+        set level [expr {$level + [dict get $gap $channel]}]
         foreach slot $slots {
-            set level [expr {$y0 + 0.8 * $i}]
-            if {$slot in {VDD VSS} && $channel ne "pmos_strips"} {
-                lappend shields($slot) $level
+            if {[string match ~* $slot]} {
+                lappend shields([string range $slot 1 end]) $level
             } else {
                 foreach net [split $slot |] {
                     set y($channel,$net) $level
                     if {[string match *|* $slot]} { set split($net) 1 }
                 }
             }
-            incr i
+            set level [expr {$level + 0.8}]
         }
+        set end($channel) [expr {$level - 0.8}]
     }
+    set nmos_bottom [expr {$end(bottom) + 0.6}]
+    set pmos_bottom [expr {$end(pmos_strips) + 0.6}]
+    set top [expr {$end(pmos_gates) + 1.0}]
 
     # left half and centre; the right half is the mirror image
     set pmos {
@@ -400,11 +405,11 @@ proc draw_dt_latch {} {
     lappend nmos MI2 nfet_01v8 1 0.3 0 VSS STB STROBE
 
     # devices, gates up and strips down
-    foreach {row bottom gates strips} {pmos 23.2 pmos_gates pmos_strips nmos 7.0 nmos_gates bottom} {
+    foreach {row bottom gates strips} [list pmos $pmos_bottom pmos_gates pmos_strips nmos $nmos_bottom nmos_gates bottom] {
         foreach {name type w l x source drain gate} [set $row] {
             set device [mos $name $type $w $l 1 $x [expr {$bottom + $w / 2.0}]]
             if {$name eq "MID"} {
-                gate_to $device [lindex $shields(VDD) 0]
+                gate_to $device [expr {$y(pmos_gates,STROBE) + 0.8}]
             } else {
                 gate_to $device $y($gates,$gate)
                 lappend reach($gates,$gate) [lindex [dict get $device gates] 0]
@@ -421,7 +426,7 @@ proc draw_dt_latch {} {
     }
 
     # risers between channels
-    set risers {STB 0 STROBE -1.2 ON -22 ONB -23 QB -24 DN -25 OP 22 OPB 23 Q 24 DP 25}
+    set risers {STB 0 STROBE -1.2 DN -22 ON -23.5 ONB -25 QB -30 DP 22 OP 23.5 OPB 25 Q 30}
     foreach {net x} $risers {
         set levels {}
         foreach channel {bottom nmos_gates pmos_strips pmos_gates} {
@@ -454,18 +459,19 @@ proc draw_dt_latch {} {
 
     # supply taps, rails and shields
     tap p -28.4 0.5 28.4 1.3
-    rect nwell -28.0 22.6 28.0 39.8
-    tap n -27.4 38.6 27.4 39.4
-    rect nsubdiff -27.4 28.1 27.4 28.7
-    rect nsubdiffcont -27.28 28.22 27.28 28.58
-    rect locali -27.4 28.1 27.4 28.7
+    rect nwell -28.0 [expr {$pmos_bottom - 0.5}] 28.0 [expr {$top + 1.2}]
+    tap n -27.4 $top 27.4 [expr {$top + 0.8}]
+    set well_tap [expr {$pmos_bottom + 4.7}]
+    rect nsubdiff -27.4 $well_tap 27.4 [expr {$well_tap + 0.6}]
+    rect nsubdiffcont -27.28 [expr {$well_tap + 0.12}] 27.28 [expr {$well_tap + 0.48}]
+    rect locali -27.4 $well_tap 27.4 [expr {$well_tap + 0.6}]
     set top_shield [lindex [lsort -real $shields(VSS)] end]
     foreach side {-1 1} {
         stub [expr {28.0 * $side}] 1.0 $top_shield
-        stub [expr {27.0 * $side}] $y(pmos_strips,VDD) 39.0
+        stub [expr {27.0 * $side}] [lindex [lsort -real $shields(VDD)] 0] [expr {$top + 0.4}]
         via1 [expr {27.0 * $side}] $y(pmos_strips,VDD)
-        rect metal1 [expr {27.0 * $side - 0.2}] 28.1 [expr {27.0 * $side + 0.2}] 28.7
-        rect viali [expr {27.0 * $side - 0.085}] 28.315 [expr {27.0 * $side + 0.085}] 28.485
+        rect metal1 [expr {27.0 * $side - 0.2}] $well_tap [expr {27.0 * $side + 0.2}] [expr {$well_tap + 0.6}]
+        rect viali [expr {27.0 * $side - 0.085}] [expr {$well_tap + 0.215}] [expr {27.0 * $side + 0.085}] [expr {$well_tap + 0.385}]
         foreach level $shields(VSS) { via1 [expr {28.0 * $side}] $level }
         foreach level $shields(VDD) { via1 [expr {27.0 * $side}] $level }
     }
