@@ -428,16 +428,23 @@ proc draw_dt_latch {} {
     # risers between channels
     set risers {STB 0 STROBE -1.2 DN -22 ON -23.5 ONB -25 QB -30 DP 22 OP 23.5 OPB 25 Q 30}
     foreach {net x} $risers {
-        set levels {}
         foreach channel {bottom nmos_gates pmos_strips pmos_gates} {
             if {[info exists y($channel,$net)]} {
-                lappend levels $y($channel,$net)
+                lappend levels($net) $y($channel,$net)
                 lappend reach($channel,$net) $x
                 via2 $x $y($channel,$net)
             }
         }
-        set levels [lsort -real $levels]
-        rect metal3 [expr {$x - 0.3}] [lindex $levels 0] [expr {$x + 0.3}] [lindex $levels end]
+    }
+
+    # a riser spans the levels of its own net and of its mirror image, so that both are as long
+    foreach {net x} $risers {
+        set span $levels($net)
+        if {[info exists image($net)]} {
+            lappend span {*}$levels($image($net))
+        }
+        set span [lsort -real $span]
+        rect metal3 [expr {$x - 0.3}] [lindex $span 0] [expr {$x + 0.3}] [lindex $span end]
     }
     foreach net {INP INN} {
         lappend reach(pmos_gates,$net) [expr {$net eq "INP" ? -20.5 : 20.5}]
