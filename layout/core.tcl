@@ -82,13 +82,18 @@ proc mos {name type w l nf x y} {
     set left [lindex $gates 0]
     set right [lindex $gates end]
     rect metal1 [expr {$left - min($l, 0.26) / 2}] [expr {$top + 0.205}] \
-        [expr {$right + min($l, 0.26) / 2}] [expr {$top + 0.39}]
+        [expr {$right + min($l, 0.26) / 2}] [expr {$top + 0.44}]
     return [dict create strips $strips gates $gates bottom $bottom top $top gate [expr {$top + 0.3}]]
 }
 
-# gate up to a track
+# gate up to a track, from the first finger or from the centre of the gate bar
 proc gate_to {device y {which 0}} {
-    set x [lindex [dict get $device gates] $which]
+    set gates [dict get $device gates]
+    if {$which eq "centre"} {
+        set x [expr {([lindex $gates 0] + [lindex $gates end]) / 2.0}]
+    } else {
+        set x [lindex $gates $which]
+    }
     stub $x [dict get $device gate] $y
     via1 $x $y
 }
@@ -332,29 +337,33 @@ proc draw_dt_preamp {} {
 }
 
 # Every channel is a list of slots from the bottom up. A slot holds one net, or a mirrored pair
-# (left|right) that shares the height, or a supply shield. In the bottom channel VSS is the tap.
+# (left|right) that shares the height, or a supply shield (~). In the bottom channel VSS is the tap.
 proc draw_dt_latch {} {
     cellname create dt_latch
     load dt_latch
 
+    # The regeneration nets cross only once, in the channel at the top, away from every device.
+    # Elsewhere each half reaches its own side's copy of ON and OP, so both see the same wiring.
     set channels {
         bottom {~VSS DN|DP ON|OP ~VSS ONB|OPB N2|N1 QB|Q STB}
-        nmos_gates {STROBE ~VSS ON ~VSS OP ~VSS ONB|OPB STB ~VSS QB ~VSS Q}
+        nmos_gates {STROBE ~VSS ON|OP ~VSS OP|ON ~VSS ONB|OPB STB ~VSS QB ~VSS Q}
         pmos_strips {QB|Q ~VDD ONB|OPB ON|OP DN|DP X VDD STB}
-        pmos_gates {STROBE ~VDD INP|INN ~VDD OP ~VDD ON ~VDD ONB|OPB STB ~VDD QB ~VDD Q}
+        pmos_gates {STROBE ~VDD INP|INN ~VDD ON|OP ~VDD OP|ON ~VDD ONB|OPB STB ~VDD QB ~VDD Q}
+        crossing {~VDD ~VDD ON ~VDD OP ~VDD ~VDD}
     }
-    set gap {bottom 2.2 nmos_gates 2.2 pmos_strips 1.0 pmos_gates 5.4}
+    set gap {bottom 2.2 nmos_gates 2.2 pmos_strips 1.0 pmos_gates 5.4 crossing 0.0}
     set level 0.0
     foreach {channel slots} $channels {
         set level [expr {$level + [dict get $gap $channel]}]
         foreach slot $slots {
             if {[string match ~* $slot]} {
                 lappend shields([string range $slot 1 end]) $level
+            } elseif {[string match *|* $slot]} {
+                lassign [split $slot |] left right
+                set y($channel,$left,-1) $level
+                set y($channel,$right,1) $level
             } else {
-                foreach net [split $slot |] {
-                    set y($channel,$net) $level
-                    if {[string match *|* $slot]} { set split($net) 1 }
-                }
+                set y($channel,$slot,0) $level
             }
             set level [expr {$level + 0.8}]
         }
@@ -362,7 +371,7 @@ proc draw_dt_latch {} {
     }
     set nmos_bottom [expr {$end(bottom) + 0.6}]
     set pmos_bottom [expr {$end(pmos_strips) + 0.6}]
-    set top [expr {$end(pmos_gates) + 1.0}]
+    set top [expr {$end(crossing) + 1.0}]
 
     # left half and centre; the right half is the mirror image
     set pmos {
@@ -405,34 +414,48 @@ proc draw_dt_latch {} {
     lappend nmos MI2 nfet_01v8 1 0.3 0 VSS STB STROBE
 
     # devices, gates up and strips down
+    # The devices on the axis are split into two fingers, source on both sides, so that their
+    # wiring is symmetric too.
+    set fingers {M0 2 MI2 2}
     foreach {row bottom gates strips} [list pmos $pmos_bottom pmos_gates pmos_strips nmos $nmos_bottom nmos_gates bottom] {
         foreach {name type w l x source drain gate} [set $row] {
-            set device [mos $name $type $w $l 1 $x [expr {$bottom + $w / 2.0}]]
+            set nf [expr {[dict exists $fingers $name] ? [dict get $fingers $name] : 1}]
+            set w [expr {double($w) / $nf}]
+            set side [expr {$x < 0 ? -1 : 1}]
+            set device [mos $name $type $w $l $nf $x [expr {$bottom + $w / 2.0}]]
             if {$name eq "MID"} {
-                gate_to $device [expr {$y(pmos_gates,STROBE) + 0.8}]
+                gate_to $device [expr {$y(pmos_gates,STROBE,0) + 0.8}]
             } else {
-                gate_to $device $y($gates,$gate)
-                lappend reach($gates,$gate) [lindex [dict get $device gates] 0]
+                set key [slot y $gates $gate $side]
+                gate_to $device $y($key) centre
+                lappend reach($key) $x
             }
-            foreach k {0 1} net [list $source $drain] {
+            set k 0
+            foreach strip [dict get $device strips] {
+                set net [expr {$k % 2 ? $drain : $source}]
                 if {$net eq "VSS"} {
-                    stub [lindex [dict get $device strips] $k] [expr {$bottom + 0.1}] 1.0
+                    stub $strip [expr {$bottom + 0.1}] 1.0
                 } else {
-                    strip_to $device $k $y($strips,$net)
-                    lappend reach($strips,$net) [lindex [dict get $device strips] $k]
+                    set key [slot y $strips $net $side]
+                    strip_to $device $k $y($key)
+                    lappend reach($key) $strip
                 }
+                incr k
             }
         }
     }
 
-    # risers between channels
-    set risers {STB 0 STROBE -1.2 DN -22 ON -23.5 ONB -25 QB -30 DP 22 OP 23.5 OPB 25 Q 30}
+    # risers between channels, each on its own side
+    set risers {STROBE 0 STB -1.2 STB 1.2 DN -22 ON -23.5 OP -26.5 ONB -25 QB -30
+        DP 22 OP 23.5 ON 26.5 OPB 25 Q 30}
     foreach {net x} $risers {
-        foreach channel {bottom nmos_gates pmos_strips pmos_gates} {
-            if {[info exists y($channel,$net)]} {
-                lappend levels($net) $y($channel,$net)
-                lappend reach($channel,$net) $x
-                via2 $x $y($channel,$net)
+        set side [expr {$x < 0 ? -1 : 1}]
+        foreach channel [dict keys $channels] {
+            set key [slot y $channel $net $side]
+            if {$key ne ""} {
+                lappend levels($net) $y($key)
+                lappend reach($key) $x
+                via2 $x $y($key)
             }
         }
     }
@@ -446,18 +469,16 @@ proc draw_dt_latch {} {
         set span [lsort -real $span]
         rect metal3 [expr {$x - 0.3}] [lindex $span 0] [expr {$x + 0.3}] [lindex $span end]
     }
-    foreach net {INP INN} {
-        lappend reach(pmos_gates,$net) [expr {$net eq "INP" ? -20.5 : 20.5}]
-    }
+    lappend reach(pmos_gates,INP,-1) -20.5
+    lappend reach(pmos_gates,INN,1) 20.5
 
     # Tracks of unpaired nets are drawn symmetric about the axis, so that both halves cross the
     # same wires.
     foreach key [array names reach] {
-        set net [lindex [split $key ,] 1]
         set xs [lsort -real $reach($key)]
         set x0 [expr {[lindex $xs 0] - 0.3}]
         set x1 [expr {[lindex $xs end] + 0.3}]
-        if {![info exists split($net)]} {
+        if {[lindex [split $key ,] 2] == 0} {
             set x1 [expr {max(-$x0, $x1)}]
             set x0 [expr {-$x1}]
         }
@@ -473,10 +494,11 @@ proc draw_dt_latch {} {
     rect nsubdiffcont -27.28 [expr {$well_tap + 0.12}] 27.28 [expr {$well_tap + 0.48}]
     rect locali -27.4 $well_tap 27.4 [expr {$well_tap + 0.6}]
     set top_shield [lindex [lsort -real $shields(VSS)] end]
+    set vdd $y(pmos_strips,VDD,0)
     foreach side {-1 1} {
         stub [expr {28.0 * $side}] 1.0 $top_shield
         stub [expr {27.0 * $side}] [lindex [lsort -real $shields(VDD)] 0] [expr {$top + 0.4}]
-        via1 [expr {27.0 * $side}] $y(pmos_strips,VDD)
+        via1 [expr {27.0 * $side}] $vdd
         rect metal1 [expr {27.0 * $side - 0.2}] $well_tap [expr {27.0 * $side + 0.2}] [expr {$well_tap + 0.6}]
         rect viali [expr {27.0 * $side - 0.085}] [expr {$well_tap + 0.215}] [expr {27.0 * $side + 0.085}] [expr {$well_tap + 0.385}]
         foreach level $shields(VSS) { via1 [expr {28.0 * $side}] $level }
@@ -484,15 +506,26 @@ proc draw_dt_latch {} {
     }
     foreach level $shields(VSS) { track $level -28.2 28.2 }
     foreach level $shields(VDD) { track $level -27.2 27.2 }
-    track $y(pmos_strips,VDD) -27.2 27.2
+    track $vdd -27.2 27.2
 
     # ports
     foreach {net x} {INP -20.0 INN 20.0 STROBE -10.0 Q 20.0 QB -20.0} {
-        pin $net metal2 [expr {$x - 0.5}] [expr {$y(pmos_gates,$net) - 0.2}] \
-            [expr {$x + 0.5}] [expr {$y(pmos_gates,$net) + 0.2}]
+        set level $y([slot y pmos_gates $net [expr {$x < 0 ? -1 : 1}]])
+        pin $net metal2 [expr {$x - 0.5}] [expr {$level - 0.2}] [expr {$x + 0.5}] [expr {$level + 0.2}]
     }
-    pin VDD metal2 -26.0 [expr {$y(pmos_strips,VDD) - 0.2}] -25.0 [expr {$y(pmos_strips,VDD) + 0.2}]
+    pin VDD metal2 -26.0 [expr {$vdd - 0.2}] -25.0 [expr {$vdd + 0.2}]
     pin VSS metal1 -26.0 0.5 -25.0 1.3
+}
+
+# the key of a net's slot in a channel, on the given side or across the whole width
+proc slot {levels channel net side} {
+    upvar $levels y
+    foreach key [list $channel,$net,0 $channel,$net,$side] {
+        if {[info exists y($key)]} {
+            return $key
+        }
+    }
+    return ""
 }
 
 draw_dt_preamp
