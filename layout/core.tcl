@@ -133,6 +133,17 @@ proc capacitor {name side x y} {
     return [bounds $name]
 }
 
+# the key of a net's slot in a channel, on the given side or across the whole width
+proc slot {levels channel net side} {
+    upvar $levels y
+    foreach key [list $channel,$net,0 $channel,$net,$side] {
+        if {[info exists y($key)]} {
+            return $key
+        }
+    }
+    return ""
+}
+
 proc draw_dt_preamp {} {
     cellname create dt_preamp
     load dt_preamp
@@ -515,17 +526,6 @@ proc draw_dt_latch {} {
     }
     pin VDD metal2 -26.0 [expr {$vdd - 0.2}] -25.0 [expr {$vdd + 0.2}]
     pin VSS metal1 -26.0 0.5 -25.0 1.3
-}
-
-# the key of a net's slot in a channel, on the given side or across the whole width
-proc slot {levels channel net side} {
-    upvar $levels y
-    foreach key [list $channel,$net,0 $channel,$net,$side] {
-        if {[info exists y($key)]} {
-            return $key
-        }
-    }
-    return ""
 }
 
 draw_dt_preamp
