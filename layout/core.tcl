@@ -168,7 +168,7 @@ proc draw_dt_loopfilter {} {
         for {set g 0} {$g < 6} {incr g} { via 2 $x [expr {$yb1 + $g*$py + $lane(VSS)}] }
     }
 
-    # sampling and filter arrays; bottom plates share one metal3 plate per column
+    # filter arrays, top plates joined row by row on metal5; bottom plates share one metal3 plate per column
     set arrays {
         C2P -95.8 105.0 10 10 V2P
         C1P -95.8 0.0 10 10 V1P
@@ -189,8 +189,11 @@ proc draw_dt_loopfilter {} {
                 via 4 [expr {$x-3.71}] $y
             }
         }
-        rect metal5 [expr {$x0-4.51}] [expr {$y0-0.8}] \
-            [expr {$x0+($ncols-1)*$px-2.91}] [expr {$y0+($nrows-1)*$py+0.8}]
+        for {set r 0} {$r < $nrows} {incr r} {
+            set y [expr {$y0 + $r*$py}]
+            rect metal5 [expr {$x0-4.51}] [expr {$y-0.8}] [expr {$x0+($ncols-1)*$px-2.91}] [expr {$y+0.8}]
+        }
+        rect metal5 [expr {$x0-4.51}] [expr {$y0-0.8}] [expr {$x0-2.91}] [expr {$y0+($nrows-1)*$py+0.8}]
     }
     set ytop1 [expr {$yb1 + 9*$py + 2.625}]
     rect metal3 -99.155 -2.625 -18.645 $ytop1
@@ -198,6 +201,8 @@ proc draw_dt_loopfilter {} {
     rect metal3 -3.355 -2.625 77.155 [expr {9*$py + 2.625}]
 
     # array plates out to their risers
+    rect metal5 -30.0 [expr {$yb1+2*$py-0.8}] -25.0 [expr {$yb1+2*$py+2.4}]
+    rect metal5 92.0 [expr {$yb1+3*$py-2.4}] 96.0 [expr {$yb1+3*$py+0.8}]
     rect metal5 -30.0 57.25 -10.2 62.25
     rect metal5 84.0 57.25 96.0 62.25
     rect metal5 -30.0 [expr {$yb1-5.0}] -8.2 $yb1
