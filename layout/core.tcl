@@ -56,11 +56,12 @@ proc tap {kind x1 x2 y} {
 
 # kit device from the generator, returned as a cell to place
 proc kitcell {device args} {
-    load lf_scratch
+    if {[catch {load kit_scratch}]} { cellname create kit_scratch }
+    load kit_scratch
     box values 0 0 0 0
-    set before [cellname list children lf_scratch]
+    set before [cellname list children kit_scratch]
     magic::gencell sky130::$device kit[llength $before] {*}$args
-    foreach child [cellname list children lf_scratch] {
+    foreach child [cellname list children kit_scratch] {
         if {[lsearch $before $child] < 0} { return $child }
     }
 }
@@ -72,14 +73,13 @@ proc place {cell name x y} {
 }
 
 proc draw_dt_loopfilter {} {
-    cellname create lf_scratch
     set unit [kitcell sky130_fd_pr__cap_mim_m3_1 w 4.85 l 4.85 nx 1 ny 1]
     set fet(nfet_01v8) [kitcell sky130_fd_pr__nfet_01v8 w 0.42 l 0.15 nf 1 guard 0 topc 1 botc 0]
     set fet(pfet_01v8/0.42) [kitcell sky130_fd_pr__pfet_01v8 w 0.42 l 0.15 nf 1 guard 0 topc 1 botc 0]
     set fet(pfet_01v8/0.84) [kitcell sky130_fd_pr__pfet_01v8 w 0.84 l 0.15 nf 1 guard 0 topc 1 botc 0]
     set fet(pfet_01v8_lvt) [kitcell sky130_fd_pr__pfet_01v8_lvt w 0.84 l 0.35 nf 1 guard 0 topc 1 botc 0]
 
-    # terminal metal of each generated device: source bottom, source top, inner source edge, gate bottom
+    # source metal bottom and top, inner source edge and gate metal bottom of each generated device
     set shape(nfet_01v8) {-0.365 0.055 0.105 0.215}
     set shape(pfet_01v8/0.42) {-0.39 0.03 0.105 0.235}
     set shape(pfet_01v8/0.84) {-0.6 0.24 0.105 0.445}
@@ -88,13 +88,13 @@ proc draw_dt_loopfilter {} {
     cellname create dt_loopfilter
     load dt_loopfilter
 
-    # unit pitch; capm.11 keeps unrelated metal3 1.34 um from a MIM
+    # capm.11 keeps unrelated metal3 1.34 um from a MIM, which sets the unit pitch
     set px 8.2
     set py 6.45
     set xc 36.9
-    set yb1 105.0
+    set yb1 100.0
 
-    # common-centroid group, rows bottom to top; p and n ptat, c ctat, d dither
+    # common-centroid group from the bottom row up (P and N ptat units, C ctat, D dither)
     set group {
         {P N P N P N P N}
         {DP P N CP N P N P}
@@ -104,7 +104,7 @@ proc draw_dt_loopfilter {} {
     array set top {P TP N TN CP TP CN TN DP V2P DN V2N}
     array set bottom {P BPP N BPN CP BCP CN BCN DP BDP DN BDN}
     array set lane {VSS -1.8 BPP -1.2 BPN -0.6 BCP 0.0 BCN 0.6 BDP 1.2 BDN 1.8}
-    array set spine {BPP 34.9 BPN 35.7 BCP 36.5 BCN 37.3 BDP 38.1 BDN 38.9}
+    array set spine {BPP 34.5 BCP 35.3 BDP 36.1 BDN 37.7 BCN 38.5 BPN 39.3}
     set xtp -6.5
     set xtn [expr {2*$xc - $xtp}]
 
@@ -117,6 +117,7 @@ proc draw_dt_loopfilter {} {
             set x [expr {$j*$px}]
             place $unit cu_${g}_$j $x $y
             if {$g == 0 || $g == 5 || $j == 0 || $j == 9} {
+                # dummy with both plates on VSS
                 rect metal4 [expr {$x+1.5}] [expr {$y-1.0}] [expr {$x+2.855}] [expr {$y+1.0}]
                 via 2 [expr {$x+2.315}] [expr {$y+$lane(VSS)}]
                 continue
@@ -125,6 +126,8 @@ proc draw_dt_loopfilter {} {
             set tnet $top($kind)
             set bnet $bottom($kind)
             if {$tnet eq "TP" || $tnet eq "V2N"} { set ty [expr {$y-1.6}] } else { set ty [expr {$y+1.6}] }
+
+            # via4 cannot sit on the MIM contact, so the top plate is reached from a pad beside it
             rect metal4 [expr {$x-3.2}] [expr {$ty-0.59}] [expr {$x-2.9}] [expr {$ty+0.59}]
             via 4 [expr {$x-3.71}] $ty
             lappend span($tnet) [expr {$x-3.71}]
@@ -170,16 +173,16 @@ proc draw_dt_loopfilter {} {
 
     # filter arrays, top plates joined row by row on metal5; bottom plates share one metal3 plate per column
     set arrays {
-        C2P -95.8 105.0 10 10 V2P
-        C1P -95.8 0.0 10 10 V1P
-        C2N 95.8 105.0 10 10 V2N
-        C1N 95.8 0.0 10 10 V1N
-        CR2P 0.0 0.0 6 1 RP
-        CR2N 32.8 6.45 6 1 RN
-        CZP 0.0 12.9 10 4 ZP
-        CZN 0.0 38.7 10 4 ZN
+        C2P -95.8 100.0 10 10
+        C1P -95.8 0.0 10 10
+        C2N 95.8 100.0 10 10
+        C1N 95.8 0.0 10 10
+        CR2P 0.0 0.0 6 1
+        CR2N 32.8 6.45 6 1
+        CZP 0.0 12.9 10 4
+        CZN 0.0 38.7 10 4
     }
-    foreach {name x0 y0 ncols nrows net} $arrays {
+    foreach {name x0 y0 ncols nrows} $arrays {
         for {set r 0} {$r < $nrows} {incr r} {
             for {set j 0} {$j < $ncols} {incr j} {
                 set x [expr {$x0 + $j*$px}]
@@ -213,8 +216,8 @@ proc draw_dt_loopfilter {} {
     rect metal5 70.89 44.35 87.6 45.95
     set riser(V1P) {-11.0 61.45}
     set riser(V1N) {84.8 61.45}
-    set riser(V2P) {-9.0 100.8}
-    set riser(V2N) {82.8 100.8}
+    set riser(V2P) [list -9.0 [expr {$yb1-4.2}]]
+    set riser(V2N) [list 82.8 [expr {$yb1-4.2}]]
     set riser(RP) {-15.0 0.0}
     set riser(RN) {88.8 6.45}
     set riser(ZP) {-13.0 19.35}
@@ -223,109 +226,109 @@ proc draw_dt_loopfilter {} {
     set riser(TP) [list $xtp [expr {$yb1 + 4*$py - 1.6}]]
     set riser(TN) [list $xtn [expr {$yb1 + 4*$py + 1.6}]]
 
-    # bottom-plate spines step up to metal4 below the group
-    set k 0
-    foreach net {BPP BPN BCP BCN BDP BDN} {
-        set ys [expr {96.5 + 0.8*$k}]
+    # bottom-plate spines step up to metal4 below the group, mirrored pairs at one height
+    foreach {net k} {BPP 0 BPN 0 BCP 1 BCN 1 BDP 2 BDN 2} {
+        set ys [expr {$yb1 - 8.0 + 0.8*$k}]
         rect metal1 [expr {$spine($net)-0.15}] [expr {$ys-0.16}] \
             [expr {$spine($net)+0.15}] [expr {$yb1 + 4*$py + 1.9}]
         stack $spine($net) $ys 1 4
         set riser($net) [list $spine($net) $ys]
-        incr k
     }
 
-    # switch and gate row, all terminals brought up to the routing channel
-    set devices {
-        MX0na   nfet_01v8      MX0_mid  PB       X0B
-        MX0nb   nfet_01v8      VSS      SELP     MX0_mid
-        MX0In   nfet_01v8      VSS      X0B      X0
-        MX1na   nfet_01v8      MX1_mid  PB       X1B
-        MX1nb   nfet_01v8      VSS      SELN     MX1_mid
-        MX1In   nfet_01v8      VSS      X1B      X1
-        MY0na   nfet_01v8      VSS      PA       Y0B
-        MY0nb   nfet_01v8      VSS      X1       Y0B
-        MY0In   nfet_01v8      VSS      Y0B      Y0
-        MY1na   nfet_01v8      VSS      PA       Y1B
-        MY1nb   nfet_01v8      VSS      X0       Y1B
-        MY1In   nfet_01v8      VSS      Y1B      Y1
-        MDIn    nfet_01v8      VSS      DITHER   DITHERB
-        MTP     nfet_01v8      VCM      PAE      TP
-        MSP     nfet_01v8      V1P      PBE      TP
-        MR1P    nfet_01v8      V1P      PBE      RP
-        MR2P    nfet_01v8      V2P      PAE      RP
-        MZP     nfet_01v8      V2P      PBE      ZP
-        MFV1P   nfet_01v8      VCM      FRST     V1P
-        MFRP    nfet_01v8      VCM      FRST     RP
-        MFV2P   nfet_01v8      VCM      FRST     V2P
-        MFZP    nfet_01v8      VCM      FRST     ZP
-        MBAPn   nfet_01v8      VE1      Y0       BPP
-        MBBPn   nfet_01v8      VE5      X0       BPP
-        MCAPn   nfet_01v8      VE1      Y1       BCP
-        MCBP    nfet_01v8      VSS      X1       BCP
-        MDAPn   nfet_01v8      VE5      DITHER   BDP
-        MDBPn   nfet_01v8      VE1      DITHERB  BDP
-        MTN     nfet_01v8      VCM      PAE      TN
-        MSN     nfet_01v8      V1N      PBE      TN
-        MR1N    nfet_01v8      V1N      PBE      RN
-        MR2N    nfet_01v8      V2N      PAE      RN
-        MZN     nfet_01v8      V2N      PBE      ZN
-        MFV1N   nfet_01v8      VCM      FRST     V1N
-        MFRN    nfet_01v8      VCM      FRST     RN
-        MFV2N   nfet_01v8      VCM      FRST     V2N
-        MFZN    nfet_01v8      VCM      FRST     ZN
-        MBANn   nfet_01v8      VE5      Y0       BPN
-        MBBNn   nfet_01v8      VE1      X0       BPN
-        MCAN    nfet_01v8      VSS      Y1       BCN
-        MCBNn   nfet_01v8      VE1      X1       BCN
-        MDANn   nfet_01v8      VE1      DITHER   BDN
-        MDBNn   nfet_01v8      VE5      DITHERB  BDN
-        MX0pa   pfet_01v8/0.42 VDD      PB       X0B
-        MX0pb   pfet_01v8/0.42 VDD      SELP     X0B
-        MX0Ip   pfet_01v8/0.84 VDD      X0B      X0
-        MX1pa   pfet_01v8/0.42 VDD      PB       X1B
-        MX1pb   pfet_01v8/0.42 VDD      SELN     X1B
-        MX1Ip   pfet_01v8/0.84 VDD      X1B      X1
-        MY0pa   pfet_01v8/0.84 VDD      PA       MY0_mid
-        MY0pb   pfet_01v8/0.84 MY0_mid  X1       Y0B
-        MY0Ip   pfet_01v8/0.84 VDD      Y0B      Y0
-        MY1pa   pfet_01v8/0.84 VDD      PA       MY1_mid
-        MY1pb   pfet_01v8/0.84 MY1_mid  X0       Y1B
-        MY1Ip   pfet_01v8/0.84 VDD      Y1B      Y1
-        MDIp    pfet_01v8/0.84 VDD      DITHER   DITHERB
-        MBAPp   pfet_01v8_lvt  VE1      Y0B      BPP
-        MBBPp   pfet_01v8_lvt  VE5      X0B      BPP
-        MCAPp   pfet_01v8_lvt  VE1      Y1B      BCP
-        MDAPp   pfet_01v8_lvt  VE5      DITHERB  BDP
-        MDBPp   pfet_01v8_lvt  VE1      DITHER   BDP
-        MBANp   pfet_01v8_lvt  VE5      Y0B      BPN
-        MBBNp   pfet_01v8_lvt  VE1      X0B      BPN
-        MCBNp   pfet_01v8_lvt  VE1      X1B      BCN
-        MDANp   pfet_01v8_lvt  VE1      DITHERB  BDN
-        MDBNp   pfet_01v8_lvt  VE5      DITHER   BDN
+    # switch row mirrored about the group's axis, the select gates in the middle
+    set halves {
+        MTP   MTN   nfet_01v8     {VCM PAE TP}        {TN PAE VCM}
+        MSP   MSN   nfet_01v8     {V1P PBE TP}        {TN PBE V1N}
+        MR1P  MR1N  nfet_01v8     {V1P PBE RP}        {RN PBE V1N}
+        MR2P  MR2N  nfet_01v8     {V2P PAE RP}        {RN PAE V2N}
+        MZP   MZN   nfet_01v8     {V2P PBE ZP}        {ZN PBE V2N}
+        MFV1P MFV1N nfet_01v8     {VCM FRST V1P}      {V1N FRST VCM}
+        MFRP  MFRN  nfet_01v8     {VCM FRST RP}       {RN FRST VCM}
+        MFV2P MFV2N nfet_01v8     {VCM FRST V2P}      {V2N FRST VCM}
+        MFZP  MFZN  nfet_01v8     {VCM FRST ZP}       {ZN FRST VCM}
+        MBAPn MBANn nfet_01v8     {VE1 Y0 BPP}        {BPN Y0 VE5}
+        MBBPn MBBNn nfet_01v8     {VE5 X0 BPP}        {BPN X0 VE1}
+        MCAPn MCAN  nfet_01v8     {VE1 Y1 BCP}        {BCN Y1 VSS}
+        MCBP  MCBNn nfet_01v8     {VSS X1 BCP}        {BCN X1 VE1}
+        MDAPn MDANn nfet_01v8     {VE5 DITHER BDP}    {BDN DITHER VE1}
+        MDBPn MDBNn nfet_01v8     {VE1 DITHERB BDP}   {BDN DITHERB VE5}
+        MBAPp MBANp pfet_01v8_lvt {VE1 Y0B BPP}       {BPN Y0B VE5}
+        MBBPp MBBNp pfet_01v8_lvt {VE5 X0B BPP}       {BPN X0B VE1}
+        MCAPp MCBNp pfet_01v8_lvt {VE1 Y1B BCP}       {BCN X1B VE1}
+        MDAPp MDANp pfet_01v8_lvt {VE5 DITHERB BDP}   {BDN DITHERB VE1}
+        MDBPp MDBNp pfet_01v8_lvt {VE1 DITHER BDP}    {BDN DITHER VE5}
     }
-    set tracks {
-        VSS VDD VCM TP TN V1P V1N RP RN ZP ZN V2P V2N
-        PAE PBE FRST PA PB SELP SELN DITHER DITHERB
-        X0 X0B X1 X1B Y0 Y0B Y1 Y1B MX0_mid MX1_mid MY0_mid MY1_mid
-        VE1 VE5 BPP BPN BCP BCN BDP BDN
+    set gates {
+        MX0na   nfet_01v8      {MX0_mid PB X0B}
+        MX0nb   nfet_01v8      {VSS SELP MX0_mid}
+        MX0In   nfet_01v8      {VSS X0B X0}
+        MX1na   nfet_01v8      {MX1_mid PB X1B}
+        MX1nb   nfet_01v8      {VSS SELN MX1_mid}
+        MX1In   nfet_01v8      {VSS X1B X1}
+        MY0na   nfet_01v8      {VSS PA Y0B}
+        MY0nb   nfet_01v8      {VSS X1 Y0B}
+        MY0In   nfet_01v8      {VSS Y0B Y0}
+        MY1na   nfet_01v8      {VSS PA Y1B}
+        MY1nb   nfet_01v8      {VSS X0 Y1B}
+        MY1In   nfet_01v8      {VSS Y1B Y1}
+        MDIn    nfet_01v8      {VSS DITHER DITHERB}
+        MX0pa   pfet_01v8/0.42 {VDD PB X0B}
+        MX0pb   pfet_01v8/0.42 {VDD SELP X0B}
+        MX0Ip   pfet_01v8/0.84 {VDD X0B X0}
+        MX1pa   pfet_01v8/0.42 {VDD PB X1B}
+        MX1pb   pfet_01v8/0.42 {VDD SELN X1B}
+        MX1Ip   pfet_01v8/0.84 {VDD X1B X1}
+        MY0pa   pfet_01v8/0.84 {VDD PA MY0_mid}
+        MY0pb   pfet_01v8/0.84 {MY0_mid X1 Y0B}
+        MY0Ip   pfet_01v8/0.84 {VDD Y0B Y0}
+        MY1pa   pfet_01v8/0.84 {VDD PA MY1_mid}
+        MY1pb   pfet_01v8/0.84 {MY1_mid X0 Y1B}
+        MY1Ip   pfet_01v8/0.84 {VDD Y1B Y1}
+        MDIp    pfet_01v8/0.84 {VDD DITHER DITHERB}
+    }
+
+    # x of each device; 2.7 um across a well edge, 1.35 um pitch otherwise
+    set placed {}
+    set x [expr {$xc - 17.55}]
+    set previous n
+    foreach {name model nets} $gates {
+        if {$model ne "nfet_01v8" && $previous eq "n"} { set x [expr {$x + 1.35}] }
+        set previous [string index $model 0]
+        lappend placed $name $model $x $nets
+        set x [expr {$x + 1.35}]
+    }
+    set previous l
+    set xs [expr {$xc - 17.55 - 2.7}]
+    foreach {nnets pnets model nname pname} [lreverse $halves] {
+        if {$model eq "nfet_01v8" && $previous eq "l"} { set xs [expr {$xs - 1.35}] }
+        set previous [string index $model 0]
+        lappend placed $pname $model $xs $pnets
+        lappend placed $nname $model [expr {2*$xc - $xs}] $nnets
+        set xs [expr {$xs - 1.35}]
+    }
+    set xfirst [expr {$xs + 1.35}]
+    set xlast [expr {2*$xc - $xfirst}]
+
+    set slots {
+        VSS VDD VCM {TP TN} {V1P V1N} {RP RN} {ZP ZN} {V2P V2N}
+        PAE PBE FRST PA PB SELP SELN DITHER DITHERB X0 X0B X1 X1B Y0 Y0B Y1 Y1B
+        MX0_mid MX1_mid MY0_mid MY1_mid VE1 VE5 {BPP BPN} {BCP BCN} {BDP BDN}
     }
     set k 0
-    foreach net $tracks {
-        set track($net) [expr {68.4 + 0.64*$k}]
-        set reach($net) {}
+    foreach slot $slots {
+        foreach net $slot {
+            set track($net) [expr {68.4 + 0.64*$k}]
+            set reach($net) {}
+            set paired($net) [expr {[llength $slot] > 1}]
+        }
         incr k
     }
+    set ychannel [expr {68.4 + 0.64*($k-1)}]
+
+    # every terminal climbs to its track on metal2
     set ydev 66.2
     set ypad [expr {$ydev + 1.1}]
-    set x 0.5
-    set previous n
-    foreach {name model left gate right} $devices {
-        set kind [string index [string map {nfet n pfet_01v8_lvt l pfet p} $model] 0]
-        if {$kind ne $previous} {
-            # well edge between nmos and pmos, implant edge between the thresholds
-            set x [expr {$x + ($kind eq "p" ? 1.35 : 0.65)}]
-            set previous $kind
-        }
+    foreach {name model x nets} $placed {
         place $fet($model) $name $x $ydev
         lassign $shape($model) sy1 sy2 sin gy1
         rect metal1 [expr {$x-0.58}] [expr {$ydev+$sy1}] [expr {$x-$sin}] [expr {$ydev+$sy2}]
@@ -333,26 +336,44 @@ proc draw_dt_loopfilter {} {
         rect metal1 [expr {$x+$sin}] [expr {$ydev+$sy1}] [expr {$x+0.58}] [expr {$ydev+$sy2}]
         rect metal1 [expr {$x+0.32}] [expr {$ydev+$sy1}] [expr {$x+0.58}] [expr {$ypad+0.16}]
         rect metal1 [expr {$x-0.13}] [expr {$ydev+$gy1}] [expr {$x+0.13}] [expr {$ypad+0.16}]
-        foreach net [list $left $gate $right] dx {-0.45 0 0.45} {
-            set xs [expr {$x+$dx}]
-            via 1 $xs $ypad
-            rect metal2 [expr {$xs-0.14}] $ypad [expr {$xs+0.14}] $track($net)
-            via 2 $xs $track($net)
-            lappend reach($net) $xs
+        foreach net $nets dx {-0.45 0 0.45} {
+            set xt [expr {$x+$dx}]
+            via 1 $xt $ypad
+            rect metal2 [expr {$xt-0.14}] $ypad [expr {$xt+0.14}] $track($net)
+            via 2 $xt $track($net)
+            lappend reach($net) $xt
         }
-        set x [expr {$x + 1.35}]
     }
-    set xlast [expr {$x - 1.35}]
 
-    # body ties
-    tap p -0.8 58.0 64.0
-    tap n 58.8 [expr {$xlast+0.8}] 64.0
-    rect nwell 58.4 63.6 [expr {$xlast+1.2}] 67.0
-    foreach {net xs} {VSS -0.4 VDD 59.0} {
-        via 1 $xs 64.515
-        rect metal2 [expr {$xs-0.14}] 64.515 [expr {$xs+0.14}] $track($net)
-        via 2 $xs $track($net)
-        lappend reach($net) $xs
+    # body ties, joined below the row by a metal1 VSS bus and a metal2 VDD bus
+    set xgate [expr {$xc - 17.55}]
+    set xnwell [expr {$xgate + 13*1.35 + 1.35 - 1.2}]
+    set wells [list [expr {$xfirst + 15*1.35 + 1.35 - 1.2}] [expr {$xgate - 2.7 + 1.2}] \
+        $xnwell [expr {2*$xc - $xfirst - 15*1.35 - 1.35 + 1.2}]]
+    foreach {x1 x2} [list [expr {$xfirst-0.8}] [expr {[lindex $wells 0]-0.7}] \
+            [expr {[lindex $wells 1]+0.7}] [expr {$xnwell-0.7}] \
+            [expr {[lindex $wells 3]+0.7}] [expr {$xlast+0.8}]] {
+        tap p $x1 $x2 64.0
+        rect metal1 $x1 62.9 [expr {$x1+0.4}] 64.4
+    }
+    foreach {x1 x2} $wells {
+        rect nwell $x1 63.6 $x2 67.0
+        tap n [expr {$x1+0.4}] [expr {$x2-0.4}] 64.0
+        via 1 [expr {$x1+0.7}] 64.515
+        rect metal2 [expr {$x1+0.56}] 62.3 [expr {$x1+0.84}] 64.515
+    }
+    rect metal1 [expr {$xfirst-1.45}] 62.9 [expr {$xlast+1.45}] 63.2
+    rect metal2 [expr {$xfirst-1.99}] 62.3 [expr {$xlast+1.99}] 62.6
+    foreach xs [list [expr {$xfirst-1.35}] [expr {$xlast+1.35}]] {
+        via 1 $xs 63.05
+        rect metal2 [expr {$xs-0.14}] 63.05 [expr {$xs+0.14}] $track(VSS)
+        via 2 $xs $track(VSS)
+        lappend reach(VSS) $xs
+    }
+    foreach xs [list [expr {$xfirst-1.85}] [expr {$xlast+1.85}]] {
+        rect metal2 [expr {$xs-0.14}] 62.3 [expr {$xs+0.14}] $track(VDD)
+        via 2 $xs $track(VDD)
+        lappend reach(VDD) $xs
     }
 
     # risers onto the channel
@@ -366,20 +387,25 @@ proc draw_dt_loopfilter {} {
     rect metal4 [expr {$xtp-0.25}] $track(TP) [expr {$xtp+0.25}] [lindex $riser(TP) 1]
     rect metal4 [expr {$xtn-0.25}] $track(TN) [expr {$xtn+0.25}] [lindex $riser(TN) 1]
 
-    # channel tracks; VSS also meets the array plates
+    # channel tracks; shared nets run symmetric about the axis, VSS also meets the array plates
     lappend reach(VSS) -18.645 92.445
-    rect metal3 -2.3 60.0 -1.7 $track(VSS)
-    foreach net $tracks {
+    foreach xs {-2.0 75.8} { rect metal3 [expr {$xs-0.3}] 60.0 [expr {$xs+0.3}] $track(VSS) }
+    foreach net [array names track] {
+        set x1 [tcl::mathfunc::min {*}$reach($net)]
+        set x2 [tcl::mathfunc::max {*}$reach($net)]
+        if {!$paired($net)} {
+            set x1 [expr {min($x1, 2*$xc - $x2)}]
+            set x2 [expr {2*$xc - $x1}]
+        }
+        set extent($net) [list [expr {$x1-0.3}] [expr {$x2+0.3}]]
         set y $track($net)
-        set x1 [expr {[tcl::mathfunc::min {*}$reach($net)]-0.3}]
-        set x2 [expr {[tcl::mathfunc::max {*}$reach($net)]+0.3}]
-        rect metal3 $x1 [expr {$y-0.17}] $x2 [expr {$y+0.17}]
+        rect metal3 [expr {$x1-0.3}] [expr {$y-0.17}] [expr {$x2+0.3}] [expr {$y+0.17}]
     }
 
     # ports
     foreach net {VDD VSS VCM VE1 VE5 PA PAE PB PBE SELP SELN DITHER FRST V2P V2N} {
         set y $track($net)
-        set x1 [expr {[tcl::mathfunc::min {*}$reach($net)]-0.3}]
+        set x1 [lindex $extent($net) 0]
         pin $net metal3 $x1 [expr {$y-0.17}] [expr {$x1+0.6}] [expr {$y+0.17}]
     }
 }

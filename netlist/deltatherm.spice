@@ -19,7 +19,6 @@ xctrl VDD VSS CLK RST_N START Q SELP SELN DEM5 DEM4 DEM3 DEM2 DEM1 DEM0 SWAP DIT
 * wire loads
 xwl_bias VSS PBIAS NBIAS VCM wl_dt_bias
 xwl_frontend VSS DEM5 DEM4 DEM3 DEM2 DEM1 DEM0 SWAP VE1 VE5 wl_dt_frontend
-xwl_loopfilter VSS PA PAE PB PBE SELP SELN DITHER FRST V2P V2N wl_dt_loopfilter
 xwl_preamp VSS EQ OUTP OUTN wl_dt_preamp
 xwl_latch VSS STROBE Q QB wl_dt_latch
 xwl_clkgen VSS CLK wl_dt_clkgen

@@ -19,20 +19,6 @@ cve1 VE1 VSS 30f
 cve5 VE5 VSS 30f
 .ends
 
-* the phase lines run the length of the capacitor array
-.subckt wl_dt_loopfilter VSS PA PAE PB PBE SELP SELN DITHER FRST V2P V2N
-cpa PA VSS 40f
-cpae PAE VSS 40f
-cpb PB VSS 40f
-cpbe PBE VSS 40f
-cselp SELP VSS 20f
-cseln SELN VSS 20f
-cdither DITHER VSS 15f
-cfrst FRST VSS 20f
-cv2p V2P VSS 15f
-cv2n V2N VSS 15f
-.ends
-
 .subckt wl_dt_preamp VSS EQ OUTP OUTN
 ceq EQ VSS 10f
 coutp OUTP VSS 8f
