@@ -19,7 +19,6 @@ xwl_bias 0 pbias vcm wl_dt_bias
 vve1 ve1 0 0.65
 vve5 ve5 0 0.69
 xloopfilter vdd 0 vcm ve1 ve5 pa pae pb pbe vdd 0 0 0 v2p v2n dt_loopfilter
-xwl_loopfilter 0 pa pae pb pbe vdd 0 0 0 v2p v2n wl_dt_loopfilter
 
 * a 2 mV input that changes sign in every phase B, so Q moves every cycle
 vinp in_drive 0 pulse(-1m 1m 5u 1n 1n 10u 20u)
@@ -30,9 +29,7 @@ einp in_drive_p 0 vol='v(vcm) + v(in_drive)'
 xcinp inp 0 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 m=107
 xcinn inn 0 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 m=107
 xpreamp vdd 0 pbias inp inn eq outp outn dt_preamp
-xwl_preamp 0 eq outp outn wl_dt_preamp
 xlatch vdd 0 outp outn strobe q qb dt_latch
-xwl_latch 0 strobe q qb wl_dt_latch
 .nodeset v(q)=0 v(qb)={vdd} v(outp)=0.38 v(outn)=0.38
 
 .save v(vdd) v(clk) v(pa) v(pae) v(pb) v(pbe) v(strobe) v(eq) v(q) i(vddclk)

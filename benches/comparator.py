@@ -78,7 +78,6 @@ XWLCLKGEN vss clk wl_dt_clkgen
 VVE1 ve1 vss 0.65
 VVE5 ve5 vss 0.69
 XLOAD vdd vss vcm_bias ve1 ve5 pa pae pb pbe vss vss vss vdd load_p load_n dt_loopfilter
-XWLLOAD vss pa pae pb pbe vss vss vss vdd load_p load_n wl_dt_loopfilter
 
 * inputs: bench sources through kit resistors and switches onto C2, the switches closed by PAE like CR2
 VSRCP srcp vss {source_p}
@@ -91,9 +90,7 @@ XC2P inp vss sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 m={{c2_units}}
 XC2N inn vss sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 m={{c2_units}}
 
 XPRE vdd vss pbias inp inn equalise outp outn dt_preamp
-XWLPRE vss equalise outp outn wl_dt_preamp
 XLAT vdd vss outp outn strobe q qb dt_latch
-XWLLAT vss strobe q qb wl_dt_latch
 
 * Q into the logic: a bridge and the logic's input pin
 AQ [q] [q_digital] bridge
@@ -237,21 +234,28 @@ class Comparator:
             raise BenchError(f"run {self.runs} ended at {wave['time'][-1]:.4g} s, not {stop:.4g} s")
         return wave
 
-    def first_decision(self, difference):
-        wave = self.run(difference, difference, DELTA_HIGH, FIRST_FALL + WINDOW)
-        return level_at(wave["time"], wave["v(q)"], wave["time"][-1], self.vdd)
+    def decision_after(self, prior, difference):
+        """Q after a full phase A at difference, following a decision at prior: a trip test as in the loop."""
+        edges = timing(DELTA_HIGH)
+        wave = self.run(prior, difference, DELTA_HIGH, edges["second_fall"] + WINDOW)
+        time, q = wave["time"], wave["v(q)"]
+        if level_at(time, q, edges["second_rise"], self.vdd) != (1 if prior > 0 else 0):
+            raise BenchError(f"the {PRIOR * 1e3:.0f} mV decision before the trip test is wrong")
+        return level_at(time, q, time[-1], self.vdd)
 
-    def trip(self):
-        low, high = bisect(lambda difference: self.first_decision(difference) == 1, -TRIP_SPAN, TRIP_SPAN, TRIP_STEPS)
+    def trip(self, sign):
+        """Trip point after a PRIOR decision of the sign opposite to sign, the case that resolve tests."""
+        low, high = bisect(lambda difference: self.decision_after(-sign * PRIOR, difference) == 1,
+                           -TRIP_SPAN, TRIP_SPAN, TRIP_STEPS)
         return (low + high) / 2
 
     def resolve(self, trip, sign):
-        """Shortest PAE-to-valid-Q time for trip + sign * OVERDRIVE after a decision at trip - sign * PRIOR."""
+        """Shortest PAE-to-valid-Q time for trip + sign * OVERDRIVE after a decision at -sign * PRIOR."""
         expected, latch = (1 if sign > 0 else 0), {}
 
         def correct(delta):
             edges = timing(delta)
-            wave = self.run(trip - sign * PRIOR, trip + sign * OVERDRIVE, delta, edges["second_fall"] + WINDOW)
+            wave = self.run(-sign * PRIOR, trip + sign * OVERDRIVE, delta, edges["second_fall"] + WINDOW)
             time, q = wave["time"], wave["v(q)"]
             if level_at(time, q, edges["second_rise"], self.vdd) != 1 - expected:
                 raise BenchError(f"the {PRIOR * 1e3:.0f} mV decision before the step is wrong")
@@ -285,15 +289,18 @@ def main():
     session = Session(deck_path, folder / "comparator.log")
     try:
         bench = Comparator(session, folder, float(environment["VDD"]))
-        trip = bench.trip()
-        results, latches = {}, {}
-        for sign, name in ((1, "resolve_pos_ns"), (-1, "resolve_neg_ns")):
-            total, latch_time = bench.resolve(trip, sign)
-            results[name], latches[name] = total * 1e9, latch_time * 1e9
+        trips, results, latches = {}, {}, {}
+        for sign, name in ((1, "pos"), (-1, "neg")):
+            trips[name] = bench.trip(sign)
+            total, latch_time = bench.resolve(trips[name], sign)
+            results[f"resolve_{name}_ns"], latches[f"resolve_{name}_ns"] = total * 1e9, latch_time * 1e9
     finally:
         session.close()
     name, value = worst(results)
-    print(f"trip_uv = {trip * 1e6:.3f}")
+    print(f"trip_pos_uv = {trips['pos'] * 1e6:.3f}")
+    print(f"trip_neg_uv = {trips['neg'] * 1e6:.3f}")
+    print(f"trip_uv = {(trips['pos'] + trips['neg']) / 2 * 1e6:.3f}")
+    print(f"hysteresis_uv = {(trips['neg'] - trips['pos']) * 1e6:.3f}")
     for key, total in results.items():
         print(f"{key} = {total:.2f}")
     print(f"latch_ns = {latches[name]:.3f}")

@@ -32,8 +32,6 @@ XISN strobe vdd vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.
 VDDPRE vddpre vdd 0
 XPRE vddpre vss pbias inp inn equalise outp outn dt_preamp
 XLAT vdd vss outp outn strobe q qb dt_latch
-XWLPRE vss equalise outp outn wl_dt_preamp
-XWLLAT vss strobe q qb wl_dt_latch
 
 * Q and QB carry no DC load in the circuit, so the SR latch has a third, metastable operating
 * point, and gmin stepping can end on it. A 2 kohm kit resistor from Q to VSS is stronger than

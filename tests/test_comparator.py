@@ -126,10 +126,10 @@ class ModelComparator(comparator.Comparator):
 
     PAE rises 60 ns after the clock and STROBE 4 ns after it falls, as a clock generator would give them."""
 
-    def __init__(self, trip, settle, latch, forgetful=False, runt=0.0):
+    def __init__(self, trip, settle, latch, forgetful=False, runt=0.0, hysteresis=0.0):
         super().__init__(session=None, folder=".", vdd=1.8)
         self.trip_point, self.settle, self.latch, self.forgetful = trip, settle, latch, forgetful
-        self.runt = runt
+        self.runt, self.hysteresis = runt, hysteresis
 
     def run(self, first, second, delta, stop):
         self.runs += 1
@@ -145,7 +145,8 @@ class ModelComparator(comparator.Comparator):
         q = np.full_like(time, 1.8 if first_bit else 0.0)
         if stop > strobe_again:
             settled = strobe_again - step >= self.settle or delta < self.runt
-            second_bit = second > self.trip_point if settled else first_bit
+            threshold = self.trip_point + (self.hysteresis / 2 if first_bit else -self.hysteresis / 2)
+            second_bit = second > threshold if settled else first_bit
             if second_bit != first_bit:
                 q = step_at(strobe_again + self.latch, second_bit)
         pae = step_at(step) if delta >= self.runt else np.minimum(step_at(step), 0.7)
@@ -156,7 +157,24 @@ class ModelComparator(comparator.Comparator):
 def test_trip_search_on_a_model():
     for trip in (37e-6, -410e-6):
         model = ModelComparator(trip, 1e-6, 5e-9)
-        assert model.trip() == pytest.approx(trip, abs=3e-6)
+        assert model.trip(1) == pytest.approx(trip, abs=3e-6)
+        assert model.trip(-1) == pytest.approx(trip, abs=3e-6)
+
+
+def test_trip_follows_the_prior_decision():
+    # the threshold sits 40 uV lower after a 0 than after a 1, in either order of the searches
+    model = ModelComparator(250e-6, 1e-6, 5e-9, hysteresis=40e-6)
+    assert model.trip(1) == pytest.approx(230e-6, abs=3e-6)
+    assert model.trip(-1) == pytest.approx(270e-6, abs=3e-6)
+    model = ModelComparator(250e-6, 1e-6, 5e-9, hysteresis=-40e-6)
+    assert model.trip(-1) == pytest.approx(230e-6, abs=3e-6)
+    assert model.trip(1) == pytest.approx(270e-6, abs=3e-6)
+
+
+def test_trip_refuses_a_wrong_prior_decision():
+    model = ModelComparator(0.0, 1e-6, 5e-9, forgetful=True)
+    with pytest.raises(BenchError, match="decision before the trip test"):
+        model.trip(1)
 
 
 def test_resolve_search_on_a_model():
