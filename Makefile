@@ -50,7 +50,7 @@ filter-start: all
 	signoff sim signoff/deltatherm.toml sensor_start_high --corner tt
 
 # each block's shortest bench at the crossings of the supply, temperature and passive ranges
-crossings: all
+crossings: all layout
 	signoff sim benches/crossings.toml clkgen preamp_noise startup comparator sensor -j $(JOBS)
 
 build:

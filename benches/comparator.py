@@ -17,7 +17,7 @@ OVERDRIVE = 300e-6
 DELTA_LOW = 20e-9
 DELTA_HIGH = 4.8e-6
 DELTA_STEPS = 12
-WINDOW = 100e-9
+WINDOW = 400e-9
 CLOCK_EDGE = 5e-9
 MAX_LINES = 100000
 
@@ -50,16 +50,17 @@ def pwl(levels, edges, edge=CLOCK_EDGE):
     return "PWL(" + " ".join(points) + ")"
 
 
-def deck(header, netlist, wireloads):
+def deck(header, netlist, wireloads, surroundings=()):
     clock = pwl(["{vdd}", 0, "{vdd}", 0], ["first_fall", "second_rise", "second_fall"])
     source_p = pwl(["{vcm+first/2}", "{vcm+second/2}"], ["change"], 1e-9)
     source_n = pwl(["{vcm-first/2}", "{vcm-second/2}"], ["change"], 1e-9)
     params = " ".join(f"{name}={value:.6e}" for name, value in timing(DELTA_HIGH).items())
+    includes = "".join(f".include {path}\n" for path in surroundings)
     return f"""comparator resolve bench
 .include {header}
 .include {netlist}
 .include {wireloads}
-.param vcm={VCM} c2_units={C2_UNITS} first=0 second=0 {params}
+{includes}.param vcm={VCM} c2_units={C2_UNITS} first=0 second=0 {params}
 
 VDD vdd 0 {{vdd}}
 VSS vss 0 0
@@ -277,15 +278,22 @@ class Comparator:
         return delta + latch_time, latch_time
 
 
-def main():
+def main(arguments):
     environment = {name: os.environ.get(f"SIGNOFF_{name}") for name in ("DIR", "HEADER", "NETLIST", "VDD")}
     missing = [name for name, value in environment.items() if not value]
     if missing:
         raise BenchError("not set: " + " ".join(f"SIGNOFF_{name}" for name in missing))
     folder = Path(environment["DIR"])
-    wireloads = Path(__file__).resolve().parent.parent / "netlist" / "wireloads.spice"
+    root = Path(__file__).resolve().parent.parent
+    wireloads = root / "netlist" / "wireloads.spice"
+
+    # blocks around the comparator that signoff does not supply, named on the command line
+    surroundings = [(root / name).resolve() for name in arguments]
+    absent = [str(path) for path in surroundings if not path.is_file()]
+    if absent:
+        raise BenchError("no netlist " + " ".join(absent))
     deck_path = folder / "comparator.sp"
-    deck_path.write_text(deck(environment["HEADER"], environment["NETLIST"], wireloads))
+    deck_path.write_text(deck(environment["HEADER"], environment["NETLIST"], wireloads, surroundings))
     session = Session(deck_path, folder / "comparator.log")
     try:
         bench = Comparator(session, folder, float(environment["VDD"]))
@@ -310,7 +318,7 @@ def main():
 
 if __name__ == "__main__":
     try:
-        main()
+        main(sys.argv[1:])
     except BenchError as error:
         sys.stderr.write(f"comparator bench failed: {error}\n")
         sys.exit(1)

@@ -115,3 +115,73 @@ Second review
      - serious
      - dt_ctrl takes FRST from the rising edge of START only, so a held START does not hold it. The decimator is to own START, ignore it while busy and send dt_ctrl a one-cycle begin pulse.
      - Edge detection: the dt_ctrl Icarus bench. The decimator's part is *not yet covered*.
+
+Review of the first cut
+-----------------------
+
+The first whole circuit was read as at a design review, with short runs at one corner each. Each fault was shown by reading or by a run. Figures in the last column are from the clean-clone ``.ci/run`` of this revision unless a line names another run; "extracted" means dt_preamp, dt_latch and dt_loopfilter simulated from their extracted layouts, with the other blocks as schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - FC1
+     - The bias start-up did not re-arm after a brown-out: at ss, −40 C, dips of VDD to 0.3 V and 0.5 V for 30 us left the unit current at 5 nA and 0.2 nA, and a dip to 0 V restarted 84 us after the supply returned.
+     - serious
+     - A long low-threshold sink with its gate on VCM discharges the start-up node whenever the core current is missing; VCM holds its charge on the filter's 26 pF for milliseconds.
+     - The startup bench adds dips to 0, 0.3, 0.5, 0.7, 0.9 and 1.1 V (30 us, 10 us ramp back) and a step from 1.62 V to 1.98 V; ``startup.time_us`` is the worst of all. @STARTUP@
+   * - FC2
+     - The NBIAS branch fed no block and drew 0.29 to 0.42 uA at ss.
+     - minor
+     - Branch and port removed.
+     - dt_bias draws 0.89 uA at tt, 27 C (``startup.bias_ua``, schematic). @POWER@
+   * - FC3
+     - The unit current rose 4.3 % from 1.62 V to 1.98 V at ss, −40 C.
+     - minor
+     - Low-threshold self-cascodes of the same width over both core NMOS devices; a longer pair did not help in weak inversion.
+     - Project row ``unit_supply`` (at most 1 %) at every corner, −40 and 85 C. @UNIT@
+   * - FC4
+     - The startup bench loaded VCM with 5 pF, against about 26 pF from the loop filter.
+     - minor
+     - The bench carries 26.2 pF, the loop design's C1, CR2, C2, CZ, dither unit and array top plates of both halves, and dt_bias gained a VCM lift.
+     - Project row ``vcm_settle`` (at most 50 us). @VCM@
+   * - FC5
+     - No bench measured dt_clkgen, and STROBE rises one gate before PAE falls, so the latch decides while CR2 is still on C2.
+     - serious
+     - The clkgen bench drives dt_clkgen through a kit resistor, loaded by dt_loopfilter, the preamplifier's EQ input and the latch, and prints the gaps, leads, STROBE against PAE, EQ's release against PAE, the decision time and the block's current. The latch may fire before PAE falls: V2 is then fully shared, no switch edge is in flight, and the differential kick that the decision puts on V2P − V2N is 0.05 uV (schematic, tt, −40 C, comparator deck with a 50 mV prior decision and a 300 uV step), so nothing of it is left on CR2 when PAE opens.
+     - Project rows ``clock_gap`` (at least 20 ns), ``clock_lead`` (at least 5 ns) and ``clock_decision_margin`` (Q settled at least 20 ns before the first phase-B switch) at every corner, −40 and 85 C. @CLOCK@
+   * - FC6
+     - preamp_noise could not run at ss, −40 C: the SR latch settled between states.
+     - serious
+     - The deck ties Q to VSS through a 2 kΩ kit resistor, so Q = 0 is the only operating point; the latch is in reset and the resistor carries no current there.
+     - Project row ``preamp_noise_corners`` at every corner, −40 and 85 C; the crossings converge too (datasheet).
+   * - FC7
+     - The comparator bench released EQ 90 ns before the input step, against 112 to 219 ns from dt_clkgen, and neither comparator nor preamp_noise had the wire loads.
+     - minor
+     - The comparator bench drives its phases with dt_clkgen itself from a clock through a kit resistor, loads it with dt_loopfilter, closes its input switches with PAE, and times the step from PAE; both decks carry the estimated wire loads of the blocks that stay schematic.
+     - comparator_resolve and comparator_resolve_mismatch. @RESOLVE@
+   * - FC8
+     - Comparator offset under mismatch was measured nowhere.
+     - serious
+     - The comparator bench runs five fixed seeds at every corner, −40 and 85 C, and prints the trip point after each prior decision. The offset it shows is not small (see below), and its drift is what the one-point trim leaves.
+     - Project row ``comparator_resolve_mismatch``; offset spread and drift in the datasheet. @OFFSET@
+   * - FC9
+     - dem_faults, dem_states, select_faults, swap_changes and longest_run gated nothing.
+     - serious
+     - Project rows on each, from the conversion_corners runs, so no extra transient runs.
+     - ``dem_faults`` = 0, ``dem_states`` = 6, ``select_faults`` = 0, ``swap_changes`` ≥ 1, ``longest_run`` ≤ 8 at every corner, −40 and 85 C. @LOOP@
+   * - FC10
+     - The LFSR test passed with another polynomial, the reading test used a2 = 0, main() of the post script was never run, and RST_N never had a falling edge in the transient.
+     - minor
+     - The model's dither sequence is compared with 200 cycles of dt_ctrl in Icarus; the reading is tested with the fitted constants at every fitted temperature; main() runs on a synthetic record and fails without one; RST_N starts high and falls at 1 us.
+     - pytest (``tests/test_dt_ctrl.py``, ``tests/test_sensor_post.py``); the sensor bench.
+   * - FC11
+     - .ci/run kept an inherited HOME and did not print the pending list when a step failed.
+     - minor
+     - HOME is a fresh empty folder every run, and an exit trap prints the pending list.
+     - .ci/run.

@@ -112,6 +112,16 @@ def test_ngspice_failures_are_caught(line):
         comparator.check_output(["No. of Data Rows : 1", line])
 
 
+def test_missing_surrounding_netlist_exits_non_zero(tmp_path):
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_HEADER="header.spice",
+                       SIGNOFF_NETLIST="cells.spice", SIGNOFF_VDD="1.8")
+    done = subprocess.run([sys.executable, str(SCRIPT), "build/no_such_block.spice"], env=environment,
+                          capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "no netlist" in done.stderr
+    assert not (tmp_path / "comparator.sp").exists()
+
+
 def test_missing_environment_exits_non_zero():
     environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
     done = subprocess.run([sys.executable, str(SCRIPT)], env=environment, capture_output=True, text=True)
