@@ -12,11 +12,13 @@ PERIOD = 10e-6
 FIRST_FALL = 1e-6
 TRIP_SPAN = 20e-3
 TRIP_STEPS = 13
+HYSTERESIS_SPAN = 2e-3
+HYSTERESIS_STEPS = 10
 PRIOR = 50e-3
 OVERDRIVE = 300e-6
 DELTA_LOW = 20e-9
 DELTA_HIGH = 4.8e-6
-DELTA_STEPS = 12
+DELTA_STEPS = 11
 WINDOW = 400e-9
 CLOCK_EDGE = 5e-9
 MAX_LINES = 100000
@@ -244,10 +246,15 @@ class Comparator:
             raise BenchError(f"the {PRIOR * 1e3:.0f} mV decision before the trip test is wrong")
         return level_at(time, q, time[-1], self.vdd)
 
-    def trip(self, sign):
-        """Trip point after a PRIOR decision of the sign opposite to sign, the case that resolve tests."""
-        low, high = bisect(lambda difference: self.decision_after(-sign * PRIOR, difference) == 1,
-                           -TRIP_SPAN, TRIP_SPAN, TRIP_STEPS)
+    def trip(self, sign, near=None):
+        """Trip point after a PRIOR decision of the sign opposite to sign, the case that resolve tests.
+
+        With near, the search spans only HYSTERESIS_SPAN about it, for the second sign."""
+        if near is None:
+            low, high, steps = -TRIP_SPAN, TRIP_SPAN, TRIP_STEPS
+        else:
+            low, high, steps = near - HYSTERESIS_SPAN, near + HYSTERESIS_SPAN, HYSTERESIS_STEPS
+        low, high = bisect(lambda difference: self.decision_after(-sign * PRIOR, difference) == 1, low, high, steps)
         return (low + high) / 2
 
     def resolve(self, trip, sign):
@@ -299,7 +306,7 @@ def main(arguments):
         bench = Comparator(session, folder, float(environment["VDD"]))
         trips, results, latches = {}, {}, {}
         for sign, name in ((1, "pos"), (-1, "neg")):
-            trips[name] = bench.trip(sign)
+            trips[name] = bench.trip(sign, trips.get("pos"))
             total, latch_time = bench.resolve(trips[name], sign)
             results[f"resolve_{name}_ns"], latches[f"resolve_{name}_ns"] = total * 1e9, latch_time * 1e9
     finally:

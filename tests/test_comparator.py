@@ -181,6 +181,16 @@ def test_trip_follows_the_prior_decision():
     assert model.trip(1) == pytest.approx(270e-6, abs=3e-6)
 
 
+def test_second_trip_search_stays_near_the_first():
+    model = ModelComparator(-3.1e-3, 1e-6, 5e-9, hysteresis=60e-6)
+    first = model.trip(1)
+    runs = model.runs
+    assert model.trip(-1, first) == pytest.approx(-3.07e-3, abs=4e-6)
+    assert model.runs - runs == comparator.HYSTERESIS_STEPS + 2
+    with pytest.raises(BenchError):
+        model.trip(-1, first + 5e-3)
+
+
 def test_trip_refuses_a_wrong_prior_decision():
     model = ModelComparator(0.0, 1e-6, 5e-9, forgetful=True)
     with pytest.raises(BenchError, match="decision before the trip test"):
