@@ -65,8 +65,8 @@ Ports
      - Ports
      - Content
    * - dt_bias
-     - VDD VSS PBIAS NBIAS VCM
-     - weak-inversion beta multiplier (density ratio 8, res_high_po W = 0.35 um, L = 159 um), start-up that switches itself off, VCM from a diode branch with 1.9 pF, 3.2 pF on PBIAS; 1.10 uA
+     - VDD VSS PBIAS VCM
+     - weak-inversion beta multiplier (density ratio 8, res_high_po W = 0.35 um, L = 159 um) with low-threshold self-cascodes on both core NMOS devices, a start-up re-armed by a VCM-gated sink whenever the core current is missing, VCM from a 0.2 uA diode branch with a lift that charges the loop filter's 26 pF, 3.2 pF on PBIAS; 0.89 uA at tt, 27 C
    * - dt_frontend
      - VDD VSS PBIAS DEM[5:0] SWAP VE1 VE5
      - six cascoded pfet_01v8 W = 2 um, L = 4 um units, steering switches driven straight from DEM, SWAP steering and output select on low-threshold NMOS, 1.9 pF on each emitter

@@ -34,7 +34,7 @@ Front-end unit near the edge of saturation
    Cause: with a single reference diode and a W = 2 um, L = 1 um cascode, the unit had only 0.05 V beyond saturation at ss, −40 C and 1.62 V. Fix: a stacked reference and a W = 4 um, L = 0.5 um cascode leave at least 0.12 V at every corner.
 
 Bias current over budget
-   Cause: a 1:1 beta multiplier plus the NBIAS reference and the VCM branch came to more than 1.2 uA. Fix: the left core branch runs at half current and the degenerated device has 16 fingers, so the current-density ratio stays 8 and the block draws 1.10 uA at tt, 27 C.
+   Cause: a 1:1 beta multiplier plus the NBIAS reference and the VCM branch came to more than 1.2 uA. Fix: the left core branch runs at half current and the degenerated device has 16 fingers, so the current-density ratio stays 8 and the block draws 1.10 uA at tt, 27 C (0.89 uA once the unused NBIAS branch was removed).
 
 Slow VCM after a fast ramp
    Cause: the VCM node's 7 pF charged through 0.1 uA took 74 us after a 10 us supply ramp at ss, −40 C. Fix: a precharge device gated by the start-up node lifts VCM while the start-up circuit is active, which brings this to 15 us.
@@ -149,3 +149,40 @@ Time reversal in the Icarus shim
 
 Device bypass shifts the loop
    Cause: ngspice's device bypass sped the 256-cycle run by a third but moved V2P − V2N by about 45 uV against a run without it, about 0.3 C of reading. Fix: no bypass; the charge tolerance is raised to 0.1 fC instead, which moved V2P − V2N by under 12 uV over 11 cycles against a run at reltol 1e-5.
+
+Drawn core
+----------
+
+Devices off their wiring
+   Cause: Tcl's integer division made ``$w / 2`` zero for W = 1 um in the layout script, so those transistors sat beside their strips and LVS found 37 nets against 17. Fix: the script divides by 2.0.
+
+Regeneration nets of the latch unbalanced by their neighbours
+   Cause: in the first drawn latch ON carried 24.1 fF and OP 21.2 fF, the STROBE riser ran beside the ON riser (2.42 fF against 0.46 fF to OP), and two risers differed in length by two tracks. The latch's input offset is about 30 mV per fF of imbalance between ON and OP, because its input pair runs at a large overdrive once its tail jumps to VDD, so the extracted comparator tripped at −3.4 mV at tt, 85 C and did not resolve at −40 C. Fix: every left and right track pair shares a height, supply shields run between the regeneration nets, ON and OP cross once in a shielded channel, the STROBE risers sit on the axis and every riser spans the levels of its mirror image.
+
+Held decision seen by the latch
+   Cause: the SR latch's inner nodes N1 and N2 ran beside DN and DP, and N1 floats while QB is low, so DP's load depended on the decision held from the cycle before; the latch's trip point moved by 5 mV with the held state. Fix: N1 and N2 moved away from DN and DP behind a shield; the trip now moves by about 0.1 mV with the held state at the latch input.
+
+Trip point from the operating point
+   Cause: the comparator bench took its trip point from a first decision made out of the DC operating point. With the drawn latch that point lay about 0.5 mV from the trip point in operation at ff, −40 C, so 300 uV beyond it fell on the wrong side and the search failed. Fix: the bench finds the trip point after a 50 mV decision of the other sign and a full phase A, as in the loop, once for each sign, and prints both and their difference.
+
+Latch slower once drawn
+   Cause: with about 410 fF of wiring in the drawn latch, a decision near the trip point took up to 117 ns at ss, −40 C against 24 ns on the schematic, so Q was not yet a logic level 100 ns after the clock edge that ended the bench's window. Fix: the comparator bench looks at Q 400 ns after the clock edge; in the clock-generator bench Q still settles at least 200 ns before the first phase-B switch at every corner.
+
+Latch-up and metal rules in the latch
+   Cause: the n-tap lay 15.5 um from the PMOS row (LU.3), and a two-finger gate bar ended inside the kit cell's gate pad, leaving a metal1 notch. Fix: an n-tap strip beside the row, and a gate bar that covers the whole pad.
+
+Via onto a MIM top plate
+   Cause: Magic's rules for the kit do not allow via4 on the MIM contact, which covers the whole top plate. Fix: each top plate is reached through a metal4 pad beside its edge, with the via4 on the pad.
+
+Unit pitch set by separate bottom plates
+   Cause: with a separate metal3 bottom plate for each unit, the MIM-to-metal3 spacing (capm.11, 1.34 um) set the pitch to 8.2 um × 6.45 um. Fix: arrays whose bottom plates all go to VSS (C1, C2, CZ, CR2 and the dummies) share one merged metal3 plate.
+
+Select lines coupled to one half only
+   Cause: the first switch row put every NMOS on the left and every PMOS on the right, so the N half's risers crossed the P half's transmission gates and the select lines coupled up to 0.66 fF more to TN, V1N and V2N than to their P twins. The whole circuit with this filter read −3.5 C to −3.6 C at tt. Fix: the row is mirrored about the array axis, each P net and its N twin use the same track slot on opposite sides, and shared nets run on the axis; the error fell to −1.0 C to −1.2 C.
+
+Metal5 sheets over the arrays
+   Cause: full metal5 sheets over the filter arrays added about 40 fF from V1 and V2 to VSS. Fix: one metal5 lane per row and a spine.
+
+Residual gain error of the drawn filter
+   Cause: the metal5 top-plate lanes of one half pass over the bottom plates of the other half's units in the common-centroid group (7.3 fF and 7.7 fF), and the CTAT units carry a little more coupling per unit than the PTAT units. From the extracted capacitances the PTAT-to-CTAT ratio is 13.95 in place of 14, about −0.55 C. Not fixed: rows of P units only and N units only would remove the crossing, but the two CTAT units could then no longer share the group's centroid. The whole circuit with the drawn core reads about 1 C lower than with the schematic filter (figures in the datasheet); the remaining half of that shift is not explained, and the one-point trim removes it.
+
