@@ -21,6 +21,7 @@ DELTA_HIGH = 4.8e-6
 DELTA_STEPS = 11
 WINDOW = 400e-9
 CLOCK_EDGE = 5e-9
+MAX_STEP = 50e-9
 MAX_LINES = 100000
 
 FAILURE = re.compile(r"^\s*((error|fatal)\b|.*error:)|simulation\(s\) aborted|timestep too small|no such command|"
@@ -43,26 +44,37 @@ def timing(delta):
     }
 
 
-def pwl(levels, edges, edge=CLOCK_EDGE):
-    """PWL text for a source that starts at levels[0] and moves to levels[i + 1] at the parameter edges[i]."""
-    points = [f"0 {levels[0]}"]
-    for name, before, after in zip(edges, levels, levels[1:]):
-        points.append(f"{{{name}}} {before}")
-        points.append(f"{{{name}+{edge:g}}} {after}")
-    return "PWL(" + " ".join(points) + ")"
+def pwl(levels, times, edge):
+    """Corner points of a source that starts at levels[0] and moves to levels[i + 1] at times[i]."""
+    points = [0.0, levels[0]]
+    for moment, before, after in zip(times, levels, levels[1:]):
+        points += [moment, before, moment + edge, after]
+    return points
 
 
-def deck(header, netlist, wireloads, surroundings=()):
-    clock = pwl(["{vdd}", 0, "{vdd}", 0], ["first_fall", "second_rise", "second_fall"])
-    source_p = pwl(["{vcm+first/2}", "{vcm+second/2}"], ["change"], 1e-9)
-    source_n = pwl(["{vcm-first/2}", "{vcm-second/2}"], ["change"], 1e-9)
-    params = " ".join(f"{name}={value:.6e}" for name, value in timing(DELTA_HIGH).items())
+def sources(vdd, first, second, delta):
+    """PWL points of the clock and of the two input sources for one run."""
+    edges = timing(delta)
+    return {
+        "vclk": pwl([vdd, 0.0, vdd, 0.0], [edges["first_fall"], edges["second_rise"], edges["second_fall"]],
+                    CLOCK_EDGE),
+        "vsrcp": pwl([VCM + first / 2, VCM + second / 2], [edges["change"]], 1e-9),
+        "vsrcn": pwl([VCM - first / 2, VCM - second / 2], [edges["change"]], 1e-9),
+    }
+
+
+def listed(points):
+    return " ".join(f"{value:.9e}" for value in points)
+
+
+def deck(header, netlist, wireloads, vdd, surroundings=()):
+    start = sources(vdd, 0.0, 0.0, DELTA_HIGH)
     includes = "".join(f".include {path}\n" for path in surroundings)
     return f"""comparator resolve bench
 .include {header}
 .include {netlist}
 .include {wireloads}
-{includes}.param vcm={VCM} c2_units={C2_UNITS} first=0 second=0 {params}
+{includes}.param c2_units={C2_UNITS}
 
 VDD vdd 0 {{vdd}}
 VSS vss 0 0
@@ -72,7 +84,7 @@ XBIAS vdd vss pbias vcm_bias dt_bias
 XWLBIAS vss pbias vcm_bias wl_dt_bias
 
 * phases from the clock generator, its clock through a kit resistor as in the sensor bench
-VCLK clk_drive vss {clock}
+VCLK clk_drive vss PWL({listed(start["vclk"])})
 XRCLK clk_drive clk vss sky130_fd_pr__res_high_po_0p35 l=10.8
 XCLKGEN vdd vss clk pa pae pb pbe strobe equalise dt_clkgen
 XWLCLKGEN vss clk wl_dt_clkgen
@@ -83,8 +95,8 @@ VVE5 ve5 vss 0.69
 XLOAD vdd vss vcm_bias ve1 ve5 pa pae pb pbe vss vss vss vdd load_p load_n dt_loopfilter
 
 * inputs: bench sources through kit resistors and switches onto C2, the switches closed by PAE like CR2
-VSRCP srcp vss {source_p}
-VSRCN srcn vss {source_n}
+VSRCP srcp vss PWL({listed(start["vsrcp"])})
+VSRCN srcn vss PWL({listed(start["vsrcn"])})
 XRP srcp swp vss sky130_fd_pr__res_high_po W=1 L=6 mult=1 m=1
 XRN srcn swn vss sky130_fd_pr__res_high_po W=1 L=6 mult=1 m=1
 XSP inp pae swp vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -229,9 +241,10 @@ class Comparator:
         self.runs += 1
         path = self.folder / "waves.txt"
         path.unlink(missing_ok=True)
-        self.session.command(f"alterparam first={first:.9e}\nalterparam second={second:.9e}\n"
-                             f"alterparam second_fall={timing(delta)['second_fall']:.9e}\nreset")
-        self.session.command(f"destroy all\ntran 2n {stop:.9e} 0 10n\nwrdata {path} v(pae) v(strobe) v(q)")
+        # the sources are altered in place, so the circuit is not parsed again for every run
+        points = sources(self.vdd, first, second, delta)
+        self.session.command("\n".join(f"alter @{name}[pwl] = [ {listed(values)} ]" for name, values in points.items()))
+        self.session.command(f"destroy all\ntran 2n {stop:.9e} 0 {MAX_STEP:g}\nwrdata {path} v(pae) v(strobe) v(q)")
         wave = read_waveforms(path)
         if wave["time"][-1] < stop * (1 - 1e-6):
             raise BenchError(f"run {self.runs} ended at {wave['time'][-1]:.4g} s, not {stop:.4g} s")
@@ -300,7 +313,8 @@ def main(arguments):
     if absent:
         raise BenchError("no netlist " + " ".join(absent))
     deck_path = folder / "comparator.sp"
-    deck_path.write_text(deck(environment["HEADER"], environment["NETLIST"], wireloads, surroundings))
+    deck_path.write_text(deck(environment["HEADER"], environment["NETLIST"], wireloads, float(environment["VDD"]),
+                              surroundings))
     session = Session(deck_path, folder / "comparator.log")
     try:
         bench = Comparator(session, folder, float(environment["VDD"]))

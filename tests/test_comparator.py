@@ -47,6 +47,25 @@ def test_level_at_refuses_a_middle_value():
         comparator.level_at(time, values, 2e-6, 1.8, allow_middle=True)
 
 
+# sources
+
+def test_pwl_points_known_answer():
+    assert comparator.pwl([1.8, 0.0], [1e-6], 5e-9) == pytest.approx([0.0, 1.8, 1e-6, 1.8, 1.005e-6, 0.0])
+
+
+def test_sources_put_the_edges_and_signs_in_place():
+    points = comparator.sources(1.8, 50e-3, -300e-6, 2e-6)
+    clock = points["vclk"]
+    assert clock[:2] == [0.0, 1.8]
+    falls = [clock[k] for k in range(2, len(clock), 4)]
+    assert falls == pytest.approx([comparator.FIRST_FALL, comparator.FIRST_FALL + 5e-6, comparator.FIRST_FALL + 7e-6])
+    assert clock[3::4] == [1.8, 0.0, 1.8] and clock[5::4] == [0.0, 1.8, 0.0]
+    vcm = comparator.VCM
+    assert points["vsrcp"][1] == pytest.approx(vcm + 25e-3) and points["vsrcp"][-1] == pytest.approx(vcm - 150e-6)
+    assert points["vsrcn"][1] == pytest.approx(vcm - 25e-3) and points["vsrcn"][-1] == pytest.approx(vcm + 150e-6)
+    assert points["vsrcp"][2] == pytest.approx(comparator.FIRST_FALL + 2.5e-6)
+
+
 # search and worst case
 
 def test_bisect_finds_a_positive_and_a_negative_threshold():
