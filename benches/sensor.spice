@@ -27,6 +27,10 @@ xbsn bs_load bs 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.12 as=0.12 pd=1.4
 
 .control
 set num_threads=1
+
+* The d_cosim bridges make ngspice tighten trtol to 1 for the whole circuit. At 3 the extracted
+* run at tt, 27 C took 276 s in place of 425 s and gave the same 256 bits.
+set xtrtol=3
 save v(clk) v(bs) v(xdut.frst) v(xdut.swap) v(xdut.dem0) v(xdut.dem1) v(xdut.dem2) v(xdut.dem3) v(xdut.dem4) v(xdut.dem5) v(xdut.seln) v(vdd) vdd#branch
 tran 100n 2610u 0 200n
 let supply_power = -v(vdd) * vdd#branch

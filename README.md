@@ -15,30 +15,67 @@ and the temperature is read as T = a0 + a1·μ + a2·μ². All loop gain sits in
                                   SELP SELN DITHER FRST ◄──────────────── DEM[5:0] SWAP ◄────────┘
 ```
 
+The core, dt_preamp, dt_latch and dt_loopfilter, is drawn by one Magic Tcl script from the kit's devices and is simulated from its extracted layout in every bench. dt_bias, dt_frontend and dt_clkgen stay schematics.
+
 ## Results
 
-Figures from one run of `.ci/run` on a clean clone of this revision with an empty HOME. "Schematic" means the xschem netlists with estimated wire loads, simulated by `signoff`. No block is drawn yet, so no figure is extracted, and the model of errors and noise is not built yet.
+Figures from one run of `.ci/run` on a clean clone of this revision with an empty HOME, unless a line names another run. "Extracted" means dt_preamp, dt_latch and dt_loopfilter simulated from their drawn layouts (Magic, capacitance only), with dt_bias, dt_frontend and dt_clkgen as xschem schematics with estimated wire loads; every transistor row below is run that way. The model of errors and noise and the logic's decimator and flow are not built yet.
 
 | Row | Limit | Result | Where | Source |
 |---|---|---|---|---|
-| conversion_typical: reading error, 256 cycles, untrimmed | ±5 C | −0.136 to +0.056 C | tt at −40, 27, 85 C | schematic, sensor bench |
-| conversion_corners: reading error, 256 cycles, untrimmed | ±10 C | −0.603 to +0.288 C (worst ss, 85 C) | tt, ss, ff at −40 and 85 C | schematic, sensor bench |
-| power | at most 23 uW | 14.87 uW | tt, 27 C, 1.8 V | schematic, sensor bench |
-| comparator_resolve | at most 5000 ns | 2128 ns (worst ss, 85 C) | tt, ss, ff at −40 and 85 C | schematic (the row asks for extracted; the core is not drawn) |
-| preamp_noise | at most 60 uV rms | 22.9 uV rms (.noise estimate) | ss, 85 C | schematic |
-| startup | at most 50 us | 19.1 us (worst ss, −40 C) | tt, ss, ff at −40 and 85 C | schematic |
+| conversion_typical: reading error, 256 cycles, untrimmed | ±5 C | @CT@ | tt at −40, 27, 85 C | extracted, sensor bench |
+| conversion_corners: reading error, 256 cycles, untrimmed | ±10 C | @CC@ | tt, ss, ff at −40 and 85 C | extracted, sensor bench |
+| power | at most 23 uW | @PW@ | tt, 27 C, 1.8 V | extracted, sensor bench |
+| comparator_resolve | at most 5000 ns | @CR@ | tt, ss, ff at −40 and 85 C | extracted, comparator bench (signoff/deltatherm.toml and signoff/core.toml) |
+| preamp_noise | at most 60 uV rms | @PN@ | ss, 85 C | extracted preamplifier, .noise estimate |
+| startup | at most 50 us | @SU@ | tt, ss, ff at −40 and 85 C | schematic (dt_bias stays a schematic) |
 | trimmed_error, untrimmed_error, resolution | 2.5 C, 5 C, 0.15 C rms | not measured: the model is not built | | pending |
 | model_agreement | 0.01 | not measured: the agreement bench is not built | | pending |
 | logic_bench, logic_reset, logic_setup_slack, logic_hold_slack, logic_routed | | not measured: dt_decim and the flow are not built | | pending |
 
-Every sensor run also reported six DEM states visited, no DEM fault, no select-line fault and a longest run of equal bits of 4 to 6. The planted fault (the bias start-up branch disconnected) failed the startup row, as it must. The run took about 10 minutes of wall time on 8 cores. Each 256-cycle whole-circuit transient took 267 to 306 CPU seconds there, with eight of them sharing the machine; the same deck run alone took 222 CPU seconds. The last line was SIGNOFF OPEN: everything that failed stands in `signoff/pending`.
+The project's own rows, from the same run:
+
+| Row | Limit | Result | Source |
+|---|---|---|---|
+| comparator_resolve_mismatch, five seeds at every corner, −40 and 85 C | at most 5000 ns | @CRM@ | extracted |
+| preamp_noise_corners, every corner, −40 and 85 C | at most 60 uV rms | @PNC@ | extracted preamplifier, .noise estimate |
+| unit_supply, unit current from 1.62 V to 1.98 V | at most 1 % | @US@ | schematic |
+| vcm_settle, after every ramp and dip | at most 50 us | @VS@ | schematic |
+| clock_gap | at least 20 ns | @CG@ | schematic dt_clkgen, extracted loads |
+| clock_lead | at least 5 ns | @CL@ | schematic dt_clkgen, extracted loads |
+| clock_decision_margin | at least 20 ns | @CD@ | schematic dt_clkgen, extracted latch |
+| dem_faults, select_faults | 0 | 0 in every conversion_corners run | extracted |
+| dem_states | 6 | 6 in every run | extracted |
+| swap_changes | at least 1 | @SW@ | extracted |
+| longest_run | at most 8 | @LR@ | extracted |
+
+`signoff run signoff/core.toml` ended in SIGNOFF PASS: DRC, LVS and extraction of the three drawn leaves, the comparator row on them, and the planted layout fault (a PTAT unit's top-plate via left out), which fails LVS as it must. The planted circuit fault of signoff/deltatherm.toml (the bias start-up branch disconnected) fails the startup row. The last line for signoff/deltatherm.toml was SIGNOFF OPEN: everything that failed stands in `signoff/pending`. @CI@
+
+The comparator's offset under mismatch is large: the trip point of the five seeds spreads over @OFFS@, and moves by up to @DRIFT@ from −40 to 85 C. At about 7 C per millivolt before the trim, that drift alone is several degrees after a one-point trim, far beyond the 0.7 C budget for offset drift. The model that judges trimmed_error is not built yet; the figure is recorded in `signoff/pending` beside it.
+
+## Status of the leaves
+
+| Leaf | Schematic | Simulated in | Layout | DRC | LVS | Extraction |
+|---|---|---|---|---|---|---|
+| dt_bias | xschem | startup, sensor, comparator, clkgen, preamp_noise | not drawn (stays a schematic) | | | |
+| dt_frontend | xschem | sensor, startup | not drawn (stays a schematic) | | | |
+| dt_clkgen | xschem | clkgen, comparator, sensor | not drawn (stays a schematic) | | | |
+| dt_preamp | xschem | comparator, preamp_noise, clkgen, sensor | layout/core.tcl, 8,870 um² | pass | pass | capacitance, 419 fF of wiring |
+| dt_latch | xschem | comparator, preamp_noise, clkgen, sensor | layout/core.tcl, 3,092 um² | pass | pass | capacitance, 410 fF of wiring |
+| dt_loopfilter | xschem | sensor, clkgen, comparator (as the clock load) | layout/core.tcl, 44,657 um² | pass | pass | capacitance, 2,941 fF of wiring |
+
+![The drawn core: dt_loopfilter, dt_preamp and dt_latch](doc/img/core_layout.png)
+
+The picture is made from the GDS by `make plots` (layout/render.py).
 
 ## Quick start
 
-On a machine with the kit in `$PDK_ROOT` (sky130A), ngspice 45 with d_cosim, xschem, Icarus Verilog, Python 3 with numpy and pytest, and `signoff`:
+On a machine with the kit in `$PDK_ROOT` (sky130A), ngspice 45 with d_cosim, xschem, Magic, Netgen, KLayout's Python module, Icarus Verilog, Python 3 with numpy and pytest, and `signoff`:
 
-    make sensor    # one 256-cycle conversion at the typical corner (-40, 27 and 85 C); prints temp_read_c
-    make test      # builds the netlists and the logic, runs the tests (the command .ci/run calls)
+    make sensor      # one 256-cycle conversion at the typical corner (-40, 27 and 85 C); prints temp_read_c
+    make layout      # draws the core into build/gds
+    make test        # builds the netlists and the logic, runs the tests (the command .ci/run calls)
+    make crossings   # each block's bench at the crossings of the ranges (outside CI, about 15 minutes on 8 cores)
 
 `signoff` is a required tool: it is the project's sign-off, and `.ci/run` runs `signoff run` on every configuration in `signoff/`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which lists every unmet figure and every part of the specification not built yet.
 
@@ -47,10 +84,11 @@ On a machine with the kit in `$PDK_ROOT` (sky130A), ngspice 45 with d_cosim, xsc
 | folder | contents |
 |---|---|
 | xschem/ | leaf cells: dt_bias, dt_frontend, dt_loopfilter, dt_preamp, dt_latch, dt_clkgen |
-| netlist/ | hand-written SPICE above the leaves: deltatherm, the logic's d_cosim wrapper with its drivers, estimated wire loads |
+| netlist/ | hand-written SPICE above the leaves: deltatherm, the logic's d_cosim wrapper with its drivers, estimated wire loads of the blocks that stay schematic |
+| layout/ | core.tcl, the Magic script that draws dt_preamp, dt_latch and dt_loopfilter; render.py, the core picture |
 | rtl/ | dt_ctrl, the loop logic |
-| benches/ | ngspice decks and command benches, with their post-processing |
-| model/ | loop design (`make loop`), conversion constants (`make constants`, generated), plots in doc/img (`make plots`, generated; needs matplotlib) |
-| signoff/ | the configuration, the locked limits and the pending list |
+| benches/ | ngspice decks and command benches, with their post-processing; crossings.toml, the corners of `make crossings` |
+| model/ | loop design (`make loop`), conversion constants (`make constants`, generated), plots in doc/img (`make plots`, generated; needs matplotlib and KLayout's Python module) |
+| signoff/ | deltatherm.toml (every row, with the drawn leaves extracted), core.toml (the drawn core: DRC, LVS, extraction, comparator), the locked limits and the pending list |
 | tests/ | pytest tests of the measurement code, the Icarus bench of dt_ctrl, planted faults, inputs |
 | doc/ | datasheet, design review, design notes |
