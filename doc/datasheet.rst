@@ -116,12 +116,49 @@ Ports
 
 The two halves hold 26.2 pF of MIM. Top-plate and reset switches are minimum nfet_01v8 at VCM; the bottom-plate gates between VE1 and VE5 pair a minimum nfet_01v8 with a pfet_01v8_lvt of W = 0.84 um, L = 0.35 um, because at ss, −40 C and 1.62 V the emitters sit near 0.8 V, where standard-threshold devices hardly conduct. Every switch's junction capacitance is under 1 fF, far below Cu/4.
 
+Layout
+------
+
+The core is drawn by ``layout/core.tcl``, one Magic script run by ``make layout``. It places the kit's own device generators (``magic::gencell``) and wires them itself, each leaf in a namespace of its own, and writes ``build/gds/*.gds``. Every port is labelled on metal in the leaf's top cell, and every leaf carries its own substrate and well taps. Dummies have all their terminals tied together, so LVS drops them and the schematics hold none.
+
+.. list-table:: Drawn leaves (``signoff run signoff/core.toml``, clean-clone run)
+   :header-rows: 1
+
+   * - Cell
+     - Size
+     - Matching
+     - DRC, LVS
+     - Wiring capacitance
+   * - dt_loopfilter
+     - 273.5 um × 163.3 um (44,657 um²)
+     - The 14 PTAT units, the CTAT unit and the dither unit of both halves form one 4 × 8 common-centroid group inside a ring of 28 dummy units; the P and N units of each kind sit in point-symmetric pairs. Top plates run on metal5 lanes to metal4 spines outside the ring, bottom plates on metal2 underneath. C1, C2, CZ and CR2 are unit arrays on shared metal3 bottom plates. The 66 switches and gates stand in one row mirrored about the array axis, each P net and its N twin on the same track slot.
+     - pass, pass
+     - 2,941 fF
+   * - dt_preamp
+     - 127.8 um × 69.4 um (8,870 um²)
+     - The input pair is four two-finger units a side in ABBAABBA order with shorted dummy units at both ends. Each load is four 59.6 um straight segments in series, the two loads interleaved ABBAABBA between dummies. The sinks stand as dummy, MS1, MD, MS2, dummy.
+     - pass, pass
+     - 419 fF
+   * - dt_latch
+     - 60.6 um × 45.4 um (3,092 um²)
+     - Two mirror-image halves. Every signal track is a left and right pair at one height or lies on the axis, supply shields run between the regeneration nets, and ON and OP cross once in a shielded channel.
+     - pass, pass
+     - 410 fF
+
+Extraction is capacitance only. Magic adds about 2.8 fF of plate-to-plate wiring to every MIM unit, which scales all the filter's capacitors together. The metal5 top-plate lanes of one half pass over bottom plates of the other half's units in the matched group, so the extracted PTAT-to-CTAT ratio is 13.95 in place of 14, and the whole circuit reads about 1 C lower with the drawn core than with the schematics (tables below). The one-point trim removes that shift.
+
+The latch's input offset is about 30 mV per fF of imbalance between ON and OP, because its input pair runs at a large overdrive once its tail jumps to VDD, so its wiring is drawn mirror-symmetric. Its about 410 fF of wiring makes a decision near the trip point take up to 130 ns at ss, −40 C, against 24 ns on the schematic. Q still settles at least 120 ns before the first phase-B switch at every corner.
+
+.. figure:: img/core_layout.png
+
+   The drawn core: dt_loopfilter, dt_preamp and dt_latch (``make plots``, from the GDS).
+
 Results
 -------
 
-All figures below are schematic (xschem netlists with the estimated wire loads of ``netlist/wireloads.spice``) and come from one clean-clone run of ``.ci/run`` on this revision, unless a line names another run. The loop figures come from the loop model (``make loop``).
+Figures below come from the clean-clone ``.ci/run`` of this revision unless a line names another run. "Extracted" means dt_preamp, dt_latch and dt_loopfilter simulated from their drawn layouts, with dt_bias, dt_frontend and dt_clkgen as schematics with the estimated wire loads of ``netlist/wireloads.spice``. The loop figures come from the loop model (``make loop``).
 
-.. list-table:: Whole circuit, 256 cycles from reset (sensor bench)
+.. list-table:: Whole circuit, 256 cycles from reset (sensor bench, extracted core)
    :header-rows: 1
 
    * - Corner
@@ -134,96 +171,207 @@ All figures below are schematic (xschem netlists with the estimated wire loads o
      - CPU
    * - tt, 1.8 V
      - −40 C
-     - 0.37067
-     - −40.14 C
-     - −0.14 C
-     - 11.94 uW
+     - 0.36853
+     - −41.52 C
+     - −1.52 C
+     - 11.82 uW
      - 5
-     - 284 s
+     - 375 s
    * - tt, 1.8 V
      - 27 C
-     - 0.47369
-     - 26.89 C
-     - −0.11 C
-     - 14.87 uW
-     - 4
-     - 276 s
+     - 0.47180
+     - 25.62 C
+     - −1.38 C
+     - 14.54 uW
+     - 5
+     - 321 s
    * - tt, 1.8 V
      - 85 C
-     - 0.56464
-     - 85.06 C
-     - +0.06 C
-     - 17.36 uW
+     - 0.56274
+     - 83.68 C
+     - −1.32 C
+     - 16.86 uW
      - 5
-     - 277 s
+     - 330 s
    * - ss, 1.62 V
      - −40 C
-     - 0.37091
-     - −39.98 C
-     - +0.03 C
-     - 9.63 uW
-     - 6
-     - 280 s
+     - 0.36932
+     - −41.00 C
+     - −1.00 C
+     - 9.68 uW
+     - 5
+     - 322 s
    * - ss, 1.62 V
      - 85 C
-     - 0.56360
-     - 84.40 C
-     - −0.60 C
-     - 13.95 uW
+     - 0.56256
+     - 83.56 C
+     - −1.44 C
+     - 13.67 uW
      - 5
-     - 267 s
+     - 317 s
    * - ff, 1.98 V
      - −40 C
-     - 0.37067
-     - −40.14 C
-     - −0.14 C
-     - 15.11 uW
+     - 0.36859
+     - −41.48 C
+     - −1.48 C
+     - 14.76 uW
      - 5
-     - 306 s
+     - 358 s
    * - ff, 1.98 V
      - 85 C
-     - 0.56500
-     - 85.29 C
-     - +0.29 C
-     - 23.55 uW
+     - 0.56305
+     - 83.87 C
+     - −1.13 C
+     - 22.75 uW
      - 5
-     - 280 s
+     - 321 s
 
-The CPU column is ngspice's analysis time with eight runs sharing the 8 cores of the CI machine; the same tt, 27 C deck alone took 222 s. In every run the DEM word visited all six states, moved exactly one place after every bit-0 cycle and never after a bit 1 (``dem_faults`` = 0), and every phase B was steered by the decision of its own cycle (``select_faults`` = 0). Power at ff, 85 C and 1.98 V is above 23 uW; the power row is stated at tt, 27 C, 1.8 V only. With the filter's capacitors started at VSS and at VDD (``make filter-start``, tt, 27 C, on this revision) the readings were 26.89 C and 27.36 C, against 26.89 C from reset.
+The CPU column is ngspice's analysis time with eight runs sharing the 8 cores of the CI machine. In every run the DEM word visited all six states, moved exactly one place after every bit-0 cycle and never after a bit 1 (``dem_faults`` = 0), and every phase B was steered by the decision of its own cycle (``select_faults`` = 0). The same deck with the schematics in place of the drawn leaves read +0.15 C at tt, 27 C (``signoff sim signoff/deltatherm.toml sensor --corner tt --at temp=27 --schematic``, on the revision before this one's sensor settings; the drawn filter's ratio is explained under Layout). The bench sets xtrtol = 3, which brought a run at tt, 27 C from 425 s to 276 s alone. Against the previous clean-clone run of the same circuit at the default setting, μ moved by at most 1.2e-4 (ss, −40 C, about 0.09 C, one or two bits near the ends of the window), just over the 1e-4 set as the bound for keeping it, and by 6.1e-5 or less in the other seven runs. Power at ff, 85 C and 1.98 V is 22.75 uW; the power row is stated at tt, 27 C, 1.8 V only.
 
-.. list-table:: Comparator (comparator bench, input from 107 Cu of MIM through kit switches)
+.. list-table:: Comparator (comparator bench, extracted preamplifier, latch and loop filter)
    :header-rows: 1
 
    * - Corner
-     - Trip point
+     - Trip after a 0
+     - Trip after a 1
      - Latch to valid Q
      - resolve_ns (worse sign)
    * - tt, −40 C
-     - 37.8 uV
-     - 4.7 ns
-     - 1756 ns
+     - 198 uV
+     - 243 uV
+     - 20.5 ns
+     - 1799 ns
    * - tt, 85 C
-     - 6.1 uV
-     - 2.8 ns
-     - 1741 ns
+     - 129 uV
+     - 143 uV
+     - 11.0 ns
+     - 1924 ns
    * - ss, −40 C
-     - 25.6 uV
-     - 23.5 ns
-     - 2094 ns
+     - 134 uV
+     - 152 uV
+     - 129.4 ns
+     - 2370 ns
    * - ss, 85 C
-     - 11.0 uV
-     - 5.8 ns
-     - 2128 ns
+     - 95 uV
+     - 89 uV
+     - 19.3 ns
+     - 2419 ns
    * - ff, −40 C
-     - 1.2 uV
-     - 2.2 ns
-     - 1356 ns
+     - 256 uV
+     - 321 uV
+     - 7.3 ns
+     - 1379 ns
    * - ff, 85 C
-     - −6.1 uV
-     - 1.7 ns
-     - 1393 ns
+     - 164 uV
+     - 197 uV
+     - 6.2 ns
+     - 1496 ns
 
-.. list-table:: Preamplifier (preamp_noise bench, .noise estimate over 50 Hz to 100 MHz, referred by the DC gain)
+The trip point is found in operation: after a 50 mV decision of the other sign and a full phase A, once for each sign, and the 300 uV step is taken from that point. The comparator bench drives its phases with dt_clkgen from a clock through a kit resistor, loads dt_clkgen with the extracted loop filter, and closes its input switches with PAE, so resolve_ns runs from the rise of PAE to a valid Q. In signoff/core.toml the same bench on the same extracted leaves gave the same figures; dt_bias and dt_clkgen come there from their schematics, because they are not part of the drawn core.
+
+.. list-table:: Comparator trip point under mismatch, five fixed seeds (extracted)
+   :header-rows: 1
+
+   * - Corner
+     - Seed
+     - Trip at −40 C
+     - Trip at 85 C
+     - Drift
+     - resolve_ns, worse temperature
+   * - tt
+     - 1
+     - +2.25 mV
+     - +1.81 mV
+     - −0.44 mV
+     - 1955 ns
+   * - tt
+     - 2
+     - +0.89 mV
+     - +0.83 mV
+     - −0.07 mV
+     - 1939 ns
+   * - tt
+     - 3
+     - −4.78 mV
+     - −2.19 mV
+     - +2.59 mV
+     - 2000 ns
+   * - tt
+     - 4
+     - −3.64 mV
+     - −1.67 mV
+     - +1.97 mV
+     - 2019 ns
+   * - tt
+     - 5
+     - +2.40 mV
+     - +1.57 mV
+     - −0.83 mV
+     - 1977 ns
+   * - ss
+     - 1
+     - +2.01 mV
+     - +1.64 mV
+     - −0.37 mV
+     - 2442 ns
+   * - ss
+     - 2
+     - +0.75 mV
+     - +0.70 mV
+     - −0.05 mV
+     - 2431 ns
+   * - ss
+     - 3
+     - −4.27 mV
+     - −2.00 mV
+     - +2.27 mV
+     - 2563 ns
+   * - ss
+     - 4
+     - −3.21 mV
+     - −1.37 mV
+     - +1.84 mV
+     - 2525 ns
+   * - ss
+     - 5
+     - +1.96 mV
+     - +1.10 mV
+     - −0.87 mV
+     - 2458 ns
+   * - ff
+     - 1
+     - +2.44 mV
+     - +1.96 mV
+     - −0.48 mV
+     - 1514 ns
+   * - ff
+     - 2
+     - +1.12 mV
+     - +0.98 mV
+     - −0.14 mV
+     - 1505 ns
+   * - ff
+     - 3
+     - −4.74 mV
+     - −2.18 mV
+     - +2.56 mV
+     - 1552 ns
+   * - ff
+     - 4
+     - −3.88 mV
+     - −1.90 mV
+     - +1.98 mV
+     - 1574 ns
+   * - ff
+     - 5
+     - +2.95 mV
+     - +2.07 mV
+     - −0.88 mV
+     - 1548 ns
+
+By corner, the trip points of the five seeds have a standard deviation of 2.7 to 3.2 mV at −40 C and 1.4 to 1.9 mV at 85 C, and the drift from −40 to 85 C runs from −0.9 mV to +2.6 mV. At about 7 C per millivolt before the trim, the drift from −40 to 85 C alone is worth up to about 18 C after a one-point trim at 27 C, against an offset-drift budget of 0.7 C. The latch's small devices dominate this offset (see the design notes); an offset-cancelling comparator is needed before trimmed_error can be met, and the model that judges that row is not built yet.
+
+.. list-table:: Preamplifier (preamp_noise bench, extracted, .noise estimate over 50 Hz to 100 MHz referred by the DC gain)
    :header-rows: 1
 
    * - Corner
@@ -234,42 +382,300 @@ The CPU column is ngspice's analysis time with eight runs sharing the 8 cores of
      - Pair VSD
      - Tail VDS
      - Current
+   * - tt, −40 C
+     - 19.5 uV rms
+     - 7.54
+     - 326 kHz
+     - 0.308 V
+     - 0.808 V
+     - 0.684 V
+     - 3.60 uA
+   * - tt, 85 C
+     - 23.4 uV rms
+     - 8.82
+     - 310 kHz
+     - 0.461 V
+     - 0.472 V
+     - 0.867 V
+     - 5.08 uA
+   * - ss, −40 C
+     - 18.6 uV rms
+     - 7.47
+     - 264 kHz
+     - 0.308 V
+     - 0.846 V
+     - 0.466 V
+     - 3.27 uA
    * - ss, 85 C
-     - 22.9 uV rms
-     - 8.87
-     - 270 kHz
-     - 0.461 V
-     - 0.509 V
+     - 22.1 uV rms
+     - 8.91
+     - 251 kHz
+     - 0.462 V
+     - 0.508 V
      - 0.650 V
-     - 4.66 uA
-   * - ff, 85 C (``signoff sim ... preamp_noise --corner ff --at temp=85``)
-     - 26.1 uV rms
-     - 8.72
-     - 433 kHz
-     - 0.461 V
+     - 4.63 uA
+   * - ff, −40 C
+     - 20.6 uV rms
+     - 7.60
+     - 415 kHz
+     - 0.308 V
+     - 0.767 V
+     - 0.905 V
+     - 4.08 uA
+   * - ff, 85 C
+     - 24.9 uV rms
+     - 8.69
+     - 397 kHz
+     - 0.460 V
      - 0.435 V
-     - 1.084 V
-     - 5.85 uA
+     - 1.085 V
+     - 5.75 uA
 
-The load resistors contribute 6.9 uV of the noise at ss, 85 C, and the flicker corner there is about 1.9 kHz. The output common mode at 85 C sits 1 mV above the planned 0.46 V window edge; no row bounds it.
+The load resistors' noise is checked in every run on a copy of one load: its thermal noise at 1 kHz is within a factor of two of 4kTR. The output common mode at 85 C sits up to 0.462 V (ss, 85 C) against the planned 0.46 V window edge; no row bounds it.
 
-.. list-table:: Start-up (startup bench, supply ramps from 0 V in 10 us and in 1 ms)
+.. list-table:: Start-up (startup bench, schematic dt_bias and dt_frontend, ramps from 0 V in 10 us and 1 ms, dips to 0 to 1.1 V, a step from 1.62 V to 1.98 V)
    :header-rows: 1
 
    * - Corner
-     - −40 C
-     - 85 C
-   * - tt
-     - 12.9 us
-     - 10.1 us
-   * - ss
-     - 19.1 us
-     - 14.6 us
-   * - ff
-     - 8.2 us
-     - 6.6 us
+     - Worst start
+     - Worst case
+     - VCM settled
+     - Unit current 1.62 V / 1.98 V
+     - Change
+     - Start-up branch
+   * - tt, −40 C
+     - 9.7 us
+     - dip to 0.9 V
+     - 21.3 us
+     - 322.5 / 323.7 nA
+     - 0.38 %
+     - 2.9 nA
+   * - tt, 85 C
+     - 12.5 us
+     - dip to 0.7 V
+     - 22.3 us
+     - 457.3 / 458.9 nA
+     - 0.34 %
+     - 2.9 nA
+   * - ss, −40 C
+     - 26.4 us
+     - dip to 0.9 V
+     - 36.1 us
+     - 294.2 / 295.5 nA
+     - 0.42 %
+     - 2.1 nA
+   * - ss, 85 C
+     - 17.7 us
+     - dip to 0.7 V
+     - 28.2 us
+     - 417.8 / 419.4 nA
+     - 0.39 %
+     - 2.2 nA
+   * - ff, −40 C
+     - 6.7 us
+     - 10 us ramp
+     - 15.8 us
+     - 364.6 / 365.9 nA
+     - 0.34 %
+     - 4.1 nA
+   * - ff, 85 C
+     - 8.5 us
+     - dip to 0.7 V
+     - 17.3 us
+     - 515.9 / 517.4 nA
+     - 0.29 %
+     - 4.0 nA
 
-With the 1 ms ramp the bias current is already within 1 % when the ramp ends. The start-up branch carries under 1 pA once the core runs.
+The worst case is a dip to 0.7 V or 0.9 V, which leaves the core current low without stopping it, except at ff, −40 C, where it is the 10 us ramp. The start-up branch carries only the re-arming sink's current once the core runs. With the 1 ms ramp the bias current is within 1 % when the ramp ends.
+
+.. list-table:: Clock generator (clkgen bench, schematic dt_clkgen loaded by the extracted leaves)
+   :header-rows: 1
+
+   * - Corner
+     - Gap A to B
+     - Gap B to A
+     - PAE before PA
+     - PBE before PB
+     - STROBE before PAE falls
+     - EQ released before PAE
+     - Latch decision
+     - Q before phase B
+     - Current
+   * - tt, −40 C
+     - 151 ns
+     - 81 ns
+     - 17.2 ns
+     - 14.9 ns
+     - 0.59 ns
+     - 100 ns
+     - 8.4 ns
+     - 160 ns
+     - 63 nA
+   * - tt, 85 C
+     - 148 ns
+     - 91 ns
+     - 17.3 ns
+     - 14.9 ns
+     - 0.59 ns
+     - 109 ns
+     - 5.8 ns
+     - 160 ns
+     - 80 nA
+   * - ss, −40 C
+     - 206 ns
+     - 113 ns
+     - 22.8 ns
+     - 20.9 ns
+     - 0.88 ns
+     - 138 ns
+     - 19.4 ns
+     - 210 ns
+     - 59 nA
+   * - ss, 85 C
+     - 193 ns
+     - 117 ns
+     - 22.0 ns
+     - 19.8 ns
+     - 0.92 ns
+     - 142 ns
+     - 9.5 ns
+     - 207 ns
+     - 64 nA
+   * - ff, −40 C
+     - 111 ns
+     - 59 ns
+     - 13.4 ns
+     - 11.1 ns
+     - 0.37 ns
+     - 72 ns
+     - 4.5 ns
+     - 121 ns
+     - 75 nA
+   * - ff, 85 C
+     - 111 ns
+     - 69 ns
+     - 13.5 ns
+     - 11.6 ns
+     - 0.38 ns
+     - 83 ns
+     - 4.0 ns
+     - 121 ns
+     - 128 nA
+
+STROBE rises a fraction of a nanosecond before PAE falls, so the latch decides while CR2 still shares with C2. This is kept: V2 is fully shared by then and no switch edge is in flight, and the differential kick of the decision on V2P − V2N is 0.05 uV (schematic, tt, −40 C, the comparator deck with a 50 mV prior decision and a 300 uV step), so nothing of it is left on CR2 when PAE opens.
+
+Crossings of the specification's ranges
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each block's shortest bench was run once outside CI at the crossings that the ranges allow: slow devices cold, fast devices hot at the low supply, and the passives against the transistors (resistors and capacitors high with fast devices, low with slow ones). The run is ``make crossings`` (corners in ``benches/crossings.toml``, extracted core) on revision d29ed31, before the sensor bench's xtrtol setting and the comparator bench's in-place sources, with preamp_noise run again on revision 6e25d82 after its noise check was made independent of the drawn load's names. The front end and the loop filter have no bench of their own, so the 256-cycle sensor bench stands for them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Reading error
+     - Power
+     - resolve_ns
+     - Preamplifier noise
+     - Bandwidth
+     - Output common mode
+   * - ss, 1.62 V, −40 C, R and C high
+     - −0.92 C
+     - 9.7 uW
+     - 2378 ns
+     - 18.6 uV rms
+     - 264 kHz
+     - 0.308 V
+   * - ff, 1.62 V, 85 C, R and C low
+     - −0.86 C
+     - 17.6 uW
+     - 1513 ns
+     - 25.4 uV rms
+     - 397 kHz
+     - 0.457 V
+   * - ff, 1.98 V, −40 C, R and C high
+     - −1.32 C
+     - 11.0 uW
+     - 2279 ns
+     - 18.5 uV rms
+     - 248 kHz
+     - 0.302 V
+   * - ff, 1.98 V, 85 C, R and C high
+     - −1.13 C
+     - 17.5 uW
+     - 2446 ns
+     - 22.1 uV rms
+     - 237 kHz
+     - 0.455 V
+   * - ss, 1.62 V, −40 C, R and C low
+     - −1.36 C
+     - 13.1 uW
+     - 1478 ns
+     - 20.6 uV rms
+     - 442 kHz
+     - 0.314 V
+   * - ss, 1.62 V, 85 C, R and C low
+     - −1.48 C
+     - 18.3 uW
+     - 1492 ns
+     - 24.9 uV rms
+     - 420 kHz
+     - 0.467 V
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Start-up (worst ramp or dip)
+     - VCM settled
+     - Unit current over supply
+     - Clock gap
+     - Lead
+     - Q before phase B
+   * - ss, 1.62 V, −40 C, R and C high
+     - 26.4 us
+     - 36.1 us
+     - 0.42 %
+     - 113 ns
+     - 20.9 ns
+     - 210 ns
+   * - ff, 1.62 V, 85 C, R and C low
+     - 10.1 us
+     - 17.6 us
+     - 0.29 %
+     - 66 ns
+     - 13.7 ns
+     - 127 ns
+   * - ff, 1.98 V, −40 C, R and C high
+     - 11.5 us
+     - 30.1 us
+     - 0.35 %
+     - 103 ns
+     - 15.4 ns
+     - 200 ns
+   * - ff, 1.98 V, 85 C, R and C high
+     - 11.7 us
+     - 28.7 us
+     - 0.30 %
+     - 119 ns
+     - 16.4 ns
+     - 201 ns
+   * - ss, 1.62 V, −40 C, R and C low
+     - 16.8 us
+     - 21.9 us
+     - 0.42 %
+     - 66 ns
+     - 15.5 ns
+     - 124 ns
+   * - ss, 1.62 V, 85 C, R and C low
+     - 11.9 us
+     - 17.5 us
+     - 0.39 %
+     - 69 ns
+     - 14.8 ns
+     - 125 ns
+
+No block stopped working and no row was missed at any crossing, so no crossing became a row of its own. Two design targets that no row bounds were missed: the preamplifier's bandwidth falls to 237 kHz and 248 kHz with fast devices and high passives (target 255 to 500 kHz; phase A then holds 7.4 time constants in place of 8), and its output common mode reaches 0.467 V with slow devices and low passives at 85 C (window 0.29 to 0.46 V). The comparator still resolves in 2446 ns at the first and the noise is within its row at both.
 
 .. list-table:: Loop model (``make loop``)
    :header-rows: 1
@@ -299,28 +705,31 @@ With the 1 ms ramp the bias current is already within 1 % when the ramp ends. Th
 
    VE1 and VE5 − VE1 of the front end at tt (schematic, the junction table of ``make constants``).
 
-.. list-table:: CPU time of each bench run
+.. list-table:: CPU time of each bench run (clean-clone CI run, eight runs sharing 8 cores, unless stated)
    :header-rows: 1
 
    * - Bench
      - CPU per run
      - Runs in CI
-   * - sensor (256 cycles, whole circuit)
-     - 267 to 306 s with eight runs sharing 8 cores, 222 s alone
+   * - sensor (256 cycles, whole circuit, extracted core)
+     - 317 to 375 s; 276 s alone at tt, 27 C
      - 8 (tt runs 27 C twice, once for power and once for conversion_typical)
-   * - comparator (44 transients in one ngspice session)
-     - about 17 s
+   * - comparator (53 transients in one ngspice session)
+     - 153 to 215 s wall, measured from the run folder's files
+     - 36 in signoff/deltatherm.toml (30 of them mismatch seeds), 6 in signoff/core.toml
+   * - clkgen (three cycles)
+     - under 30 s
      - 6
-   * - startup (two ramps)
-     - about 4 s
+   * - startup (two ramps, six dips, a supply step)
+     - about 16 s
      - 6, and 6 more for the planted fault
    * - preamp_noise
-     - under 2 s
-     - 1
+     - under 5 s
+     - 7
 
-The bench CPU times other than the sensor's were taken with ``/usr/bin/time`` around ``signoff sim`` at ss and include signoff's own work.
+The whole ``.ci/run`` took 25.4 minutes of wall time on 8 cores, building, layout, tests, both configurations and both planted faults included.
 
 Not yet built
 -------------
 
-The Python model of errors and noise with its block runs, the agreement bench, the decimator dt_decim, the OpenROAD flow for the logic and the drawn core are not built. Their rows (trimmed_error, untrimmed_error, resolution, model_agreement and the logic rows) stand in ``signoff/pending`` with the planted faults that come with them.
+The Python model of errors and noise with its block runs, the agreement bench, the decimator dt_decim, and the OpenROAD flow for the logic are not built. Their rows (trimmed_error, untrimmed_error, resolution, model_agreement and the logic rows) stand in ``signoff/pending`` with the planted faults that come with them.

@@ -147,6 +147,12 @@ Whole-circuit run over its CPU budget
 Time reversal in the Icarus shim
    Cause: when ngspice rejects a time step after d_cosim has advanced the logic, the Icarus shim prints an error if the step goes back by more than one tick of the Verilog time precision. With a 1 ps precision three of ten sensor runs reported such a step of about 50 ps, and each such run is void. Fix: dt_ctrl has a 1 ns time precision; it has no delays, so its behaviour is unchanged.
 
+Whole-circuit run slower with the drawn core
+   Cause: with the three drawn leaves extracted (about 1,300 more capacitors, and 25 more transistors where the preamplifier's fingers come out one by one) a 256-cycle run at tt, 27 C took 425 CPU seconds alone, against 250 s with the schematics, over the 300 s budget. The d_cosim bridges make ngspice tighten trtol to 1 for the whole circuit. Fix: ``set xtrtol=3`` in the sensor bench; the same run took 276 s and gave the same 256 bits. A check at every corner stands in the datasheet.
+
+Comparator bench runs
+   Cause: once the bench drove its phases with dt_clkgen and loaded it with the extracted loop filter, one comparator run took about 220 CPU seconds with the machine loaded, and the five seeds at every corner came to 36 runs. About a quarter of it was the circuit parsed again for every alterparam and reset, and most of the rest time points forced by a 10 ns largest step. Fix: the clock and input sources are altered in place (``alter @vclk[pwl]``), so the circuit is parsed once, and the largest step is 50 ns; at ss, −40 C the run took 148 s in place of 212 s and gave the same trip points and a resolve time 8 ns shorter.
+
 Device bypass shifts the loop
    Cause: ngspice's device bypass sped the 256-cycle run by a third but moved V2P − V2N by about 45 uV against a run without it, about 0.3 C of reading. Fix: no bypass; the charge tolerance is raised to 0.1 fC instead, which moved V2P − V2N by under 12 uV over 11 cycles against a run at reltol 1e-5.
 
@@ -161,6 +167,9 @@ Regeneration nets of the latch unbalanced by their neighbours
 
 Held decision seen by the latch
    Cause: the SR latch's inner nodes N1 and N2 ran beside DN and DP, and N1 floats while QB is low, so DP's load depended on the decision held from the cycle before; the latch's trip point moved by 5 mV with the held state. Fix: N1 and N2 moved away from DN and DP behind a shield; the trip now moves by about 0.1 mV with the held state at the latch input.
+
+Offset of the comparator under mismatch
+   Cause: the latch's devices are small (W = 1 um, L = 0.3 um cross-coupled NMOS, W = 4 um, L = 0.5 um input pair), and their offset, divided by a preamplifier gain of only 7.5 to 8.9, dominates the comparator's. With five fixed seeds the trip point spreads over several millivolts and moves by more than 2 mV between −40 and 85 C for some seeds, because the latch's own offset changes with the preamplifier's PTAT output common mode (figures in the datasheet). A run with every latch device four times wider and twice longer (tt, −40 and 85 C, seeds 1 and 3, schematic) cut the drift to 0.3 mV and 0.7 mV, still several degrees after the one-point trim. Not fixed: the offset drift budget of 0.7 C is about 0.1 mV, which only an offset-cancelling comparator (chopping its inputs and the decision on alternate cycles, or an auto-zeroed preamplifier) can meet; that change to the architecture needs its own review, and the model that judges trimmed_error is not built yet.
 
 Trip point from the operating point
    Cause: the comparator bench took its trip point from a first decision made out of the DC operating point. With the drawn latch that point lay about 0.5 mV from the trip point in operation at ff, −40 C, so 300 uV beyond it fell on the wrong side and the search failed. Fix: the bench finds the trip point after a 50 mV decision of the other sign and a full phase A, as in the loop, once for each sign, and prints both and their difference.

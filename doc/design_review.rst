@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before design work by readers who had no part in it and were given only the requirements and the plan. Each fault below was shown with a failing case. The table keeps the fault, its severity, the fix now in the design and the run that covers it. A row whose cover is marked *not yet covered* belongs to a part that is not built, and the same item stands in ``signoff/pending``.
 
-Figures in the last column name the run that made them. "Model" is ``make loop`` (the loop model in ``model/loop_design.py``). "Schematic" is a ``signoff`` run on the xschem netlists with estimated wire loads; unless a line names another run, it is the clean-clone ``.ci/run`` whose figures stand in the README.
+Figures in the last column name the run that made them. "Model" is ``make loop`` (the loop model in ``model/loop_design.py``). "Schematic" is a ``signoff`` run on the xschem netlists with estimated wire loads, and "extracted" one with dt_preamp, dt_latch and dt_loopfilter taken from their drawn layouts; unless a line names another run, it is the clean-clone ``.ci/run`` whose figures stand in the README.
 
 First review
 ------------
@@ -21,27 +21,27 @@ First review
      - CR2 sampled C1 in phase A and fed C2 in phase B, so each bit reached the comparator two cycles later; at μ = 1/2 the bits ran 000000111111 with ±3.7 mV at the comparator.
      - serious
      - CR2 shares with C1 in phase B and with C2 in phase A; the comparator decides at the end of phase A and the bit steers phase B of the same cycle; the zero is the C2/CZ split of Sen's filter.
-     - Model: over μ = 0.30 to 0.60 the longest run of equal bits is at most 6 and the comparator input peaks at 3.4 mV (dither on). Schematic: ``sensor.longest_run`` is 4 to 6 in the seven corner runs.
+     - Model: over μ = 0.30 to 0.60 the longest run of equal bits is at most 6 and the comparator input peaks at 3.4 mV (dither on). Extracted core: ``sensor.longest_run`` is 5 in every corner run, and the project row ``longest_run`` holds it at 8 or less.
    * - DR2
      - Switch injection left out of the model moved μ by about 0.014.
      - serious
      - The filter is differential in the schematic (two halves, each with its own array, C1, CR2, C2, CZ and dither unit), so injection is common mode.
-     - Schematic: dt_loopfilter. The charge-packet block run and the agreement bench are *not yet covered*.
+     - dt_loopfilter, schematic and drawn. The charge-packet block run and the agreement bench are *not yet covered*.
    * - DR3
      - A DEM pointer stepping every cycle aliases with the bit pattern, so at μ = 1/2 only three of six units supply the PTAT packet.
      - serious
      - DEM advances only after a bit-0 cycle, at the start of phase A.
-     - Schematic: ``sensor.dem_states`` is 6 in every sensor run.
+     - Extracted core: ``sensor.dem_states`` is 6 in every sensor run, held by the project row ``dem_states``.
    * - DR4
      - A bit captured on the edge that resets the latch reads the reset level at ff, −40 C.
      - serious
      - An SR latch in dt_latch holds Q through the reset; dt_ctrl registers Q at CLK rise, while it is held.
-     - Schematic: ``conversion_corners`` at ff, −40 C reads −0.14 C of error.
+     - Extracted core: ``conversion_corners`` at ff, −40 C reads −1.48 C of error.
    * - DR5
      - A comparator row taken at the end of a full tracking phase cannot be timed.
      - serious
      - ``resolve_ns`` is the shortest input-to-strobe time that decides 300 uV beyond the trip point after a 50 mV decision of the other sign, plus the latch's time to a valid Q.
-     - Schematic: comparator bench, every corner at −40 and 85 C; worst 2128 ns at ss, 85 C.
+     - Extracted: comparator bench, every corner at −40 and 85 C; worst 2419 ns at ss, 85 C.
    * - DR6
      - The leaky loop locks into patterns near μ = 2/5, 3/7 and 1/2 and the reading sticks over up to 2 C.
      - fatal
@@ -51,12 +51,12 @@ First review
      - Filter capacitors never reset, so the first 28 to 61 bits after power-up were all 0.
      - serious
      - FRST holds C1, CR2, C2 and CZ of both halves at VCM during reset and the first cycle after START.
-     - Schematic, tt, 27 C (``make filter-start``): with C1, CR2, C2 and CZ started at VSS the 256-cycle reading error is −0.11 C, started at VDD +0.36 C, against −0.11 C from reset, all within the conversion_typical limits of ±5 C.
+     - Schematic, tt, 27 C (``make filter-start`` on the first cut, before the core was drawn): with C1, CR2, C2 and CZ started at VSS the 256-cycle reading error is −0.11 C, started at VDD +0.36 C, against −0.11 C from reset, all within the conversion_typical limits of ±5 C.
    * - DR8
      - pnp IS mismatch of the small device came to about 1.8 C trimmed at the worst seed.
      - serious
      - pnp_05v5_W3p40L3p40 and a swap of the two devices' roles once every DEM round.
-     - Schematic: dt_frontend and ``sensor.swap_changes``. The model's trimmed error over seeds is *not yet covered*.
+     - Schematic dt_frontend; ``sensor.swap_changes`` is 18 to 26 (extracted core), held at 1 or more by a project row. The model's trimmed error over seeds is *not yet covered*.
    * - DR9
      - The planned fault "PTAT array one unit short" moved the trimmed error by only 0.7 to 1.4 C.
      - serious
@@ -66,12 +66,12 @@ First review
      - CI time and reltol: at reltol 1e-3 a 0.4 V node carries more tolerance than the 0.3 mV step.
      - serious
      - reltol = 1e-4 in every run; searches in one ngspice session; CPU per bench recorded.
-     - CPU per bench in the datasheet (222 s for a 256-cycle whole-circuit run alone, up to 306 s with eight sharing the machine); CI wall time in the README (about 10 minutes on 8 cores).
+     - CPU per bench in the datasheet (276 s for a 256-cycle whole-circuit run with the extracted core alone, 317 to 375 s with eight sharing the machine); CI wall time in the README (25.4 minutes on 8 cores).
    * - DR11
      - The preamplifier's output common mode is PTAT and cannot hold 0.30 to 0.45 V.
      - minor
      - Window 0.29 to 0.46 V, pair VSD checked at 0.46 V.
-     - Schematic: ``preamp_noise`` prints the output common mode, pair VSD and tail VDS; at ss, 85 C they are 0.461 V, 0.509 V and 0.650 V, and at ff, 85 C (recorded in the datasheet) 0.461 V, 0.435 V and 1.084 V.
+     - Extracted preamplifier: ``preamp_noise`` prints the output common mode, pair VSD and tail VDS at every corner; at ss, 85 C they are 0.462 V, 0.508 V and 0.650 V, and at ff, 85 C 0.460 V, 0.435 V and 1.085 V.
    * - DR12
      - A 20-bit accumulator gives the same code as a 21-bit one for streams with μ below 0.6.
      - serious
@@ -81,7 +81,7 @@ First review
      - With the bridge defaults a clock edge passes through x and clocks the Verilog twice.
      - minor
      - Every bridge into d_cosim switches at VDD/2.
-     - Schematic: ``sensor.dem_faults`` counts every cycle in which DEM did not move exactly one place after a bit 0, or moved after a bit 1; it is 0 in every sensor run.
+     - Extracted core: ``sensor.dem_faults`` counts every cycle in which DEM did not move exactly one place after a bit 0, or moved after a bit 1; it is 0 in every sensor run.
 
 Second review
 -------------
@@ -109,7 +109,7 @@ Second review
      - A bit register clocked by the CLK fall captures the previous Q, so each decision would steer the next cycle's phase B and the loop would have two cycles of delay.
      - serious
      - SELP and SELN are combinational from the held Q and valid before PB; only BS, DEM and the dither are registered, at CLK rise.
-     - Schematic: ``sensor.select_faults`` counts cycles whose phase-B select line is not that cycle's own decision; it is 0 in every sensor run.
+     - Extracted core: ``sensor.select_faults`` counts cycles whose phase-B select line is not that cycle's own decision; it is 0 in every sensor run.
    * - R2-4
      - START during a conversion resets the modulator while the decimator carries on, and a START held high holds FRST.
      - serious
@@ -134,27 +134,27 @@ The first whole circuit was read as at a design review, with short runs at one c
      - The bias start-up did not re-arm after a brown-out: at ss, −40 C, dips of VDD to 0.3 V and 0.5 V for 30 us left the unit current at 5 nA and 0.2 nA, and a dip to 0 V restarted 84 us after the supply returned.
      - serious
      - A long low-threshold sink with its gate on VCM discharges the start-up node whenever the core current is missing; VCM holds its charge on the filter's 26 pF for milliseconds.
-     - The startup bench adds dips to 0, 0.3, 0.5, 0.7, 0.9 and 1.1 V (30 us, 10 us ramp back) and a step from 1.62 V to 1.98 V; ``startup.time_us`` is the worst of all. @STARTUP@
+     - The startup bench adds dips to 0, 0.3, 0.5, 0.7, 0.9 and 1.1 V (30 us, 10 us ramp back) and a step from 1.62 V to 1.98 V; ``startup.time_us`` is the worst of all. Worst 26.4 us at ss, −40 C (a dip to 0.9 V); every corner within 50 us (schematic).
    * - FC2
      - The NBIAS branch fed no block and drew 0.29 to 0.42 uA at ss.
      - minor
      - Branch and port removed.
-     - dt_bias draws 0.89 uA at tt, 27 C (``startup.bias_ua``, schematic). @POWER@
+     - dt_bias draws 0.89 uA at tt, 27 C (``startup.bias_ua``, schematic). The whole circuit draws 14.54 uW at tt, 27 C (extracted core).
    * - FC3
      - The unit current rose 4.3 % from 1.62 V to 1.98 V at ss, −40 C.
      - minor
      - Low-threshold self-cascodes of the same width over both core NMOS devices; a longer pair did not help in weak inversion.
-     - Project row ``unit_supply`` (at most 1 %) at every corner, −40 and 85 C. @UNIT@
+     - Project row ``unit_supply`` (at most 1 %) at every corner, −40 and 85 C. 0.29 % to 0.42 % (schematic).
    * - FC4
      - The startup bench loaded VCM with 5 pF, against about 26 pF from the loop filter.
      - minor
      - The bench carries 26.2 pF, the loop design's C1, CR2, C2, CZ, dither unit and array top plates of both halves, and dt_bias gained a VCM lift.
-     - Project row ``vcm_settle`` (at most 50 us). @VCM@
+     - Project row ``vcm_settle`` (at most 50 us). 15.8 us to 36.1 us (schematic).
    * - FC5
      - No bench measured dt_clkgen, and STROBE rises one gate before PAE falls, so the latch decides while CR2 is still on C2.
      - serious
      - The clkgen bench drives dt_clkgen through a kit resistor, loaded by dt_loopfilter, the preamplifier's EQ input and the latch, and prints the gaps, leads, STROBE against PAE, EQ's release against PAE, the decision time and the block's current. The latch may fire before PAE falls: V2 is then fully shared, no switch edge is in flight, and the differential kick that the decision puts on V2P − V2N is 0.05 uV (schematic, tt, −40 C, comparator deck with a 50 mV prior decision and a 300 uV step), so nothing of it is left on CR2 when PAE opens.
-     - Project rows ``clock_gap`` (at least 20 ns), ``clock_lead`` (at least 5 ns) and ``clock_decision_margin`` (Q settled at least 20 ns before the first phase-B switch) at every corner, −40 and 85 C. @CLOCK@
+     - Project rows ``clock_gap`` (at least 20 ns), ``clock_lead`` (at least 5 ns) and ``clock_decision_margin`` (Q settled at least 20 ns before the first phase-B switch) at every corner, −40 and 85 C. Least gap 59 ns, least lead 11.1 ns, and Q at least 121 ns before phase B, all at ff, −40 C (schematic dt_clkgen, extracted loads).
    * - FC6
      - preamp_noise could not run at ss, −40 C: the SR latch settled between states.
      - serious
@@ -164,17 +164,17 @@ The first whole circuit was read as at a design review, with short runs at one c
      - The comparator bench released EQ 90 ns before the input step, against 112 to 219 ns from dt_clkgen, and neither comparator nor preamp_noise had the wire loads.
      - minor
      - The comparator bench drives its phases with dt_clkgen itself from a clock through a kit resistor, loads it with dt_loopfilter, closes its input switches with PAE, and times the step from PAE; both decks carry the estimated wire loads of the blocks that stay schematic.
-     - comparator_resolve and comparator_resolve_mismatch. @RESOLVE@
+     - comparator_resolve and comparator_resolve_mismatch. Worst 2419 ns at ss, 85 C, and 2563 ns at the most over five seeds at every corner (extracted).
    * - FC8
      - Comparator offset under mismatch was measured nowhere.
      - serious
      - The comparator bench runs five fixed seeds at every corner, −40 and 85 C, and prints the trip point after each prior decision. The offset it shows is not small (see below), and its drift is what the one-point trim leaves.
-     - Project row ``comparator_resolve_mismatch``; offset spread and drift in the datasheet. @OFFSET@
+     - Project row ``comparator_resolve_mismatch``; offset spread and drift in the datasheet. Trip points from −4.8 mV to +3.0 mV at −40 C and a drift of up to 2.6 mV from −40 to 85 C (extracted). *Open*: that drift is far over the trimmed-error budget; the comparator needs offset cancellation, recorded in ``signoff/pending`` beside trimmed_error.
    * - FC9
      - dem_faults, dem_states, select_faults, swap_changes and longest_run gated nothing.
      - serious
      - Project rows on each, from the conversion_corners runs, so no extra transient runs.
-     - ``dem_faults`` = 0, ``dem_states`` = 6, ``select_faults`` = 0, ``swap_changes`` ≥ 1, ``longest_run`` ≤ 8 at every corner, −40 and 85 C. @LOOP@
+     - ``dem_faults`` = 0, ``dem_states`` = 6, ``select_faults`` = 0, ``swap_changes`` ≥ 1, ``longest_run`` ≤ 8 at every corner, −40 and 85 C. Longest run 5 and 18 to 26 swap changes in every run (extracted).
    * - FC10
      - The LFSR test passed with another polynomial, the reading test used a2 = 0, main() of the post script was never run, and RST_N never had a falling edge in the transient.
      - minor

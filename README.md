@@ -23,12 +23,12 @@ Figures from one run of `.ci/run` on a clean clone of this revision with an empt
 
 | Row | Limit | Result | Where | Source |
 |---|---|---|---|---|
-| conversion_typical: reading error, 256 cycles, untrimmed | ±5 C | @CT@ | tt at −40, 27, 85 C | extracted, sensor bench |
-| conversion_corners: reading error, 256 cycles, untrimmed | ±10 C | @CC@ | tt, ss, ff at −40 and 85 C | extracted, sensor bench |
-| power | at most 23 uW | @PW@ | tt, 27 C, 1.8 V | extracted, sensor bench |
-| comparator_resolve | at most 5000 ns | @CR@ | tt, ss, ff at −40 and 85 C | extracted, comparator bench (signoff/deltatherm.toml and signoff/core.toml) |
-| preamp_noise | at most 60 uV rms | @PN@ | ss, 85 C | extracted preamplifier, .noise estimate |
-| startup | at most 50 us | @SU@ | tt, ss, ff at −40 and 85 C | schematic (dt_bias stays a schematic) |
+| conversion_typical: reading error, 256 cycles, untrimmed | ±5 C | −1.52 to −1.32 C | tt at −40, 27, 85 C | extracted, sensor bench |
+| conversion_corners: reading error, 256 cycles, untrimmed | ±10 C | −1.52 to −1.00 C (worst tt, −40 C) | tt, ss, ff at −40 and 85 C | extracted, sensor bench |
+| power | at most 23 uW | 14.54 uW | tt, 27 C, 1.8 V | extracted, sensor bench |
+| comparator_resolve | at most 5000 ns | 1379 to 2419 ns (worst ss, 85 C), the same in both configurations | tt, ss, ff at −40 and 85 C | extracted, comparator bench (signoff/deltatherm.toml and signoff/core.toml) |
+| preamp_noise | at most 60 uV rms | 22.1 uV rms (.noise estimate) | ss, 85 C | extracted preamplifier, .noise estimate |
+| startup | at most 50 us | 26.4 us (worst ss, −40 C, a dip to 0.9 V) | tt, ss, ff at −40 and 85 C | schematic (dt_bias stays a schematic) |
 | trimmed_error, untrimmed_error, resolution | 2.5 C, 5 C, 0.15 C rms | not measured: the model is not built | | pending |
 | model_agreement | 0.01 | not measured: the agreement bench is not built | | pending |
 | logic_bench, logic_reset, logic_setup_slack, logic_hold_slack, logic_routed | | not measured: dt_decim and the flow are not built | | pending |
@@ -37,21 +37,21 @@ The project's own rows, from the same run:
 
 | Row | Limit | Result | Source |
 |---|---|---|---|
-| comparator_resolve_mismatch, five seeds at every corner, −40 and 85 C | at most 5000 ns | @CRM@ | extracted |
-| preamp_noise_corners, every corner, −40 and 85 C | at most 60 uV rms | @PNC@ | extracted preamplifier, .noise estimate |
-| unit_supply, unit current from 1.62 V to 1.98 V | at most 1 % | @US@ | schematic |
-| vcm_settle, after every ramp and dip | at most 50 us | @VS@ | schematic |
-| clock_gap | at least 20 ns | @CG@ | schematic dt_clkgen, extracted loads |
-| clock_lead | at least 5 ns | @CL@ | schematic dt_clkgen, extracted loads |
-| clock_decision_margin | at least 20 ns | @CD@ | schematic dt_clkgen, extracted latch |
+| comparator_resolve_mismatch, five seeds at every corner, −40 and 85 C | at most 5000 ns | 1393 to 2563 ns (30 runs) | extracted |
+| preamp_noise_corners, every corner, −40 and 85 C | at most 60 uV rms | 18.6 to 24.9 uV rms | extracted preamplifier, .noise estimate |
+| unit_supply, unit current from 1.62 V to 1.98 V | at most 1 % | 0.29 to 0.42 % | schematic |
+| vcm_settle, after every ramp and dip | at most 50 us | 15.8 to 36.1 us | schematic |
+| clock_gap | at least 20 ns | 59 ns at the least (ff, −40 C) | schematic dt_clkgen, extracted loads |
+| clock_lead | at least 5 ns | 11.1 ns at the least (ff, −40 C) | schematic dt_clkgen, extracted loads |
+| clock_decision_margin | at least 20 ns | 121 ns at the least (ff, −40 C) | schematic dt_clkgen, extracted latch |
 | dem_faults, select_faults | 0 | 0 in every conversion_corners run | extracted |
 | dem_states | 6 | 6 in every run | extracted |
-| swap_changes | at least 1 | @SW@ | extracted |
-| longest_run | at most 8 | @LR@ | extracted |
+| swap_changes | at least 1 | 18 to 26 | extracted |
+| longest_run | at most 8 | 5 in every run | extracted |
 
-`signoff run signoff/core.toml` ended in SIGNOFF PASS: DRC, LVS and extraction of the three drawn leaves, the comparator row on them, and the planted layout fault (a PTAT unit's top-plate via left out), which fails LVS as it must. The planted circuit fault of signoff/deltatherm.toml (the bias start-up branch disconnected) fails the startup row. The last line for signoff/deltatherm.toml was SIGNOFF OPEN: everything that failed stands in `signoff/pending`. @CI@
+`signoff run signoff/core.toml` ended in SIGNOFF PASS: DRC, LVS and extraction of the three drawn leaves, the comparator row on them, and the planted layout fault (a PTAT unit's top-plate via left out), which fails LVS as it must. The planted circuit fault of signoff/deltatherm.toml (the bias start-up branch disconnected) fails the startup row. The last line for signoff/deltatherm.toml was SIGNOFF OPEN: everything that failed stands in `signoff/pending`. The run took 25.4 minutes of wall time on 8 cores. Each 256-cycle whole-circuit transient took 317 to 375 CPU seconds there, with eight runs sharing the machine; the same deck run alone outside CI took 276 s at tt, 27 C, and each comparator run took 153 to 215 s of wall time.
 
-The comparator's offset under mismatch is large: the trip point of the five seeds spreads over @OFFS@, and moves by up to @DRIFT@ from −40 to 85 C. At about 7 C per millivolt before the trim, that drift alone is several degrees after a one-point trim, far beyond the 0.7 C budget for offset drift. The model that judges trimmed_error is not built yet; the figure is recorded in `signoff/pending` beside it.
+The comparator's offset under mismatch is large: the trip point of the five seeds spreads over −4.8 mV to +3.0 mV at −40 C and −2.2 mV to +2.1 mV at 85 C (standard deviation 2.7 to 3.2 mV at −40 C, by corner), and moves by up to 2.6 mV from −40 to 85 C. At about 7 C per millivolt before the trim, that drift alone is several degrees after a one-point trim, far beyond the 0.7 C budget for offset drift. The model that judges trimmed_error is not built yet; the figure is recorded in `signoff/pending` beside it.
 
 ## Status of the leaves
 
