@@ -75,7 +75,7 @@ On a machine with the kit in `$PDK_ROOT` (sky130A), ngspice 45 with d_cosim, xsc
     make sensor      # one 256-cycle conversion at the typical corner (-40, 27 and 85 C); prints temp_read_c
     make layout      # draws the core into build/gds
     make test        # builds the netlists and the logic, runs the tests (the command .ci/run calls)
-    make crossings   # each block's bench at the crossings of the ranges (outside CI, about 15 minutes on 8 cores)
+    make crossings JOBS=8   # each block's bench at the crossings of the ranges (outside CI, about 15 minutes on 8 cores)
 
 `signoff` is a required tool: it is the project's sign-off, and `.ci/run` runs `signoff run` on every configuration in `signoff/`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which lists every unmet figure and every part of the specification not built yet.
 
