@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before design work by readers who had no part in it and were given only the requirements and the plan. Each fault below was shown with a failing case. The table keeps the fault, its severity, the fix now in the design and the run that covers it. A row whose cover is marked *not yet covered* belongs to a part that is not built, and the same item stands in ``signoff/pending``.
 
-Figures in the last column name the run that made them. "Model" is ``make loop`` (the loop model in ``model/loop_design.py``). "Schematic" is a ``signoff`` run on the xschem netlists with estimated wire loads, and "extracted" one with dt_preamp, dt_latch and dt_loopfilter taken from their drawn layouts; unless a line names another run, it is the clean-clone ``.ci/run`` whose figures stand in the README.
+Figures in the last column name the run that made them. "Model" is ``make loop`` (the loop model in ``model/loop_design.py``). "Schematic" is a ``signoff`` run on the xschem netlists with estimated wire loads, and "extracted" one with dt_preamp, dt_latch and dt_loopfilter taken from their drawn layouts; unless a line names another run, it is the clean-clone ``.ci/run`` whose figures stand in the README (revision 19dd675).
 
 First review
 ------------
