@@ -119,7 +119,7 @@ Second review
 Review of the first cut
 -----------------------
 
-The first whole circuit was read as at a design review, with short runs at one corner each. Each fault was shown by reading or by a run. Figures in the last column are from the clean-clone ``.ci/run`` of this revision unless a line names another run; "extracted" means dt_preamp, dt_latch and dt_loopfilter simulated from their extracted layouts, with the other blocks as schematics.
+The first whole circuit was read as at a design review, with short runs at one corner each. Each fault was shown by reading or by a run. Figures in the last column are from the clean-clone ``.ci/run`` of revision 19dd675 unless a line names another run; "extracted" means dt_preamp, dt_latch and dt_loopfilter simulated from their extracted layouts, with the other blocks as schematics.
 
 .. list-table::
    :header-rows: 1
