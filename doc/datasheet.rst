@@ -145,7 +145,7 @@ The core is drawn by ``layout/core.tcl``, one Magic script run by ``make layout`
      - pass, pass
      - 410 fF
 
-Extraction is capacitance only. Magic adds about 2.8 fF of plate-to-plate wiring to every MIM unit, which scales all the filter's capacitors together. The metal5 top-plate lanes of one half pass over bottom plates of the other half's units in the matched group, so the extracted PTAT-to-CTAT ratio is 13.95 in place of 14, and the whole circuit reads about 1 C lower with the drawn core than with the schematics (tables below). The one-point trim removes that shift.
+Extraction is capacitance only. Magic adds about 2.8 fF of plate-to-plate wiring to every MIM unit, which scales all the filter's capacitors together. The metal5 top-plate lanes of one half pass over bottom plates of the other half's units in the matched group, so the extracted PTAT-to-CTAT ratio is 13.95 in place of 14, about −0.55 C. The whole circuit reads about 1.5 C lower with the drawn core than with the schematics (−1.38 C against +0.15 C at tt, 27 C); the rest of that shift is not explained, and the one-point trim removes it.
 
 The latch's input offset is about 30 mV per fF of imbalance between ON and OP, because its input pair runs at a large overdrive once its tail jumps to VDD, so its wiring is drawn mirror-symmetric. Its about 410 fF of wiring makes a decision near the trip point take up to 130 ns at ss, −40 C, against 24 ns on the schematic. Q still settles at least 120 ns before the first phase-B switch at every corner.
 

@@ -193,5 +193,5 @@ Metal5 sheets over the arrays
    Cause: full metal5 sheets over the filter arrays added about 40 fF from V1 and V2 to VSS. Fix: one metal5 lane per row and a spine.
 
 Residual gain error of the drawn filter
-   Cause: the metal5 top-plate lanes of one half pass over the bottom plates of the other half's units in the common-centroid group (7.3 fF and 7.7 fF), and the CTAT units carry a little more coupling per unit than the PTAT units. From the extracted capacitances the PTAT-to-CTAT ratio is 13.95 in place of 14, about −0.55 C. Not fixed: rows of P units only and N units only would remove the crossing, but the two CTAT units could then no longer share the group's centroid. The whole circuit with the drawn core reads about 1 C lower than with the schematic filter (figures in the datasheet); the remaining half of that shift is not explained, and the one-point trim removes it.
+   Cause: the metal5 top-plate lanes of one half pass over the bottom plates of the other half's units in the common-centroid group (7.3 fF and 7.7 fF), and the CTAT units carry a little more coupling per unit than the PTAT units. From the extracted capacitances the PTAT-to-CTAT ratio is 13.95 in place of 14, about −0.55 C. Not fixed: rows of P units only and N units only would remove the crossing, but the two CTAT units could then no longer share the group's centroid. With the drawn filter alone (the other leaves schematic, before the bias was reworked) the whole circuit read 1.0 C to 1.2 C lower at tt; with the whole core drawn it reads about 1.5 C lower than with the schematics (datasheet). The part beyond the ratio is not explained, and the one-point trim removes it.
 
