@@ -20,7 +20,7 @@ vve1 ve1 0 0.65
 vve5 ve5 0 0.69
 xloopfilter vdd 0 vcm ve1 ve5 pa pae pb pbe vdd 0 0 0 v2p v2n dt_loopfilter
 
-* a 2 mV input that changes sign in every phase B, so Q moves every cycle
+* a 1 mV input on INP that changes sign in every phase B, so Q moves every cycle
 vinp in_drive 0 pulse(-1m 1m 5u 1n 1n 10u 20u)
 einn inn_drive 0 vcm 0 1
 xrinp in_drive_p inp 0 sky130_fd_pr__res_high_po_0p35 l=10.8
@@ -59,11 +59,12 @@ meas tran strobe_rise when v(strobe)=$&mid rise=1 td=25u
 meas tran q_move when v(q)=$&mid cross=1 td=25u
 meas tran current avg i(vddclk) from=20u to=30u
 
-* two-operand min and max written out, and a failed measure voids the run
+* a failed measure keeps an old value, so a missing edge voids the run
 if (pb_off < 20u) | (pa_on < 20u) | (pa_off < 25u) | (pb_on < 25u) | (q_move < 25u)
   echo "Error: an edge of the third cycle was not found"
 end
 
+* two-operand min and max written out
 let gap_ba_ns = (((pa_on) + (pae_on) - abs((pa_on) - (pae_on))) / 2 - ((pb_off) + (pbe_off) + abs((pb_off) - (pbe_off))) / 2) * 1e9
 let gap_ab_ns = (((pb_on) + (pbe_on) - abs((pb_on) - (pbe_on))) / 2 - ((pa_off) + (pae_off) + abs((pa_off) - (pae_off))) / 2) * 1e9
 let gap_ns = ((gap_ab_ns) + (gap_ba_ns) - abs((gap_ab_ns) - (gap_ba_ns))) / 2

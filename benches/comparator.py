@@ -304,6 +304,7 @@ def main(arguments):
     if missing:
         raise BenchError("not set: " + " ".join(f"SIGNOFF_{name}" for name in missing))
     folder = Path(environment["DIR"])
+    vdd = float(environment["VDD"])
     root = Path(__file__).resolve().parent.parent
     wireloads = root / "netlist" / "wireloads.spice"
 
@@ -313,11 +314,10 @@ def main(arguments):
     if absent:
         raise BenchError("no netlist " + " ".join(absent))
     deck_path = folder / "comparator.sp"
-    deck_path.write_text(deck(environment["HEADER"], environment["NETLIST"], wireloads, float(environment["VDD"]),
-                              surroundings))
+    deck_path.write_text(deck(environment["HEADER"], environment["NETLIST"], wireloads, vdd, surroundings))
     session = Session(deck_path, folder / "comparator.log")
     try:
-        bench = Comparator(session, folder, float(environment["VDD"]))
+        bench = Comparator(session, folder, vdd)
         trips, results, latches = {}, {}, {}
         for sign, name in ((1, "pos"), (-1, "neg")):
             trips[name] = bench.trip(sign, trips.get("pos"))
