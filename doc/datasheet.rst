@@ -156,7 +156,7 @@ The latch's input offset is about 30 mV per fF of imbalance between ON and OP, b
 Results
 -------
 
-Figures below come from the clean-clone ``.ci/run`` of revision 19dd675, whose successors change documentation only, unless a line names another run. "Extracted" means dt_preamp, dt_latch and dt_loopfilter simulated from their drawn layouts, with dt_bias, dt_frontend and dt_clkgen as schematics with the estimated wire loads of ``netlist/wireloads.spice``. The loop figures come from the loop model (``make loop``).
+Figures below come from the clean-clone ``.ci/run`` of revision 19dd675, whose successors change documentation and bench comments and make the comparator bench read VDD once, unless a line names another run. "Extracted" means dt_preamp, dt_latch and dt_loopfilter simulated from their drawn layouts, with dt_bias, dt_frontend and dt_clkgen as schematics with the estimated wire loads of ``netlist/wireloads.spice``. The loop figures come from the loop model (``make loop``).
 
 .. list-table:: Whole circuit, 256 cycles from reset (sensor bench, extracted core)
    :header-rows: 1

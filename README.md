@@ -19,7 +19,7 @@ The core, dt_preamp, dt_latch and dt_loopfilter, is drawn by one Magic Tcl scrip
 
 ## Results
 
-Figures from one run of `.ci/run` on a clean clone of revision 19dd675 with an empty HOME, unless a line names another run; the revisions after it change documentation only. "Extracted" means dt_preamp, dt_latch and dt_loopfilter simulated from their drawn layouts (Magic, capacitance only), with dt_bias, dt_frontend and dt_clkgen as xschem schematics with estimated wire loads; every transistor row below is run that way. The model of errors and noise and the logic's decimator and flow are not built yet.
+Figures from one run of `.ci/run` on a clean clone of revision 19dd675 with an empty HOME, unless a line names another run; the revisions after it change documentation and bench comments, and make the comparator bench read VDD once; the clock-generator bench gave the same figures after that change at tt. "Extracted" means dt_preamp, dt_latch and dt_loopfilter simulated from their drawn layouts (Magic, capacitance only), with dt_bias, dt_frontend and dt_clkgen as xschem schematics with estimated wire loads; every transistor row below is run that way. The model of errors and noise and the logic's decimator and flow are not built yet.
 
 | Row | Limit | Result | Where | Source |
 |---|---|---|---|---|
