@@ -1,10 +1,11 @@
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+from spice import Session, SimulationError, read_waveforms  # noqa: E402
 
 VCM = 0.4
 C2_UNITS = 107
@@ -22,15 +23,8 @@ DELTA_STEPS = 11
 WINDOW = 400e-9
 CLOCK_EDGE = 5e-9
 MAX_STEP = 50e-9
-MAX_LINES = 100000
 
-FAILURE = re.compile(r"^\s*((error|fatal)\b|.*error:)|simulation\(s\) aborted|timestep too small|no such command|"
-                     r"not available or has zero length|unable to open|cannot open|undefined parameter|singular matrix",
-                     re.I)
-
-
-class BenchError(Exception):
-    pass
+BenchError = SimulationError
 
 
 def timing(delta):
@@ -120,66 +114,6 @@ set wr_vecnames
 .endc
 .end
 """
-
-
-class Session:
-    """One ngspice process, fed commands through a pipe so that every step reuses the loaded circuit."""
-
-    def __init__(self, deck_path, log_path):
-        self.log = open(log_path, "w")
-        self.process = subprocess.Popen(["ngspice", "-p", str(deck_path)], stdin=subprocess.PIPE, stdout=subprocess.PIPE,
-                                        stderr=subprocess.STDOUT, text=True, bufsize=1, cwd=Path(deck_path).parent)
-        self.command("echo loaded")
-
-    def command(self, text):
-        self.process.stdin.write(text + "\necho @@done\n")
-        self.process.stdin.flush()
-        lines = []
-        for _ in range(MAX_LINES):
-            line = self.process.stdout.readline()
-            if not line:
-                break
-            self.log.write(line)
-            if line.strip() == "@@done":
-                check_output(lines)
-                return lines
-            lines.append(line.rstrip("\n"))
-        raise BenchError(f"ngspice stopped during: {text}")
-
-    def close(self):
-        try:
-            self.process.stdin.write("quit\n")
-            self.process.stdin.close()
-        except BrokenPipeError:
-            pass
-        self.process.wait()
-        self.log.close()
-
-
-def check_output(lines):
-    bad = [line for line in lines if FAILURE.search(line)]
-    if bad:
-        raise BenchError(f"ngspice: {bad[0].strip()}")
-
-
-def read_waveforms(path):
-    """Columns of a wrdata file written with wr_singlescale and wr_vecnames, by vector name."""
-    path = Path(path)
-    if not path.is_file():
-        raise BenchError(f"no waveform file {path}")
-    lines = path.read_text().split("\n")
-    names = lines[0].split()
-    if len(names) < 2 or names[0] != "time":
-        raise BenchError(f"{path}: no header line with the vector names")
-    try:
-        data = np.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])
-    except ValueError:
-        raise BenchError(f"{path}: a value is not a number") from None
-    if data.ndim != 2 or data.shape[0] < 3 or data.shape[1] != len(names):
-        raise BenchError(f"{path}: {len(names)} columns named, rows do not match")
-    if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) <= 0):
-        raise BenchError(f"{path}: time does not increase or a value is not finite")
-    return {name: data[:, index] for index, name in enumerate(names)}
 
 
 def crossing(time, values, level, rising, after=0.0):

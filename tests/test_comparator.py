@@ -92,45 +92,6 @@ def test_worst_picks_the_larger_in_either_order():
         comparator.worst({})
 
 
-# ngspice output
-
-def test_waveform_file_is_read_by_name():
-    wave = comparator.read_waveforms(CASES / "comparator_waves.txt")
-    assert sorted(wave) == ["time", "v(pae)", "v(q)", "v(strobe)"]
-    assert comparator.crossing(wave["time"], wave["v(q)"], 0.9, True) == pytest.approx(2.5e-9)
-
-
-@pytest.mark.parametrize("text", [
-    "",
-    "0 0 0 0\n1e-9 0.0 0.0 0.0\n2e-9 1.8 1.8 1.8\n3e-9 1.8 1.8 1.8\n4e-9 1.8 1.8 1.8\n",
-    "time v(pae) v(strobe) v(q)\n0 0 0 0\n1e-9 1.8 x 0\n2e-9 1.8 1.8 1.8\n",
-    "time v(pae) v(strobe) v(q)\n0 0 0 0\n1e-9 1.8 1.8\n2e-9 1.8 1.8 1.8\n",
-    "time v(pae) v(strobe) v(q)\n0 0 0 0\n2e-9 1.8 1.8 0\n1e-9 1.8 1.8 1.8\n",
-])
-def test_garbled_waveform_file_fails(tmp_path, text):
-    path = tmp_path / "waves.txt"
-    path.write_text(text)
-    with pytest.raises(BenchError):
-        comparator.read_waveforms(path)
-
-
-def test_missing_waveform_file_fails(tmp_path):
-    with pytest.raises(BenchError):
-        comparator.read_waveforms(tmp_path / "absent.txt")
-
-
-@pytest.mark.parametrize("line", [
-    "Error: measure  tq  trig(TRIG) : bad syntax",
-    "doAnalyses: TRAN:  Timestep too small; time = 5.6e-06",
-    "bogus: no such command available in ngspice",
-    "Warning from checkvalid: vector q is not available or has zero length.",
-])
-def test_ngspice_failures_are_caught(line):
-    comparator.check_output(["Doing analysis at TEMP = 27.000000", "No. of Data Rows : 1"])
-    with pytest.raises(BenchError):
-        comparator.check_output(["No. of Data Rows : 1", line])
-
-
 def test_missing_surrounding_netlist_exits_non_zero(tmp_path):
     environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_HEADER="header.spice",
                        SIGNOFF_NETLIST="cells.spice", SIGNOFF_VDD="1.8")
