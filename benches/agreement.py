@@ -1,0 +1,67 @@
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "benches"))
+from model_errors import block_runs, environment  # noqa: E402
+from sensor_model import SensorModel  # noqa: E402
+from sensor_post import conversion_bits, cycle_table, read_table  # noqa: E402
+from spice import SimulationError, check_output  # noqa: E402
+
+CYCLES = 256
+
+
+def whole_circuit_deck(header, netlist):
+    """The sensor bench's circuit and analysis, with this corner's models and cells."""
+    body = (ROOT / "benches" / "sensor.spice").read_text().replace("$ROOT", str(ROOT))
+    return f"agreement: whole circuit, {CYCLES} cycles from reset\n.include {header}\n.include {netlist}\n{body}\n.end\n"
+
+
+def transistor_bits(folder, vdd):
+    table = read_table(Path(folder) / "sensor.dat")
+    _, bits = conversion_bits(cycle_table(table, vdd, 2.5e-6), CYCLES)
+    return bits
+
+
+def main():
+    env = environment()
+    folder, vdd, temp = Path(env["DIR"]), float(env["VDD"]), float(env["TEMP"])
+
+    # the whole circuit runs in its own process while the block runs go on
+    deck = folder / "whole.sp"
+    deck.write_text(whole_circuit_deck(env["HEADER"], env["NETLIST"]))
+    log = open(folder / "whole.log", "w")
+    whole = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    try:
+        blocks = block_runs(env, temp + np.arange(-3.0, 3.5, 1.0), (temp,))
+    except BaseException:
+        whole.kill()
+        raise
+    if whole.wait() != 0:
+        raise SimulationError(f"the whole-circuit run failed, see {folder / 'whole.log'}")
+    log.close()
+    check_output((folder / "whole.log").read_text().splitlines())
+
+    model = SensorModel(blocks)
+    measured = transistor_bits(folder, vdd)
+    modelled = model.run([temp], CYCLES)[0]
+    mu_measured, mu_modelled = model.mu(measured), model.mu(modelled)
+    print(f"mu_transistors = {mu_measured:.6f}")
+    print(f"mu_model = {mu_modelled:.6f}")
+    print(f"bits_differing = {int(np.sum(measured != modelled))}")
+    print(f"mu_difference = {abs(mu_modelled - mu_measured):.6f}")
+    usage = resource.getrusage(resource.RUSAGE_SELF).ru_utime + resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    print(f"cpu_s = {usage:.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, ValueError, KeyError, FileNotFoundError) as error:
+        sys.stderr.write(f"agreement bench failed: {error}\n")
+        sys.exit(1)
