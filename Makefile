@@ -36,9 +36,11 @@ loop:
 constants: build/dt_bias.spice build/dt_frontend.spice
 	cd model && $(PYTHON) fit_constants.py
 
-# generated: doc/img/*.png, committed with their generators
+# generated: doc/img/*.png, committed with their generators; the result plots read the runs
+# that `signoff run signoff/deltatherm.toml` left in build/signoff
 plots: layout
 	cd model && $(PYTHON) plots.py
+	$(PYTHON) model/result_plots.py
 	$(PYTHON) layout/render.py
 
 sensor: all

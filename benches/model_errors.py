@@ -62,12 +62,13 @@ def block_runs(env, junction_temps, block_temps, noise_temps=()):
     return Blocks(junction, packets, trips, noise)
 
 
-def resolution(model, temp, seed):
+def resolution(model, temp, seed, folder):
     """Spread of back-to-back conversions at one temperature, with the comparator's noise drawn as one record."""
     rng = np.random.default_rng(20261220 + seed)
     record = noise_record(model.blocks.noise["freq"], model.blocks.noise["density"], CONVERSIONS * CYCLES, rng)
     bits = model.run(np.full(CONVERSIONS, temp), CYCLES, comparator_noise=record.reshape(CONVERSIONS, CYCLES), thermal=rng)
     readings = model.reading(model.mu(bits))
+    np.savetxt(Path(folder) / "resolution.txt", readings, fmt="%.6f", header=f"readings at {temp:g} C, conversions back to back")
     return float(np.std(readings, ddof=1)), float(np.std(record))
 
 
@@ -81,7 +82,7 @@ def main():
     untrimmed, trimmed = errors(temps, readings, TRIM_AT)
     np.savetxt(Path(env["DIR"]) / "sweep.txt", np.column_stack([temps, readings, untrimmed, trimmed]),
                header="temp_c reading_c untrimmed_c trimmed_c", fmt="%.6f")
-    spread, noise_rms = resolution(model, temp, env["SEED"])
+    spread, noise_rms = resolution(model, temp, env["SEED"], env["DIR"])
 
     trips = model.blocks.trips
     offsets = (trips["trip_pos"] + trips["trip_neg"]) / 2
