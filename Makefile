@@ -1,5 +1,5 @@
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-LEAVES := dt_bias dt_frontend dt_loopfilter dt_preamp dt_latch dt_clkgen
+LEAVES := dt_bias dt_frontend dt_loopfilter dt_chopper dt_preamp dt_latch dt_clkgen
 NETLISTS := $(LEAVES:%=build/%.spice)
 PYTHON ?= python3
 JOBS ?= 4

@@ -123,15 +123,18 @@ class SensorModel:
         return (through_points(trips["temps"], trips["trip_pos"], temps),
                 through_points(trips["temps"], trips["trip_neg"], temps))
 
-    def run(self, temps, cycles, comparator_noise=None, thermal=None, dither=True):
+    def run(self, temps, cycles, comparator_noise=None, thermal=None, dither=True, chop=None):
         """Bits of conversions from FRST, one per temperature given.
 
         comparator_noise: (E, cycles) volts at the comparator input; thermal: a numpy Generator
-        for the kT/C charges, or None for none."""
+        for the kT/C charges, or None for none; chop: +1 or -1 per cycle, the sign of the
+        comparator's offset for a comparator whose inputs and output are swapped together."""
         temps = np.atleast_1d(np.asarray(temps, dtype=float))
         count, caps = temps.size, self.caps
         packet = self.packets(temps)
         after_zero, after_one = self.thresholds(temps)
+        offset, recovery = (after_zero + after_one) / 2, (after_one - after_zero) / 2
+        signs = np.ones(cycles) if chop is None else np.asarray(chop, dtype=float)
         levels = lfsr(cycles) if dither else np.zeros(cycles, dtype=np.int8)
         element = np.arange(count)
 
@@ -162,7 +165,7 @@ class SensorModel:
             seen = 2.0 * v2
             if comparator_noise is not None:
                 seen = seen + comparator_noise[:, n]
-            bit = seen > np.where(previous, after_one, after_zero)
+            bit = seen > signs[n] * offset + np.where(previous, recovery, -recovery)
             bits[:, n] = bit
 
             # phase B: the array's packet with C1 and CR2, C2 with CZ

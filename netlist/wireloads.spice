@@ -21,3 +21,9 @@ cve5 VE5 VSS 30f
 .subckt wl_dt_clkgen VSS CLK
 cclk CLK VSS 10f
 .ends
+
+.subckt wl_dt_chopper VSS CHOP OUTP OUTN
+cchop CHOP VSS 10f
+coutp OUTP VSS 5f
+coutn OUTN VSS 5f
+.ends
