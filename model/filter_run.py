@@ -1,0 +1,355 @@
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from frontend_run import WIRELOADS, drivers, frontend_lines, state_levels, supply
+from spice import Session, SimulationError, read_waveforms
+
+PERIOD = 10e-6
+FIRST_RISE = 2.5e-6
+CLOCK_EDGE = 5e-9
+LOGIC_EDGE = 2e-9
+SAMPLE_LEAD = 50e-9
+MAX_STEP = 200e-9
+TABLE_NAME = "charge_packets.txt"
+
+# logic timing against the clock source: registered outputs move just after the rise, the select
+# lines follow the latch, which decides about 13 ns after the fall
+REGISTER_DELAY = 4e-9
+DECISION_DELAY = 15e-9
+
+# capacitors of one half in units of Cu, as drawn in the schematic
+UNITS = {"alpha": 14, "c1": 100, "cr2": 6, "c2": 100, "cz": 40, "cd": 1}
+
+# bits and dither levels of cycles 1 to 11 after the reset cycle; cycle 1 takes the charge of
+# the reset switches and is left out of every mean
+BITS = (1, 0, 1, 0, 1, 1, 0, 1, 0, 0, 1)
+DITHER = (0, 1, 1, 0, 0, 1, 0, 0, 1, 1, 0)
+FIRST_USED = 2
+
+NODES = {"v1": ("xlf.v1p", "xlf.v1n"), "r": ("xlf.rp", "xlf.rn"), "v2": ("v2p", "v2n"), "z": ("xlf.zp", "xlf.zn")}
+PROBES = [f"v({node})" for pair in NODES.values() for node in pair] + ["v(ve1)", "v(ve5)", "v(pae)", "v(pbe)", "v(q)"]
+SETTLED = 20e-6
+NAMES = ("q0", "q1", "qd", "qa", "qz")
+
+
+def cycle_start(n):
+    """Rise of the clock source that begins phase A of cycle n; cycle 0 is the reset cycle."""
+    return FIRST_RISE + n * PERIOD
+
+
+def sample_times(cycles):
+    """End of the reset cycle, then the end of phase A and of phase B of cycles 1 to cycles."""
+    times = [cycle_start(1) - SAMPLE_LEAD]
+    for n in range(1, cycles + 1):
+        times += [cycle_start(n) + PERIOD / 2 - SAMPLE_LEAD, cycle_start(n + 1) - SAMPLE_LEAD]
+    return np.array(times)
+
+
+def pwl(levels, times, edge):
+    """Corner points of a source that starts at levels[0] and moves to levels[i + 1] at times[i]."""
+    points = [0.0, levels[0]]
+    for moment, before, after in zip(times, levels, levels[1:]):
+        if after != before:
+            points += [moment, before, moment + edge, after]
+    return " ".join(f"{value:.9e}" for value in points)
+
+
+def logic_sources(vdd, bits, dither):
+    """PWL text of the inverter inputs for FRST, DITHER, SELP and SELN; each carries the inverted level."""
+    cycles = len(bits)
+    rises = [cycle_start(n) + REGISTER_DELAY for n in range(1, cycles + 1)]
+    decisions = [cycle_start(n) + PERIOD / 2 + DECISION_DELAY for n in range(1, cycles + 1)]
+    levels = {
+        "frst": ([1, 0], rises[:1]),
+        "dither": ([0] + list(dither), rises),
+        "selp": ([0] + [1 - bit for bit in bits], decisions),
+        "seln": ([0] + list(bits), decisions),
+    }
+    return {name: pwl([vdd * (1 - level) for level in values], times, LOGIC_EDGE)
+            for name, (values, times) in levels.items()}
+
+
+def deck(header, netlist, vdd, bits=BITS, dither=DITHER):
+    sources = logic_sources(vdd, bits, dither)
+    logic = ("frst", "dither", "selp", "seln")
+    return f"""loop filter charge packets
+.include {header}
+.include {netlist}
+.include {WIRELOADS}
+
+{frontend_lines(vdd, state=0)}
+* clock generator, its clock through a kit resistor
+VCLK clk_drive vss PULSE(0 {{vdd}} {FIRST_RISE:g} {CLOCK_EDGE:g} {CLOCK_EDGE:g} {PERIOD / 2 - CLOCK_EDGE:g} {PERIOD:g})
+XRCLK clk_drive clk vss sky130_fd_pr__res_high_po_0p35 l=10.8
+XCLKGEN vdd vss clk pa pae pb pbe strobe eq dt_clkgen
+XWLCLKGEN vss clk wl_dt_clkgen
+
+XLF vdd vss vcm ve1 ve5 pa pae pb pbe selp seln dither frst v2p v2n dt_loopfilter
+
+* the comparator as the filter's load; the capacitor stands for the logic's input pin on Q
+XPRE vdd vss pbias v2p v2n eq outp outn dt_preamp
+XLAT vdd vss outp outn strobe q qb dt_latch
+XCQ q vss sky130_fd_pr__cap_mim_m3_1 W=1 L=1 m=1
+.nodeset v(q)=0 v(qb)={{vdd}} v(outp)=0.38 v(outn)=0.38
+
+* filter controls from the logic's output inverters
+{drivers(logic)}
+{chr(10).join(f"V{name}_b {name}_b vss PWL({sources[name]})" for name in logic)}
+
+* a charge tolerance of 100 fC halves the time points; it moved every packet by under 2e-5 Cu V
+.option klu chgtol=1e-13
+
+.save {' '.join(PROBES)}
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+.endc
+.end
+"""
+
+
+def phase_samples(wave, cycles, vdd):
+    """Half-differential v1, r, v2, z and the mean VE1 and VE5 at every sample time.
+
+    The early phases are checked at each sample, so a sample that falls in the wrong phase fails."""
+    times = sample_times(cycles)
+    time = wave["time"]
+    if time[0] > times[0] or time[-1] < times[-1]:
+        raise SimulationError(f"the run covers {time[0]:.4g} s to {time[-1]:.4g} s, not every sample")
+
+    def at(name):
+        if name not in wave:
+            raise SimulationError(f"no vector {name} in the run")
+        return np.interp(times, time, wave[name])
+
+    pae, pbe = at("v(pae)") > vdd / 2, at("v(pbe)") > vdd / 2
+    in_a = np.arange(times.size) % 2 == 1
+    if np.any(pae != in_a) or np.any(pbe != ~in_a):
+        raise SimulationError("PAE and PBE do not match the phase at every sample")
+
+    samples = {name: (at(f"v({plus})") - at(f"v({minus})")) / 2 for name, (plus, minus) in NODES.items()}
+    samples["ve1"], samples["ve5"] = at("v(ve1)"), at("v(ve5)")
+    samples["q"] = at("v(q)")
+    return samples
+
+
+def phase_charges(samples, units=UNITS):
+    """Charge of every phase in Cu volts, from the samples at the end of each phase.
+
+    Returns (charge_a, charge_b, charge_z, mismatch): charge_a[n] is what phase A of cycle n + 1
+    added to CR2 and C2, charge_b[n] what phase B added to C1, CR2 and the array, charge_z[n] what
+    it added to C2 and CZ; mismatch is the largest difference between two nodes that share."""
+    for name in ("v1", "r", "v2", "z"):
+        if np.asarray(samples[name]).ndim != 1 or len(samples[name]) % 2 != 1 or len(samples[name]) < 3:
+            raise ValueError(f"{name}: expected the reset sample and two samples a cycle")
+    v1, r, v2, z = (np.asarray(samples[name], dtype=float) for name in ("v1", "r", "v2", "z"))
+    cs = units["alpha"] + 1
+    c1, cr2, c2, cz = units["c1"], units["cr2"], units["c2"] + units["cd"], units["cz"]
+
+    # v1 and z hold through phase A, so their state before phase B is the one after the last phase B
+    before_a, after_a, after_b = slice(0, -1, 2), slice(1, None, 2), slice(2, None, 2)
+    charge_a = cr2 * (r[after_a] - r[before_a]) + c2 * (v2[after_a] - v2[before_a])
+    charge_b = (c1 + cs) * v1[after_b] + cr2 * r[after_b] - c1 * v1[before_a] - cr2 * r[after_a]
+    charge_z = c2 * (v2[after_b] - v2[after_a]) + cz * (z[after_b] - z[before_a])
+    mismatch = max(np.max(np.abs(r[after_a] - v2[after_a])), np.max(np.abs(r[after_b] - v1[after_b])),
+                   np.max(np.abs(z[after_b] - v2[after_b])))
+    return charge_a, charge_b, charge_z, float(mismatch)
+
+
+def fit_groups(charges, groups, state):
+    """Charges less the part that follows the state, fitted as one slope over all groups.
+
+    Every group keeps its own mean. Returns (corrected charges, slope)."""
+    columns = [mask.astype(float) for mask in groups] + [state]
+    design = np.column_stack(columns)
+    coefficients = np.linalg.lstsq(design, charges, rcond=None)[0]
+    return charges - coefficients[-1] * state, float(coefficients[-1])
+
+
+def summary(values):
+    return float(np.mean(values)), (float(np.std(values, ddof=1)) if len(values) > 1 else 0.0), int(len(values))
+
+
+def packets(samples, bits=BITS, dither=DITHER, units=UNITS, first=FIRST_USED):
+    """q0, q1, qd, qa and qz in Cu volts, each with its spread over the cycles that carry it.
+
+    The extracted filter has more capacitance on its nodes than the nominal counts (wiring, the
+    preamplifier's input), so a charge computed with the counts moves with the voltage that the
+    phase leaves behind. Each packet is therefore taken at zero voltage: the charges of a phase are
+    fitted against that voltage, and the fitted slope, with its sign changed, is the extra
+    capacitance of the node in Cu."""
+    bits, levels = np.asarray(bits), np.asarray(dither)
+    charge_a, charge_b, charge_z, mismatch = phase_charges(samples, units)
+    if len(bits) != len(charge_a) or len(levels) != len(charge_a):
+        raise ValueError(f"{len(charge_a)} cycles sampled, {len(bits)} bits and {len(levels)} dither levels given")
+    if mismatch > SETTLED:
+        raise SimulationError(f"nodes that share differ by {mismatch * 1e6:.1f} uV at a sample, not settled")
+    steps = np.diff(np.concatenate(([0], levels)))
+    used = np.arange(len(bits)) >= first - 1
+    groups = {"bit 0": bits == 0, "bit 1": bits == 1, "no dither step": steps == 0, "dither step up": steps == 1,
+              "dither step down": steps == -1}
+    groups = {name: mask[used] for name, mask in groups.items()}
+    empty = [name for name, mask in groups.items() if np.sum(mask) < 2]
+    if empty:
+        raise ValueError("the pattern has fewer than two cycles for " + ", ".join(empty))
+
+    v2 = np.asarray(samples["v2"], dtype=float)
+    after_b = np.asarray(samples["v1"], dtype=float)[2::2][used]
+    after_a, after_z = v2[1::2][used], v2[2::2][used]
+    bit_charges, slope_b = fit_groups(charge_b[used], [groups["bit 0"], groups["bit 1"]], after_b)
+    share_charges, slope_a = fit_groups(
+        charge_a[used], [groups["no dither step"], groups["dither step up"], groups["dither step down"]], after_a)
+    z_charges, slope_z = fit_groups(charge_z[used], [np.ones(int(np.sum(used)), dtype=bool)], after_z)
+
+    residual = share_charges[groups["no dither step"]]
+    moving = groups["dither step up"] | groups["dither step down"]
+    dither_step = (share_charges[moving] - residual.mean()) / steps[used][moving]
+    values = {"q0": bit_charges[groups["bit 0"]], "q1": bit_charges[groups["bit 1"]], "qd": dither_step,
+              "qa": residual, "qz": z_charges}
+    result = {}
+    for name in NAMES:
+        result[name], result[f"{name}_spread"], result[f"{name}_cycles"] = summary(values[name])
+    result["extra_b"], result["extra_a"], result["extra_z"] = -slope_b, -slope_a, -slope_z
+    result["settle_uv"] = mismatch * 1e6
+    return result
+
+
+def ideal(entry):
+    """Ideal packets from the mean junction voltages of the run."""
+    difference = entry["ve5"] - entry["ve1"]
+    return {"q0": UNITS["alpha"] * difference, "q1": -entry["ve1"], "qd": difference}
+
+
+def check_packets(entry, tolerance=0.2):
+    """Each packet within tolerance of its ideal value, so a swapped half or a dead switch fails the run."""
+    for name, value in ideal(entry).items():
+        if not abs(entry[name] / value - 1) <= tolerance:
+            raise SimulationError(f"{name} = {entry[name]:.6g} Cu V, ideal {value:.6g}")
+    return entry
+
+
+def decisions(samples, bits, vdd):
+    """Cycles whose latch decision differs from the bit that the pattern feeds to phase B."""
+    q = np.asarray(samples["q"])[2::2]
+    if np.any((q > 0.1 * vdd) & (q < 0.9 * vdd)):
+        raise SimulationError("Q is not at a logic level at the end of a phase B")
+    return int(np.sum((q > vdd / 2) != (np.asarray(bits) == 1)))
+
+
+COLUMNS = [name for key in NAMES for name in (key, f"{key}_spread", f"{key}_cycles")] + \
+    ["extra_b", "extra_a", "extra_z", "ve1", "ve5", "settle_uv", "decisions_against"]
+
+
+def write_table(path, results):
+    with open(path, "w") as handle:
+        handle.write("# loop filter charge packets in Cu volts (Cu = 50 fF), one half, half-differential\n")
+        handle.write("temp_c " + " ".join(COLUMNS) + "\n")
+        for temp, entry in results.items():
+            handle.write(f"{temp:g} " + " ".join(f"{entry[name]:.9g}" for name in COLUMNS) + "\n")
+
+
+def read_table(path):
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"no packet table {path}")
+    lines = [line for line in path.read_text().split("\n") if line.strip() and not line.startswith("#")]
+    if not lines or lines[0].split() != ["temp_c"] + COLUMNS:
+        raise SimulationError(f"{path}: header line is not temp_c {' '.join(COLUMNS)}")
+    results = {}
+    for line in lines[1:]:
+        words = line.split()
+        if len(words) != len(COLUMNS) + 1:
+            raise SimulationError(f"{path}: a row of {len(words)} values, expected {len(COLUMNS) + 1}")
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise SimulationError(f"{path}: a value is not a number") from None
+        if not np.all(np.isfinite(values)):
+            raise SimulationError(f"{path}: a value is not finite")
+        entry = dict(zip(COLUMNS, values[1:]))
+        for name in COLUMNS:
+            if name.endswith("_cycles") or name == "decisions_against":
+                entry[name] = int(entry[name])
+        results[values[0]] = entry
+    if not results:
+        raise SimulationError(f"{path}: no rows")
+    return results
+
+
+def charge_packets(header, netlist, folder, temps=(-40, 27, 85)):
+    """Charge packets of the loop filter at each temperature, all in one ngspice process.
+
+    Returns {temp: {"q0", "q1", "qd", "qa", "qz" in Cu volts, each with _spread (standard deviation
+    over the cycles) and _cycles; "extra_b", "extra_a", "extra_z", the capacitance in Cu beyond the
+    nominal counts on the node that phase B, phase A and the C2-CZ share leave behind; "ve1" and
+    "ve5", the mean junction voltages of the run in V; "settle_uv", the largest difference between
+    two sharing nodes at a sample; "decisions_against", cycles whose latch decision is not the bit
+    that the pattern feeds}}."""
+    temps = [float(temp) for temp in temps]
+    if not temps or len(set(temps)) != len(temps):
+        raise ValueError("temps must list distinct temperatures")
+    vdd = supply(header)
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck_path = folder / "packets.sp"
+    deck_path.write_text(deck(header, netlist, vdd))
+    cycles = len(BITS)
+    stop = cycle_start(cycles + 1)
+
+    results = {}
+    session = Session(deck_path, folder / "packets.log")
+    try:
+        for temp in temps:
+            path = folder / f"packets_{temp:g}.txt"
+            path.unlink(missing_ok=True)
+            lines = session.command(f"option temp={temp:g}\ndestroy all\ntran 10n {stop:.9e} 0 {MAX_STEP:g}")
+            announced = f"Doing analysis at TEMP = {temp:f}"
+            if not any(line.strip().startswith(announced) for line in lines):
+                raise SimulationError(f"ngspice did not report a run at {temp:g} C")
+            session.command(f"wrdata {path} {' '.join(PROBES)}")
+            wave = read_waveforms(path)
+            if wave["time"][-1] < stop * (1 - 1e-6):
+                raise SimulationError(f"the run at {temp:g} C ended at {wave['time'][-1]:.4g} s")
+            samples = phase_samples(wave, cycles, vdd)
+            entry = packets(samples)
+            used = slice(2 * FIRST_USED - 1, None)
+            entry["ve1"], entry["ve5"] = float(np.mean(samples["ve1"][used])), float(np.mean(samples["ve5"][used]))
+            entry["decisions_against"] = decisions(samples, BITS, vdd)
+            results[temp] = check_packets(entry)
+    finally:
+        session.close()
+
+    write_table(folder / TABLE_NAME, results)
+    return results
+
+
+def main():
+    """Run from a signoff command bench: print the packets against their ideal values."""
+    environment = {name: os.environ.get(f"SIGNOFF_{name}") for name in ("DIR", "HEADER", "NETLIST")}
+    missing = [name for name, value in environment.items() if not value]
+    if missing:
+        raise SimulationError("not set: " + " ".join(f"SIGNOFF_{name}" for name in missing))
+    results = charge_packets(environment["HEADER"], environment["NETLIST"], Path(environment["DIR"]) / "packets")
+    for temp, entry in results.items():
+        reference = ideal(entry)
+        print(f"{temp:g} C: VE1 {entry['ve1']:.6f} V, VE5 - VE1 {(entry['ve5'] - entry['ve1']) * 1e3:.4f} mV, "
+              f"settled within {entry['settle_uv']:.2f} uV, {entry['decisions_against']} decisions against the bits")
+        for name in NAMES:
+            line = f"  {name} = {entry[name]:+.6f} +- {entry[name + '_spread']:.6f} Cu V over {entry[name + '_cycles']}"
+            if name in reference:
+                line += f", ideal {reference[name]:+.6f}, ratio {entry[name] / reference[name]:.5f}"
+            print(line)
+        print(f"  extra capacitance: {entry['extra_b']:.3f} Cu after phase B, {entry['extra_a']:.3f} after phase A, "
+              f"{entry['extra_z']:.3f} on C2 and CZ")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except SimulationError as error:
+        sys.stderr.write(f"charge packets failed: {error}\n")
+        sys.exit(1)
