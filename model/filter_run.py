@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from frontend_run import WIRELOADS, drivers, frontend_lines, state_levels, supply
+from frontend_run import WIRELOADS, drivers, frontend_lines, supply
 from spice import Session, SimulationError, read_waveforms
 
 PERIOD = 10e-6
@@ -113,7 +113,7 @@ set wr_vecnames
 
 
 def phase_samples(wave, cycles, vdd):
-    """Half-differential v1, r, v2, z and the mean VE1 and VE5 at every sample time.
+    """Half-differential v1, r, v2 and z, and VE1, VE5 and Q, at every sample time.
 
     The early phases are checked at each sample, so a sample that falls in the wrong phase fails."""
     times = sample_times(cycles)
@@ -178,10 +178,13 @@ def packets(samples, bits=BITS, dither=DITHER, units=UNITS, first=FIRST_USED):
     """q0, q1, qd, qa and qz in Cu volts, each with its spread over the cycles that carry it.
 
     The extracted filter has more capacitance on its nodes than the nominal counts (wiring, the
-    preamplifier's input), so a charge computed with the counts moves with the voltage that the
-    phase leaves behind. Each packet is therefore taken at zero voltage: the charges of a phase are
-    fitted against that voltage, and the fitted slope, with its sign changed, is the extra
-    capacitance of the node in Cu."""
+    preamplifier's input), so a charge computed with the counts moves with the node voltages. The
+    bit and dither packets are fitted against the voltage that their phase leaves behind, which
+    removes what the top-plate wiring and the preamplifier hold, and are taken at zero. The C2-CZ
+    share is fitted against the step of V2, which removes the extra capacitance of V2. Each slope,
+    with its sign changed, is that extra capacitance in Cu. What the extra capacitance of V1 and V2
+    takes from a packet in proportion to its own size stays in it, so the packets reproduce the
+    voltage steps of the circuit when the nominal counts are used."""
     bits, levels = np.asarray(bits), np.asarray(dither)
     charge_a, charge_b, charge_z, mismatch = phase_charges(samples, units)
     if len(bits) != len(charge_a) or len(levels) != len(charge_a):
@@ -199,11 +202,11 @@ def packets(samples, bits=BITS, dither=DITHER, units=UNITS, first=FIRST_USED):
 
     v2 = np.asarray(samples["v2"], dtype=float)
     after_b = np.asarray(samples["v1"], dtype=float)[2::2][used]
-    after_a, after_z = v2[1::2][used], v2[2::2][used]
+    after_a, step_z = v2[1::2][used], (v2[2::2] - v2[1::2])[used]
     bit_charges, slope_b = fit_groups(charge_b[used], [groups["bit 0"], groups["bit 1"]], after_b)
     share_charges, slope_a = fit_groups(
         charge_a[used], [groups["no dither step"], groups["dither step up"], groups["dither step down"]], after_a)
-    z_charges, slope_z = fit_groups(charge_z[used], [np.ones(int(np.sum(used)), dtype=bool)], after_z)
+    z_charges, slope_z = fit_groups(charge_z[used], [groups["bit 0"], groups["bit 1"]], step_z)
 
     residual = share_charges[groups["no dither step"]]
     moving = groups["dither step up"] | groups["dither step down"]
@@ -213,6 +216,8 @@ def packets(samples, bits=BITS, dither=DITHER, units=UNITS, first=FIRST_USED):
     result = {}
     for name in NAMES:
         result[name], result[f"{name}_spread"], result[f"{name}_cycles"] = summary(values[name])
+    # wiring from the bottom plates couples into C2, so the charge of the C2-CZ share depends on the bit
+    result["qz0"], result["qz1"] = float(np.mean(z_charges[groups["bit 0"]])), float(np.mean(z_charges[groups["bit 1"]]))
     result["extra_b"], result["extra_a"], result["extra_z"] = -slope_b, -slope_a, -slope_z
     result["settle_uv"] = mismatch * 1e6
     return result
@@ -241,7 +246,7 @@ def decisions(samples, bits, vdd):
 
 
 COLUMNS = [name for key in NAMES for name in (key, f"{key}_spread", f"{key}_cycles")] + \
-    ["extra_b", "extra_a", "extra_z", "ve1", "ve5", "settle_uv", "decisions_against"]
+    ["qz0", "qz1", "extra_b", "extra_a", "extra_z", "ve1", "ve5", "settle_uv", "decisions_against"]
 
 
 def write_table(path, results):
@@ -283,15 +288,15 @@ def read_table(path):
 def charge_packets(header, netlist, folder, temps=(-40, 27, 85)):
     """Charge packets of the loop filter at each temperature, all in one ngspice process.
 
-    Returns {temp: {"q0", "q1", "qd", "qa", "qz" in Cu volts, each with _spread (standard deviation
-    over the cycles) and _cycles; "extra_b", "extra_a", "extra_z", the capacitance in Cu beyond the
-    nominal counts on the node that phase B, phase A and the C2-CZ share leave behind; "ve1" and
-    "ve5", the mean junction voltages of the run in V; "settle_uv", the largest difference between
-    two sharing nodes at a sample; "decisions_against", cycles whose latch decision is not the bit
-    that the pattern feeds}}."""
+    Returns {temp: entry}. An entry holds q0, q1, qd, qa and qz in Cu volts, each with _spread (standard
+    deviation over its cycles) and _cycles; qz0 and qz1, qz over the bit-0 and the bit-1 cycles;
+    extra_b, extra_a and extra_z, the extra capacitances in Cu that packets() fits; ve1 and ve5, the
+    mean junction voltages of the run in V; settle_uv, the largest difference between two sharing
+    nodes at a sample; decisions_against, the cycles whose latch decision is not the fed bit."""
     temps = [float(temp) for temp in temps]
     if not temps or len(set(temps)) != len(temps):
         raise ValueError("temps must list distinct temperatures")
+    header, netlist = Path(header).resolve(), Path(netlist).resolve()
     vdd = supply(header)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -343,6 +348,7 @@ def main():
             if name in reference:
                 line += f", ideal {reference[name]:+.6f}, ratio {entry[name] / reference[name]:.5f}"
             print(line)
+        print(f"  qz over bit 0 {entry['qz0']:+.6f}, over bit 1 {entry['qz1']:+.6f} Cu V")
         print(f"  extra capacitance: {entry['extra_b']:.3f} Cu after phase B, {entry['extra_a']:.3f} after phase A, "
               f"{entry['extra_z']:.3f} on C2 and CZ")
 

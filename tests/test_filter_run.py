@@ -1,0 +1,236 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+import filter_run  # noqa: E402
+from spice import SimulationError  # noqa: E402
+
+VDD = 1.8
+VCM = 0.45
+PACKETS = {"q0": 0.5907, "q1": -0.6553, "qd": 0.0421, "qa": 0.0013, "qz": -0.0007}
+
+
+def simulate(packets, bits=filter_run.BITS, dither=filter_run.DITHER, extra=(0.0, 0.0, 0.0)):
+    """Half-differential node voltages at the end of every phase, from the filter equations.
+
+    extra adds capacitance in Cu: to the node that phase A and phase B leave behind, and to V2 in the
+    C2-CZ share."""
+    units = filter_run.UNITS
+    c1, cr2, c2, cz, cs = units["c1"], units["cr2"], units["c2"] + units["cd"], units["cz"], units["alpha"] + 1
+    extra_a, extra_b, extra_z = extra
+    v1 = r = v2 = z = 0.0
+    level = 0
+    samples = {name: [0.0] for name in ("v1", "r", "v2", "z")}
+    for bit, new_level in zip(bits, dither):
+        v2 = r = (cr2 * r + c2 * v2 + packets["qd"] * (new_level - level) + packets["qa"]) / (cr2 + c2 + extra_a)
+        level = new_level
+        for name, value in zip(("v1", "r", "v2", "z"), (v1, r, v2, z)):
+            samples[name].append(value)
+        packet = packets["q1"] if bit else packets["q0"]
+        v1 = r = (c1 * v1 + cr2 * r + packet) / (c1 + cr2 + cs + extra_b)
+        v2 = z = ((c2 + extra_z) * v2 + cz * z + packets.get(f"qz{bit}", packets["qz"])) / (c2 + cz + extra_z)
+        for name, value in zip(("v1", "r", "v2", "z"), (v1, r, v2, z)):
+            samples[name].append(value)
+    return {name: np.array(values) for name, values in samples.items()}
+
+
+def waveforms(samples, bits=filter_run.BITS, swap_halves=False, swap_phases=False):
+    """Node waveforms that hold each phase's sample value around its sample time."""
+    times = filter_run.sample_times(len(bits))
+    rng = np.random.default_rng(3)
+    common = rng.uniform(-0.05, 0.05, times.size)
+    time = np.sort(np.concatenate(([0.0], times - 100e-9, times + 10e-9)))
+    index = np.clip(np.searchsorted(times, time - 10e-9 - 1e-15), 0, times.size - 1)
+    wave = {"time": time}
+    sign = -1.0 if swap_halves else 1.0
+    for name, (plus, minus) in filter_run.NODES.items():
+        wave[f"v({plus})"] = VCM + common[index] + sign * samples[name][index]
+        wave[f"v({minus})"] = VCM + common[index] - sign * samples[name][index]
+    in_a = (index % 2 == 1) != swap_phases
+    wave["v(pae)"] = np.where(in_a, VDD, 0.0)
+    wave["v(pbe)"] = np.where(in_a, 0.0, VDD)
+    wave["v(ve1)"] = np.full(time.size, 0.6555)
+    wave["v(ve5)"] = np.full(time.size, 0.6976)
+    decided = np.concatenate(([0], np.repeat(bits, 2)))
+    wave["v(q)"] = VDD * decided[index]
+    return wave
+
+
+def extract(wave, bits=filter_run.BITS):
+    return filter_run.packets(filter_run.phase_samples(wave, len(bits), VDD), bits=bits)
+
+
+def test_packets_are_recovered_from_the_equations():
+    result = extract(waveforms(simulate(PACKETS)))
+    for name, value in PACKETS.items():
+        assert result[name] == pytest.approx(value, abs=1e-9)
+        assert result[f"{name}_spread"] < 1e-9
+    assert (result["q0_cycles"], result["q1_cycles"], result["qd_cycles"], result["qa_cycles"]) == (5, 5, 6, 4)
+    assert result["qz_cycles"] == 10
+    assert result["settle_uv"] < 1e-6
+    assert (result["qz0"], result["qz1"]) == pytest.approx((PACKETS["qz"], PACKETS["qz"]), abs=1e-9)
+
+
+def test_extra_capacitance_is_fitted_out():
+    result = extract(waveforms(simulate(PACKETS, extra=(1.5, 2.5, 3.5))))
+    for name, value in PACKETS.items():
+        assert result[name] == pytest.approx(value, abs=1e-9)
+    assert (result["extra_a"], result["extra_b"], result["extra_z"]) == pytest.approx((1.5, 2.5, 3.5), abs=1e-6)
+
+
+def test_bit_dependent_share_charge_is_split():
+    result = extract(waveforms(simulate(dict(PACKETS, qz0=-0.0009, qz1=-0.0003), extra=(0.0, 0.0, 2.0))))
+    assert (result["qz0"], result["qz1"]) == pytest.approx((-0.0009, -0.0003), abs=1e-9)
+    assert result["qz"] == pytest.approx(-0.0006, abs=1e-9)
+    assert result["extra_z"] == pytest.approx(2.0, abs=1e-6)
+
+
+def test_each_packet_lands_in_its_own_slot():
+    swapped = dict(PACKETS, q0=PACKETS["q1"], q1=PACKETS["q0"])
+    result = extract(waveforms(simulate(swapped)))
+    assert result["q0"] == pytest.approx(PACKETS["q1"], abs=1e-9)
+    assert result["q1"] == pytest.approx(PACKETS["q0"], abs=1e-9)
+    doubled = extract(waveforms(simulate(dict(PACKETS, qd=2 * PACKETS["qd"]))))
+    assert doubled["qd"] == pytest.approx(2 * PACKETS["qd"], abs=1e-9)
+    assert doubled["qa"] == pytest.approx(PACKETS["qa"], abs=1e-9)
+
+
+def test_swapped_halves_flip_every_packet_and_fail_the_check():
+    result = extract(waveforms(simulate(PACKETS), swap_halves=True))
+    for name, value in PACKETS.items():
+        assert result[name] == pytest.approx(-value, abs=1e-9)
+    result.update(ve1=0.6555, ve5=0.6976)
+    with pytest.raises(SimulationError):
+        filter_run.check_packets(result)
+
+
+def test_check_accepts_ideal_packets_and_rejects_a_factor_of_two():
+    entry = {"ve1": 0.6555, "ve5": 0.6976}
+    entry.update(filter_run.ideal(entry))
+    assert filter_run.check_packets(dict(entry)) == entry
+    for name in ("q0", "q1", "qd"):
+        for factor in (2.0, 0.5, -1.0):
+            with pytest.raises(SimulationError):
+                filter_run.check_packets(dict(entry, **{name: factor * entry[name]}))
+
+
+def test_ideal_packets_follow_the_junction_voltages():
+    reference = filter_run.ideal({"ve1": 0.65, "ve5": 0.69})
+    assert reference["q0"] == pytest.approx(14 * 0.04)
+    assert reference["q1"] == pytest.approx(-0.65)
+    assert reference["qd"] == pytest.approx(0.04)
+
+
+def test_sample_in_the_wrong_phase_fails():
+    with pytest.raises(SimulationError):
+        extract(waveforms(simulate(PACKETS), swap_phases=True))
+
+
+def test_unsettled_nodes_fail():
+    samples = simulate(PACKETS)
+    samples["r"][5] += 1e-4
+    with pytest.raises(SimulationError):
+        filter_run.packets(samples)
+
+
+def test_missing_vector_or_short_run_fails():
+    wave = waveforms(simulate(PACKETS))
+    del wave["v(xlf.zn)"]
+    with pytest.raises(SimulationError):
+        filter_run.phase_samples(wave, len(filter_run.BITS), VDD)
+    wave = waveforms(simulate(PACKETS))
+    short = wave["time"] < filter_run.sample_times(len(filter_run.BITS))[-1] - 1e-6
+    with pytest.raises(SimulationError):
+        filter_run.phase_samples({name: values[short] for name, values in wave.items()}, len(filter_run.BITS), VDD)
+
+
+def test_pattern_without_a_dither_step_down_fails():
+    bits = filter_run.BITS
+    dither = (0,) + (1,) * (len(bits) - 1)
+    samples = simulate(PACKETS, bits=bits, dither=dither)
+    with pytest.raises(ValueError):
+        filter_run.packets(samples, bits=bits, dither=dither)
+
+
+def test_sample_times_sit_before_each_clock_edge():
+    times = filter_run.sample_times(2)
+    assert times == pytest.approx([12.45e-6, 17.45e-6, 22.45e-6, 27.45e-6, 32.45e-6])
+
+
+def test_logic_sources_carry_inverted_levels_at_their_edges():
+    sources = filter_run.logic_sources(VDD, bits=(1, 0), dither=(0, 1))
+    points = {name: np.array(text.split(), dtype=float).reshape(-1, 2) for name, text in sources.items()}
+
+    # FRST high through the reset cycle, low from the first rise after it
+    assert points["frst"][0, 1] == 0.0
+    assert points["frst"][-1, 1] == VDD
+    assert points["frst"][1, 0] == pytest.approx(12.5e-6 + filter_run.REGISTER_DELAY)
+
+    # SELP low through reset and the bit-1 cycle, high after the decision for the bit-0 cycle
+    assert points["selp"][:, 1].tolist() == [VDD, VDD, 0.0]
+    assert points["selp"][1, 0] == pytest.approx(27.5e-6 + filter_run.DECISION_DELAY)
+    assert points["seln"][:, 1].tolist() == [VDD, VDD, 0.0, 0.0, VDD]
+    assert points["seln"][1, 0] == pytest.approx(17.5e-6 + filter_run.DECISION_DELAY)
+    assert points["dither"][1, 0] == pytest.approx(22.5e-6 + filter_run.REGISTER_DELAY)
+    assert points["dither"][-1, 1] == 0.0
+
+
+def entry(scale=1.0):
+    values = {name: scale * value for name, value in PACKETS.items()}
+    for name in filter_run.NAMES:
+        values[f"{name}_spread"] = 1e-4
+        values[f"{name}_cycles"] = 5
+    values.update(qz0=-0.0009, qz1=-0.0005, extra_b=2.5, extra_a=1.2, extra_z=-1.1, ve1=0.6555, ve5=0.6976, settle_uv=0.3, decisions_against=4)
+    return values
+
+
+def test_table_round_trip(tmp_path):
+    path = tmp_path / filter_run.TABLE_NAME
+    results = {-40.0: entry(0.9), 27.0: entry(1.0), 85.0: entry(1.1)}
+    filter_run.write_table(path, results)
+    back = filter_run.read_table(path)
+    assert sorted(back) == [-40.0, 27.0, 85.0]
+    assert back[85.0]["q0"] == pytest.approx(1.1 * PACKETS["q0"])
+    assert back[-40.0]["qz_cycles"] == 5
+    assert back[27.0]["decisions_against"] == 4
+
+
+def test_missing_or_garbled_table_fails(tmp_path):
+    with pytest.raises(SimulationError):
+        filter_run.read_table(tmp_path / "absent.txt")
+    path = tmp_path / filter_run.TABLE_NAME
+    filter_run.write_table(path, {27.0: entry()})
+    text = path.read_text()
+    lines = text.split("\n")
+    garbled = [
+        "",
+        text.replace("q0_spread", "q0_sigma"),
+        "\n".join(lines[:2]) + "\n",
+        "\n".join(lines[:2] + [lines[2].rsplit(" ", 1)[0]]) + "\n",
+        "\n".join(lines[:2] + [lines[2].replace(lines[2].split()[1], "x", 1)]) + "\n",
+        "\n".join(lines[:2] + [lines[2].replace(lines[2].split()[1], "nan", 1)]) + "\n",
+    ]
+    for text in garbled:
+        path.write_text(text)
+        with pytest.raises(SimulationError):
+            filter_run.read_table(path)
+
+
+def test_ngspice_failure_raises(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=1.8\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* no cells\n")
+    with pytest.raises(SimulationError):
+        filter_run.charge_packets(header, netlist, tmp_path / "run", temps=(27,))
+
+
+def test_header_without_supply_fails(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 27\n")
+    with pytest.raises(SimulationError):
+        filter_run.charge_packets(header, tmp_path / "cells.spice", tmp_path / "run", temps=(27,))
