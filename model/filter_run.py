@@ -217,7 +217,8 @@ def packets(samples, bits=BITS, dither=DITHER, units=UNITS, first=FIRST_USED):
     for name in NAMES:
         result[name], result[f"{name}_spread"], result[f"{name}_cycles"] = summary(values[name])
     # wiring from the bottom plates couples into C2, so the charge of the C2-CZ share depends on the bit
-    result["qz0"], result["qz1"] = float(np.mean(z_charges[groups["bit 0"]])), float(np.mean(z_charges[groups["bit 1"]]))
+    result["qz0"] = float(np.mean(z_charges[groups["bit 0"]]))
+    result["qz1"] = float(np.mean(z_charges[groups["bit 1"]]))
     result["extra_b"], result["extra_a"], result["extra_z"] = -slope_b, -slope_a, -slope_z
     result["settle_uv"] = mismatch * 1e6
     return result

@@ -200,7 +200,8 @@ def junction_voltages(header, netlist, folder, temps):
             path = folder / f"junction_{state}.txt"
             path.unlink(missing_ok=True)
             probes = " ".join(f"v({name})" for name in levels)
-            session.command(f"destroy all\ndc temp {start:.9g} {stop:.9g} {step:.9g}\nwrdata {path} v(ve1) v(ve5) {probes}")
+            sweep = f"dc temp {start:.9g} {stop:.9g} {step:.9g}"
+            session.command(f"destroy all\n{sweep}\nwrdata {path} v(ve1) v(ve5) {probes}")
             swept = read_sweep(path, grid, levels, vdd)
             ve1[state], ve5[state] = (CubicSpline(grid, values)(temps) for values in swept)
     finally:

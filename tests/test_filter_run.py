@@ -184,7 +184,8 @@ def entry(scale=1.0):
     for name in filter_run.NAMES:
         values[f"{name}_spread"] = 1e-4
         values[f"{name}_cycles"] = 5
-    values.update(qz0=-0.0009, qz1=-0.0005, extra_b=2.5, extra_a=1.2, extra_z=-1.1, ve1=0.6555, ve5=0.6976, settle_uv=0.3, decisions_against=4)
+    values.update(qz0=-0.0009, qz1=-0.0005, extra_b=2.5, extra_a=1.2, extra_z=8.8, ve1=0.6555, ve5=0.6976,
+                  settle_uv=0.3, decisions_against=4)
     return values
 
 

@@ -18,7 +18,8 @@ def sweep_text(temps, levels, ve1=None, ve5=None):
     names = ["temp-sweep", "v(ve1)", "v(ve5)"] + [f"v({name})" for name in levels]
     lines = [" ".join(names)]
     for temp, low, high in zip(temps, ve1, ve5):
-        lines.append(" ".join(f"{value:.8e}" for value in [temp, low, high] + [VDD * level for level in levels.values()]))
+        values = [temp, low, high] + [VDD * level for level in levels.values()]
+        lines.append(" ".join(f"{value:.8e}" for value in values))
     return "\n".join(lines) + "\n"
 
 
