@@ -7,7 +7,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
-from sensor_model import Blocks, SensorModel, errors, noise_record, sweep_temperatures  # noqa: E402
+from sensor_model import Blocks, SensorModel, chop_sequence, errors, noise_record, sweep_temperatures  # noqa: E402
 from spice import SimulationError  # noqa: E402
 
 BLOCK_TEMPS = (-40.0, 27.0, 85.0)
@@ -53,7 +53,7 @@ def block_runs(env, junction_temps, block_temps, noise_temps=()):
     folder, header, netlist = Path(env["DIR"]), env["HEADER"], env["NETLIST"]
     junction = junction_voltages(header, netlist, folder, junction_temps)
     packets = by_temperature(charge_packets(header, netlist, folder, block_temps),
-                             ("q0", "q1", "qd", "qa", "qz", "ve1", "ve5"))
+                             ("q0", "q1", "qd", "qa", "qz", "qz0", "qz1", "ve1", "ve5"))
     trips = by_temperature(comparator_trips(header, netlist, folder, float(env["VDD"]), block_temps),
                            ("trip_pos", "trip_neg"))
     noise = None
@@ -66,7 +66,8 @@ def resolution(model, temp, seed, folder):
     """Spread of back-to-back conversions at one temperature, with the comparator's noise drawn as one record."""
     rng = np.random.default_rng(20261220 + seed)
     record = noise_record(model.blocks.noise["freq"], model.blocks.noise["density"], CONVERSIONS * CYCLES, rng)
-    bits = model.run(np.full(CONVERSIONS, temp), CYCLES, comparator_noise=record.reshape(CONVERSIONS, CYCLES), thermal=rng)
+    bits = model.run(np.full(CONVERSIONS, temp), CYCLES, comparator_noise=record.reshape(CONVERSIONS, CYCLES), thermal=rng,
+                     chop=chop_sequence(CYCLES))
     readings = model.reading(model.mu(bits))
     np.savetxt(Path(folder) / "resolution.txt", readings, fmt="%.6f", header=f"readings at {temp:g} C, conversions back to back")
     return float(np.std(readings, ddof=1)), float(np.std(record))
@@ -78,8 +79,9 @@ def main():
     model = SensorModel(block_runs(env, JUNCTION_TEMPS, BLOCK_TEMPS, (temp,)))
 
     temps = sweep_temperatures(model.constants)
-    readings = model.reading(model.mu(model.run(temps, CYCLES)))
+    readings = model.reading(model.mu(model.run(temps, CYCLES, chop=chop_sequence(CYCLES))))
     untrimmed, trimmed = errors(temps, readings, TRIM_AT)
+    _, unchopped = errors(temps, model.reading(model.mu(model.run(temps, CYCLES))), TRIM_AT)
     np.savetxt(Path(env["DIR"]) / "sweep.txt", np.column_stack([temps, readings, untrimmed, trimmed]),
                header="temp_c reading_c untrimmed_c trimmed_c", fmt="%.6f")
     spread, noise_rms = resolution(model, temp, env["SEED"], env["DIR"])
@@ -87,9 +89,11 @@ def main():
     trips = model.blocks.trips
     offsets = (trips["trip_pos"] + trips["trip_neg"]) / 2
     for at, offset, pos, neg in zip(trips["temps"], offsets, trips["trip_pos"], trips["trip_neg"]):
-        print(f"offset_{at:+.0f}c_uv = {offset * 1e6:.2f}")
-        print(f"recovery_{at:+.0f}c_uv = {(neg - pos) * 1e6:.2f}")
+        label = f"m{-at:.0f}" if at < 0 else f"{at:.0f}"
+        print(f"offset_{label}c_uv = {offset * 1e6:.2f}")
+        print(f"recovery_{label}c_uv = {(neg - pos) * 1e6:.2f}")
     print(f"offset_drift_uv = {np.ptp(offsets) * 1e6:.2f}")
+    print(f"trimmed_error_unchopped_c = {np.max(np.abs(unchopped)):.4f}")
     print(f"worst_trimmed_at_c = {temps[np.argmax(np.abs(trimmed))]:.2f}")
     print(f"trimmed_error_c = {np.max(np.abs(trimmed)):.4f}")
     print(f"untrimmed_error_c = {np.max(np.abs(untrimmed)):.4f}")

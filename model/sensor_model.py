@@ -54,8 +54,8 @@ class Blocks:
     """Everything the model takes from block runs at one corner and seed.
 
     junction: temps (N,), ve1 and ve5 (12, N) for state 6 * swap + DEM bit.
-    packets: temps (P,), q0, q1, qd, qa, qz in Cu volts, half differential,
-    and the run's own ve1 and ve5 for scaling to other states.
+    packets: temps (P,), q0, q1, qd, qa, qz in Cu volts, half differential, qz0 and qz1 where the
+    C2-CZ share depends on the bit, and the run's own ve1 and ve5 for scaling to other states.
     trips: temps (C,), trip_pos after a bit 0, trip_neg after a bit 1, in volts of V2P - V2N.
     noise: freq and density (V per root Hz) of the comparator's input-referred noise, or None.
     """
@@ -115,7 +115,8 @@ class SensorModel:
             "q1": ratio1[:, None] * ve1,
             "qd": ratiod[:, None] * (ve5 - ve1),
             "qa": through_points(run["temps"], run["qa"], temps),
-            "qz": through_points(run["temps"], run["qz"], temps),
+            "qz0": through_points(run["temps"], run.get("qz0", run["qz"]), temps),
+            "qz1": through_points(run["temps"], run.get("qz1", run["qz"]), temps),
         }
 
     def thresholds(self, temps):
@@ -170,7 +171,7 @@ class SensorModel:
 
             # phase B: the array's packet with C1 and CR2, C2 with CZ
             charge = caps.c1 * v1 + caps.cr2 * vr + np.where(bit, packet["q1"][element, state], packet["q0"][element, state])
-            held = (caps.c2 + caps.cd) * v2 + caps.cz * vz + packet["qz"]
+            held = (caps.c2 + caps.cd) * v2 + caps.cz * vz + np.where(bit, packet["qz1"], packet["qz0"])
             if thermal is not None:
                 charge = charge + sigma_b * thermal.standard_normal(count)
                 held = held + sigma_z * thermal.standard_normal(count)
@@ -189,6 +190,14 @@ class SensorModel:
 
     def reading(self, mu):
         return self.constants["a0"] + self.constants["a1"] * mu + self.constants["a2"] * mu * mu
+
+
+def chop_sequence(cycles, block=512):
+    """The comparator's chop sign per conversion cycle: bit 9 of the cycle count, so + - + - by quarters.
+
+    Over 2048 cycles the triangular weights of the four quarters cancel, and so do the loop's
+    settling steps at the three turns, so a constant offset leaves the reading."""
+    return 1.0 - 2.0 * ((np.arange(cycles) // block) % 2)
 
 
 def load_constants(path=ROOT / "model" / "constants.json"):

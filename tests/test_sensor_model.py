@@ -10,8 +10,8 @@ sys.path.insert(0, str(ROOT / "benches"))
 from loop_design import junction_voltages  # noqa: E402
 from loopfilter import ideal_mu  # noqa: E402
 from model_errors import by_temperature  # noqa: E402
-from sensor_model import (Blocks, Capacitors, SensorModel, errors, noise_record, sweep_temperatures,  # noqa: E402
-                          through_points)
+from sensor_model import (Blocks, Capacitors, SensorModel, chop_sequence, errors, noise_record,  # noqa: E402
+                          sweep_temperatures, through_points)
 from spice import SimulationError  # noqa: E402
 
 BLOCK_TEMPS = np.array([-40.0, 27.0, 85.0])
@@ -148,3 +148,22 @@ def test_noise_record_keeps_flicker_slow():
     blocks = record.reshape(-1, 2048).mean(axis=1)
     # block means of flicker noise spread far more than those of white noise of the same power
     assert np.std(blocks) > 5 * np.std(record) / np.sqrt(2048)
+
+
+def test_chop_sequence_turns_by_quarters():
+    chop = chop_sequence(2048)
+    assert np.all(chop[:512] == 1) and np.all(chop[512:1024] == -1)
+    assert np.all(chop[1024:1536] == 1) and np.all(chop[1536:] == -1)
+    assert np.all(chop_sequence(256) == 1)
+
+
+@pytest.mark.parametrize("trip", [3e-3, -3e-3])
+def test_chopping_cancels_an_offset_in_the_design_filter(trip):
+    # unchopped, 3 mV moves the reading by about 13 C; chopped by quarters, by a few hundredths of that
+    caps = Capacitors()
+    plain = SensorModel(ideal_blocks(0.0), caps=caps)
+    shifted = SensorModel(ideal_blocks(trip), caps=caps)
+    chop = chop_sequence(2048)
+    base = plain.mu(plain.run(TEMPS, 2048, chop=chop))
+    assert np.all(np.abs(shifted.mu(shifted.run(TEMPS, 2048)) - base) > 0.015)
+    assert np.all(np.abs(shifted.mu(shifted.run(TEMPS, 2048, chop=chop)) - base) < 5e-4)
