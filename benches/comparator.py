@@ -167,6 +167,8 @@ def worst(results):
 
 
 class Comparator:
+    probes = ("v(pae)", "v(strobe)", "v(q)")
+
     def __init__(self, session, folder, vdd):
         self.session, self.folder, self.vdd, self.runs = session, Path(folder), vdd, 0
 
@@ -178,7 +180,7 @@ class Comparator:
         # the sources are altered in place, so the circuit is not parsed again for every run
         points = sources(self.vdd, first, second, delta)
         self.session.command("\n".join(f"alter @{name}[pwl] = [ {listed(values)} ]" for name, values in points.items()))
-        self.session.command(f"destroy all\ntran 2n {stop:.9e} 0 {MAX_STEP:g}\nwrdata {path} v(pae) v(strobe) v(q)")
+        self.session.command(f"destroy all\ntran 2n {stop:.9e} 0 {MAX_STEP:g}\nwrdata {path} {' '.join(self.probes)}")
         wave = read_waveforms(path)
         if wave["time"][-1] < stop * (1 - 1e-6):
             raise BenchError(f"run {self.runs} ended at {wave['time'][-1]:.4g} s, not {stop:.4g} s")

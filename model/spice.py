@@ -9,6 +9,7 @@ MAX_LINES = 100000
 FAILURE = re.compile(r"^\s*((error|fatal)\b|.*error:)|simulation\(s\) aborted|timestep too small|no such command|"
                      r"not available or has zero length|unable to open|cannot open|undefined parameter|singular matrix",
                      re.I)
+TEMPERATURE_LINE = re.compile(r"Doing analysis at TEMP = *([-+0-9.eE]+)")
 
 
 class SimulationError(Exception):
@@ -47,6 +48,32 @@ class Session:
             pass
         self.process.wait()
         self.log.close()
+
+
+class TemperatureSession(Session):
+    """A session that keeps the temperature of every analysis that ngspice reports."""
+
+    def __init__(self, deck_path, log_path):
+        self.temperatures = []
+        super().__init__(deck_path, log_path)
+
+    def command(self, text):
+        lines = super().command(text)
+        for line in lines:
+            match = TEMPERATURE_LINE.search(line)
+            if match:
+                self.temperatures.append(float(match.group(1)))
+        return lines
+
+    def set_temperature(self, temp):
+        self.command(f"option temp={temp:g}")
+        self.temperature = temp
+
+    def check_temperature(self, mark):
+        """Every analysis since the mark ran at the temperature set last; at least one ran."""
+        seen = self.temperatures[mark:]
+        if not seen or any(abs(value - self.temperature) > 1e-6 for value in seen):
+            raise SimulationError(f"analyses at {seen} C, not at {self.temperature} C")
 
 
 def check_output(lines):
