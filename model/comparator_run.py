@@ -99,7 +99,12 @@ def fit(points, low, high, tau=None, offset=None):
 # search
 
 class TripSearch:
-    """Trip point of decide(x) -> (bit, latch time): bracketed by decisions, steered by the latch time."""
+    """Trip point of decide(x) -> (bit, latch time): bracketed by decisions, steered by the latch time.
+
+    Near the trip the latch regenerates from a split proportional to x - trip, so its time follows
+    a - tau * ln|x - trip| (tau about 0.55 ns at tt, from 3 uV to 1 mV on either side) and each run
+    tells how far the trip lies. The answer rests on the decisions alone: the search ends when they
+    bracket the trip within the resolution, and halves the bracket where the law misleads it."""
 
     def __init__(self, decide, resolution=RESOLUTION, span=bench.TRIP_SPAN, limit=MAX_RUNS):
         self.decide, self.resolution, self.span, self.limit = decide, resolution, span, limit
