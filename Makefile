@@ -18,7 +18,7 @@ build/%.spice: xschem/%.sch | build
 
 rtl: build/dt_ctrl
 
-# the drawn core: dt_preamp, dt_latch and dt_loopfilter into build/gds
+# the drawn core: dt_preamp, dt_latch, dt_chopper and dt_loopfilter into build/gds
 layout: | build
 	mkdir -p build/gds
 	cd build && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../layout/core.tcl

@@ -533,6 +533,126 @@ proc draw_dt_latch {} {
     pin VDD metal2 -26.0 [expr {$vdd - 0.2}] -25.0 [expr {$vdd + 0.2}]
     pin VSS metal1 -26.0 0.5 -25.0 1.3
 }
+
+# The chopper is laid out like the latch: mirrored halves about x = 0, the inverter on the axis.
+proc draw_dt_chopper {} {
+    cellname create dt_chopper
+    load dt_chopper
+
+    # channels from the bottom up, a|b being a mirrored pair at one height
+    set channels {
+        bottom {CHOPB INN INP OUTP|OUTN}
+        middle {CHOP CHOPB VDD}
+        top {CHOP}
+    }
+    set gap {bottom 2.2 middle 2.2 top 2.6}
+    set level 0.0
+    foreach {channel slots} $channels {
+        set level [expr {$level + [dict get $gap $channel]}]
+        foreach slot $slots {
+            if {[string match *|* $slot]} {
+                lassign [split $slot |] left right
+                set y($channel,$left,-1) $level
+                set y($channel,$right,1) $level
+            } else {
+                set y($channel,$slot,0) $level
+            }
+            set level [expr {$level + 0.8}]
+        }
+        set end($channel) [expr {$level - 0.8}]
+    }
+    set nmos_bottom [expr {$end(bottom) + 0.6}]
+    set pmos_bottom [expr {$end(middle) + 0.6}]
+    set top [expr {$end(top) + 1.0}]
+
+    # left half, then its mirror image and the inverter on the axis
+    set nmos {
+        MSNP nfet_01v8 0.42 -6 INN OUTP CHOP
+        MSPP nfet_01v8 0.42 -3 INP OUTP CHOPB
+    }
+    foreach {key value} {MSNP MSPN MSPP MSNN INP INN OUTP OUTN} {
+        set image($key) $value
+        set image($value) $key
+    }
+    foreach {name type w x source drain gate} $nmos {
+        set other {}
+        foreach item [list $name $drain $source $gate] {
+            lappend other [expr {[info exists image($item)] ? $image($item) : $item}]
+        }
+        lassign $other name2 source2 drain2 gate2
+        lappend nmos $name2 $type $w [expr {-$x}] $source2 $drain2 $gate2
+    }
+    lappend nmos MIN nfet_01v8 0.42 0 VSS CHOPB CHOP
+    set pmos {MIP pfet_01v8 0.84 0 VDD CHOPB CHOP}
+
+    # devices, gates up and strips down
+    foreach {row bottom gates strips} [list nmos $nmos_bottom middle bottom pmos $pmos_bottom top middle] {
+        foreach {name type w x source drain gate} [set $row] {
+            set side [expr {$x < 0 ? -1 : 1}]
+            set device [mos $name $type $w 0.15 1 $x [expr {$bottom + $w / 2.0}]]
+            set key [slot y $gates $gate $side]
+            gate_to $device $y($key)
+            lappend reach($key) $x
+            set k 0
+            foreach strip [dict get $device strips] {
+                set net [expr {$k % 2 ? $drain : $source}]
+                if {$net eq "VSS"} {
+                    stub $strip [expr {$bottom + 0.1}] 1.0
+                } else {
+                    set key [slot y $strips $net $side]
+                    strip_to $device $k $y($key)
+                    lappend reach($key) $strip
+                }
+                incr k
+            }
+        }
+    }
+
+    # risers in pairs, one each side of the axis
+    foreach {net x lower upper} {CHOPB 1.4 bottom middle CHOP 2.4 middle top} {
+        foreach side {-1 1} {
+            set xr [expr {$x * $side}]
+            foreach channel [list $lower $upper] {
+                lappend reach($channel,$net,0) $xr
+            }
+            riser $xr $y($lower,$net,0) $y($upper,$net,0)
+        }
+    }
+
+    # well, its tap and the VDD stubs down to the track
+    rect nwell -4.3 [expr {$pmos_bottom - 0.5}] 4.3 [expr {$top + 1.2}]
+    tap n -3.9 $top 3.9 [expr {$top + 0.8}]
+    set vdd $y(middle,VDD,0)
+    foreach x {-3.6 3.6} {
+        stub $x $vdd [expr {$top + 0.4}]
+        via1 $x $vdd
+        lappend reach(middle,VDD,0) $x
+    }
+
+    # Tracks of unpaired nets are drawn symmetric about the axis, so that both halves cross the
+    # same wires.
+    foreach key [array names reach] {
+        set xs [lsort -real $reach($key)]
+        set x0 [expr {[lindex $xs 0] - 0.3}]
+        set x1 [expr {[lindex $xs end] + 0.3}]
+        if {[lindex [split $key ,] 2] == 0} {
+            set x1 [expr {max(-$x0, $x1)}]
+            set x0 [expr {-$x1}]
+        }
+        track $y($key) $x0 $x1
+    }
+
+    # substrate rail
+    tap p -6.8 0.5 6.8 1.3
+
+    # ports
+    foreach {net channel x} {INP bottom -5.0 INN bottom 5.0 OUTP bottom -4.3 OUTN bottom 4.3
+            CHOP middle -5.0 VDD middle -3.0} {
+        set level $y([slot y $channel $net [expr {$x < 0 ? -1 : 1}]])
+        pin $net metal2 [expr {$x - 0.5}] [expr {$level - 0.2}] [expr {$x + 0.5}] [expr {$level + 0.2}]
+    }
+    pin VSS metal1 -5.5 0.5 -4.5 1.3
+}
 }
 
 namespace eval loopfilter {
@@ -948,8 +1068,9 @@ proc draw_dt_loopfilter {} {
 comparator::draw_dt_preamp
 comparator::draw_dt_latch
 loopfilter::draw_dt_loopfilter
+comparator::draw_dt_chopper
 
-foreach cell {dt_preamp dt_latch dt_loopfilter} {
+foreach cell {dt_preamp dt_latch dt_chopper dt_loopfilter} {
     load $cell
     select top cell
     gds write gds/$cell.gds
