@@ -534,14 +534,13 @@ proc draw_dt_latch {} {
     pin VSS metal1 -26.0 0.5 -25.0 1.3
 }
 
-# The chopper is laid out like the latch: mirrored halves about x = 0, the inverter on the axis.
 proc draw_dt_chopper {} {
     cellname create dt_chopper
     load dt_chopper
 
-    # channels from the bottom up, a|b being a mirrored pair at one height
+    # channels from the bottom up, a|b being a mirrored pair at one height and ~VSS a shield
     set channels {
-        bottom {CHOPB INN INP OUTP|OUTN}
+        bottom {CHOPB ~VSS INN INP ~VSS OUTP|OUTN}
         middle {CHOP CHOPB VDD}
         top {CHOP}
     }
@@ -550,7 +549,9 @@ proc draw_dt_chopper {} {
     foreach {channel slots} $channels {
         set level [expr {$level + [dict get $gap $channel]}]
         foreach slot $slots {
-            if {[string match *|* $slot]} {
+            if {[string match ~* $slot]} {
+                lappend shields([string range $slot 1 end]) $level
+            } elseif {[string match *|* $slot]} {
                 lassign [split $slot |] left right
                 set y($channel,$left,-1) $level
                 set y($channel,$right,1) $level
@@ -565,25 +566,37 @@ proc draw_dt_chopper {} {
     set pmos_bottom [expr {$end(middle) + 0.6}]
     set top [expr {$end(top) + 1.0}]
 
-    # left half, then its mirror image and the inverter on the axis
+    # left half, then its mirror image
+    # The CHOPB inverter is drawn as two halves in parallel, one on each side, so that CHOPB reaches
+    # both outputs alike. A minimum NMOS cannot be split, so MIN is twice the switch width.
     set nmos {
         MSNP nfet_01v8 0.42 -6 INN OUTP CHOP
         MSPP nfet_01v8 0.42 -3 INP OUTP CHOPB
+        MIN1 nfet_01v8 0.42 -0.6 VSS CHOPB CHOP
     }
-    foreach {key value} {MSNP MSPN MSPP MSNN INP INN OUTP OUTN} {
+    set pmos {
+        MIP1 pfet_01v8 0.42 -0.6 VDD CHOPB CHOP
+    }
+    foreach {key value} {MSNP MSPN MSPP MSNN MIN1 MIN2 MIP1 MIP2 INP INN OUTP OUTN} {
         set image($key) $value
         set image($value) $key
     }
-    foreach {name type w x source drain gate} $nmos {
-        set other {}
-        foreach item [list $name $drain $source $gate] {
-            lappend other [expr {[info exists image($item)] ? $image($item) : $item}]
+    foreach row {nmos pmos} {
+        set devices [set $row]
+        foreach {name type w x source drain gate} $devices {
+            set other {}
+            foreach item [list $name $drain $source $gate] {
+                lappend other [expr {[info exists image($item)] ? $image($item) : $item}]
+            }
+            lassign $other name2 source2 drain2 gate2
+            lappend devices $name2 $type $w [expr {-$x}] $source2 $drain2 $gate2
         }
-        lassign $other name2 source2 drain2 gate2
-        lappend nmos $name2 $type $w [expr {-$x}] $source2 $drain2 $gate2
+        set $row $devices
     }
-    lappend nmos MIN nfet_01v8 0.42 0 VSS CHOPB CHOP
-    set pmos {MIP pfet_01v8 0.84 0 VDD CHOPB CHOP}
+
+    # The input tracks cannot share a height, so every input strip runs down to the lower one and
+    # only its via differs. Both inputs then carry the same metal.
+    set input_end [expr {min($y(bottom,INP,0), $y(bottom,INN,0)) - 0.16}]
 
     # devices, gates up and strips down
     foreach {row bottom gates strips} [list nmos $nmos_bottom middle bottom pmos $pmos_bottom top middle] {
@@ -602,6 +615,9 @@ proc draw_dt_chopper {} {
                     set key [slot y $strips $net $side]
                     strip_to $device $k $y($key)
                     lappend reach($key) $strip
+                    if {$net in {INP INN}} {
+                        stub $strip $y($key) $input_end
+                    }
                 }
                 incr k
             }
@@ -642,8 +658,15 @@ proc draw_dt_chopper {} {
         track $y($key) $x0 $x1
     }
 
-    # substrate rail
-    tap p -6.8 0.5 6.8 1.3
+    # substrate rail and shields
+    tap p -7.1 0.5 7.1 1.3
+    foreach level $shields(VSS) {
+        foreach x {-6.8 6.8} {
+            stub $x 1.0 $level
+            via1 $x $level
+        }
+        track $level -7.0 7.0
+    }
 
     # ports
     foreach {net channel x} {INP bottom -5.0 INN bottom 5.0 OUTP bottom -4.3 OUTN bottom 4.3

@@ -7,7 +7,7 @@ import klayout.lay as lay
 ROOT = Path(__file__).resolve().parent.parent
 GDS = ROOT / "build" / "gds"
 OUT = ROOT / "doc" / "img" / "core_layout.png"
-CELLS = ["dt_loopfilter", "dt_preamp", "dt_latch"]
+CELLS = ["dt_loopfilter", "dt_preamp", "dt_latch", "dt_chopper"]
 GAP = 20.0
 
 # layer, datatype, colour, shown drawn layers of sky130 only
@@ -24,7 +24,7 @@ LAYERS = [
 
 
 def merged_layout():
-    """The three leaves side by side in one layout, each read from its own GDS."""
+    """The leaves side by side in one layout, each read from its own GDS."""
     layout = db.Layout()
     top = layout.create_cell("core")
     x = 0.0

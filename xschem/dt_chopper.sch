@@ -103,7 +103,7 @@ C {devices/lab_pin.sym} 320 -520 0 1 {name=l18 lab=CHOPB}
 C {devices/lab_pin.sym} 280 -550 0 0 {name=l19 lab=CHOP}
 C {devices/lab_pin.sym} 320 -550 0 1 {name=l20 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 560 -550 0 0 {name=MIN
-W=0.42
+W=0.84
 L=0.15
 nf=1
 mult=1
