@@ -533,6 +533,149 @@ proc draw_dt_latch {} {
     pin VDD metal2 -26.0 [expr {$vdd - 0.2}] -25.0 [expr {$vdd + 0.2}]
     pin VSS metal1 -26.0 0.5 -25.0 1.3
 }
+
+proc draw_dt_chopper {} {
+    cellname create dt_chopper
+    load dt_chopper
+
+    # channels from the bottom up, a|b being a mirrored pair at one height and ~VSS a shield
+    set channels {
+        bottom {CHOPB ~VSS INN INP ~VSS OUTP|OUTN}
+        middle {CHOP CHOPB VDD}
+        top {CHOP}
+    }
+    set gap {bottom 2.2 middle 2.2 top 2.6}
+    set level 0.0
+    foreach {channel slots} $channels {
+        set level [expr {$level + [dict get $gap $channel]}]
+        foreach slot $slots {
+            if {[string match ~* $slot]} {
+                lappend shields([string range $slot 1 end]) $level
+            } elseif {[string match *|* $slot]} {
+                lassign [split $slot |] left right
+                set y($channel,$left,-1) $level
+                set y($channel,$right,1) $level
+            } else {
+                set y($channel,$slot,0) $level
+            }
+            set level [expr {$level + 0.8}]
+        }
+        set end($channel) [expr {$level - 0.8}]
+    }
+    set nmos_bottom [expr {$end(bottom) + 0.6}]
+    set pmos_bottom [expr {$end(middle) + 0.6}]
+    set top [expr {$end(top) + 1.0}]
+
+    # left half, then its mirror image
+    # The CHOPB inverter is drawn as two halves in parallel, one on each side, so that CHOPB reaches
+    # both outputs alike. A minimum NMOS cannot be split, so MIN is twice the switch width.
+    set nmos {
+        MSNP nfet_01v8 0.42 -6 INN OUTP CHOP
+        MSPP nfet_01v8 0.42 -3 INP OUTP CHOPB
+        MIN1 nfet_01v8 0.42 -0.6 VSS CHOPB CHOP
+    }
+    set pmos {
+        MIP1 pfet_01v8 0.42 -0.6 VDD CHOPB CHOP
+    }
+    foreach {key value} {MSNP MSPN MSPP MSNN MIN1 MIN2 MIP1 MIP2 INP INN OUTP OUTN} {
+        set image($key) $value
+        set image($value) $key
+    }
+    foreach row {nmos pmos} {
+        set devices [set $row]
+        foreach {name type w x source drain gate} $devices {
+            set other {}
+            foreach item [list $name $drain $source $gate] {
+                lappend other [expr {[info exists image($item)] ? $image($item) : $item}]
+            }
+            lassign $other name2 source2 drain2 gate2
+            lappend devices $name2 $type $w [expr {-$x}] $source2 $drain2 $gate2
+        }
+        set $row $devices
+    }
+
+    # The input tracks cannot share a height, so every input strip runs down to the lower one and
+    # only its via differs. Both inputs then carry the same metal.
+    set input_end [expr {min($y(bottom,INP,0), $y(bottom,INN,0)) - 0.16}]
+
+    # devices, gates up and strips down
+    foreach {row bottom gates strips} [list nmos $nmos_bottom middle bottom pmos $pmos_bottom top middle] {
+        foreach {name type w x source drain gate} [set $row] {
+            set side [expr {$x < 0 ? -1 : 1}]
+            set device [mos $name $type $w 0.15 1 $x [expr {$bottom + $w / 2.0}]]
+            set key [slot y $gates $gate $side]
+            gate_to $device $y($key)
+            lappend reach($key) $x
+            set k 0
+            foreach strip [dict get $device strips] {
+                set net [expr {$k % 2 ? $drain : $source}]
+                if {$net eq "VSS"} {
+                    stub $strip [expr {$bottom + 0.1}] 1.0
+                } else {
+                    set key [slot y $strips $net $side]
+                    strip_to $device $k $y($key)
+                    lappend reach($key) $strip
+                    if {$net in {INP INN}} {
+                        stub $strip $y($key) $input_end
+                    }
+                }
+                incr k
+            }
+        }
+    }
+
+    # risers in pairs, one each side of the axis
+    foreach {net x lower upper} {CHOPB 1.4 bottom middle CHOP 2.4 middle top} {
+        foreach side {-1 1} {
+            set xr [expr {$x * $side}]
+            foreach channel [list $lower $upper] {
+                lappend reach($channel,$net,0) $xr
+            }
+            riser $xr $y($lower,$net,0) $y($upper,$net,0)
+        }
+    }
+
+    # well, its tap and the VDD stubs down to the track
+    rect nwell -4.3 [expr {$pmos_bottom - 0.5}] 4.3 [expr {$top + 1.2}]
+    tap n -3.9 $top 3.9 [expr {$top + 0.8}]
+    set vdd $y(middle,VDD,0)
+    foreach x {-3.6 3.6} {
+        stub $x $vdd [expr {$top + 0.4}]
+        via1 $x $vdd
+        lappend reach(middle,VDD,0) $x
+    }
+
+    # Tracks of unpaired nets are drawn symmetric about the axis, so that both halves cross the
+    # same wires.
+    foreach key [array names reach] {
+        set xs [lsort -real $reach($key)]
+        set x0 [expr {[lindex $xs 0] - 0.3}]
+        set x1 [expr {[lindex $xs end] + 0.3}]
+        if {[lindex [split $key ,] 2] == 0} {
+            set x1 [expr {max(-$x0, $x1)}]
+            set x0 [expr {-$x1}]
+        }
+        track $y($key) $x0 $x1
+    }
+
+    # substrate rail and shields
+    tap p -7.1 0.5 7.1 1.3
+    foreach level $shields(VSS) {
+        foreach x {-6.8 6.8} {
+            stub $x 1.0 $level
+            via1 $x $level
+        }
+        track $level -7.0 7.0
+    }
+
+    # ports
+    foreach {net channel x} {INP bottom -5.0 INN bottom 5.0 OUTP bottom -4.3 OUTN bottom 4.3
+            CHOP middle -5.0 VDD middle -3.0} {
+        set level $y([slot y $channel $net [expr {$x < 0 ? -1 : 1}]])
+        pin $net metal2 [expr {$x - 0.5}] [expr {$level - 0.2}] [expr {$x + 0.5}] [expr {$level + 0.2}]
+    }
+    pin VSS metal1 -5.5 0.5 -4.5 1.3
+}
 }
 
 namespace eval loopfilter {
@@ -948,8 +1091,9 @@ proc draw_dt_loopfilter {} {
 comparator::draw_dt_preamp
 comparator::draw_dt_latch
 loopfilter::draw_dt_loopfilter
+comparator::draw_dt_chopper
 
-foreach cell {dt_preamp dt_latch dt_loopfilter} {
+foreach cell {dt_preamp dt_latch dt_chopper dt_loopfilter} {
     load $cell
     select top cell
     gds write gds/$cell.gds
