@@ -98,7 +98,10 @@ XSN inn pae swn vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2
 XC2P inp vss sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 m={{c2_units}}
 XC2N inn vss sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 m={{c2_units}}
 
-XPRE vdd vss pbias inp inn equalise outp outn dt_preamp
+* the chopper held straight, its control tied low through a kit resistor
+XRCHOP chop vss vss sky130_fd_pr__res_high_po_0p35 l=10.8
+XCHOP vdd vss chop inp inn chopp chopn dt_chopper
+XPRE vdd vss pbias chopp chopn equalise outp outn dt_preamp
 XLAT vdd vss outp outn strobe q qb dt_latch
 
 * Q into the logic: a bridge and the logic's input pin

@@ -58,7 +58,9 @@ def block_runs(env, junction_temps, block_temps, noise_temps=()):
                            ("trip_pos", "trip_neg"))
     noise = None
     if noise_temps:
-        noise = preamp_noise_spectrum(header, netlist, folder, noise_temps)[noise_temps[0]]
+        spectrum = preamp_noise_spectrum(header, netlist, folder, noise_temps)
+        noise = {"freq": spectrum["frequency"], "density": spectrum["density"][noise_temps[0]],
+                 "band_rms": spectrum["band_rms"][noise_temps[0]]}
     return Blocks(junction, packets, trips, noise)
 
 
@@ -97,6 +99,7 @@ def main():
     print(f"worst_trimmed_at_c = {temps[np.argmax(np.abs(trimmed))]:.2f}")
     print(f"trimmed_error_c = {np.max(np.abs(trimmed)):.4f}")
     print(f"untrimmed_error_c = {np.max(np.abs(untrimmed)):.4f}")
+    print(f"preamp_band_noise_uv = {model.blocks.noise['band_rms'] * 1e6:.2f}")
     print(f"comparator_noise_uv = {noise_rms * 1e6:.2f}")
     print("note: resolution_c is an estimate, the comparator's noise taken from .noise")
     print(f"resolution_c = {spread:.4f}")

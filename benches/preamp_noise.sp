@@ -9,13 +9,14 @@ VSS vss 0 0
 XBIAS vdd vss pbias vcm_bias dt_bias
 XWLBIAS vss pbias vcm_bias wl_dt_bias
 
-* loop filter outputs: C2 with the dither unit, and CR2, on each input (units of Cu = 50 fF), held at VCM by an open switch
-* The open switch is a PMOS with its well on VCM, so junction leakage pulls each input to VCM
-* and not to VSS. Its gate is on VDD to keep channel noise out of the band.
+* loop filter outputs: C2 with the dither unit, and CR2, on each input (units of Cu = 50 fF)
+* The inputs take VCM through inductors that are a short at DC and open over the whole spectrum:
+* at 1e17 H against C2 the resonance lies near 0.2 mHz, below the lowest frequency of any run. An
+* open switch cannot hold them, because the chopper's NMOS switches sink about 1.6 pA each.
 VCMP vcmp vss {vcm}
 VCMN vcmn vss {vcm}
-XSWP inp vdd vcmp vcmp sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSWN inn vdd vcmn vcmn sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+LHOLDP inp vcmp 1e17
+LHOLDN inn vcmn 1e17
 VSIGP botp vss dc 0 ac 0.5
 VSIGN botn vss dc 0 ac 0.5 180
 XC2P inp botp sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF={c2_units} m={c2_units}
@@ -30,7 +31,9 @@ XISP strobe vdd vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 
 XISN strobe vdd vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 VDDPRE vddpre vdd 0
-XPRE vddpre vss pbias inp inn equalise outp outn dt_preamp
+XRCHOP chop vss vss sky130_fd_pr__res_high_po_0p35 l=10.8
+XCHOP vdd vss chop inp inn chopp chopn dt_chopper
+XPRE vddpre vss pbias chopp chopn equalise outp outn dt_preamp
 XLAT vdd vss outp outn strobe q qb dt_latch
 
 * Q and QB carry no DC load in the circuit, so the SR latch has a third, metastable operating

@@ -39,6 +39,10 @@ class Capacitors:
         return self.c2 + self.cd + self.cz
 
 
+def series(first, second):
+    return first * second / (first + second)
+
+
 def through_points(temps, values, at):
     """Values known at a few temperatures, carried to others by the polynomial through them."""
     temps, values = np.asarray(temps, dtype=float), np.asarray(values, dtype=float)
@@ -139,10 +143,22 @@ class SensorModel:
         levels = lfsr(cycles) if dither else np.zeros(cycles, dtype=np.int8)
         element = np.arange(count)
 
-        # kT/C charge of each share, in Cu volts, half differential
+        # kT/C noise in Cu volts, half differential. A switch that opens between two capacitors
+        # only moves charge between them (kT times their series capacitance); charge enters or
+        # leaves the filter only where the array's top plates are reset to VCM.
         if thermal is not None:
             kt = BOLTZMANN * (temps + KELVIN) / UNIT / 2.0
-            sigma_a, sigma_b, sigma_z = (np.sqrt(kt * c) for c in (caps.phase_a, caps.phase_b + caps.cs, caps.hold))
+            kept = caps.c1 + caps.cr2
+            sigma = {
+                "reset": np.sqrt(kt * caps.cs),
+                "array": np.sqrt(kt * series(caps.cs, kept)),
+                "c1_cr2": np.sqrt(kt * series(caps.c1, caps.cr2)),
+                "cr2_c2": np.sqrt(kt * series(caps.cr2, caps.c2 + caps.cd)),
+                "c2_cz": np.sqrt(kt * series(caps.c2 + caps.cd, caps.cz)),
+            }
+
+            def draw(name):
+                return sigma[name] * thermal.standard_normal(count)
 
         v1 = np.zeros(count)
         vr = np.zeros(count)
@@ -160,9 +176,10 @@ class SensorModel:
             step = int(levels[n]) - level
             level = int(levels[n])
             charge = caps.cr2 * vr + (caps.c2 + caps.cd) * v2 + packet["qd"][element, state] * step + packet["qa"]
-            if thermal is not None:
-                charge = charge + sigma_a * thermal.standard_normal(count)
             v2 = vr = charge / caps.phase_a
+            if thermal is not None:
+                moved = draw("cr2_c2")
+                v2, vr = v2 + moved / (caps.c2 + caps.cd), vr - moved / caps.cr2
             seen = 2.0 * v2
             if comparator_noise is not None:
                 seen = seen + comparator_noise[:, n]
@@ -173,10 +190,15 @@ class SensorModel:
             charge = caps.c1 * v1 + caps.cr2 * vr + np.where(bit, packet["q1"][element, state], packet["q0"][element, state])
             held = (caps.c2 + caps.cd) * v2 + caps.cz * vz + np.where(bit, packet["qz1"], packet["qz0"])
             if thermal is not None:
-                charge = charge + sigma_b * thermal.standard_normal(count)
-                held = held + sigma_z * thermal.standard_normal(count)
+                charge = charge + draw("reset")
             v1 = vr = charge / caps.phase_b
             v2 = vz = held / caps.hold
+            if thermal is not None:
+                v1 = vr = v1 - draw("array") / kept
+                moved = draw("c1_cr2")
+                v1, vr = v1 + moved / caps.c1, vr - moved / caps.cr2
+                moved = draw("c2_cz")
+                v2, vz = v2 + moved / (caps.c2 + caps.cd), vz - moved / caps.cz
 
             # DEM moves after a bit 0; SWAP turns over with each DEM round
             advance = ~bit

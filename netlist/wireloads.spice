@@ -22,8 +22,3 @@ cve5 VE5 VSS 30f
 cclk CLK VSS 10f
 .ends
 
-.subckt wl_dt_chopper VSS CHOP OUTP OUTN
-cchop CHOP VSS 10f
-coutp OUTP VSS 5f
-coutn OUTN VSS 5f
-.ends
