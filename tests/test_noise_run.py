@@ -102,7 +102,7 @@ def test_printed_value():
 def test_deck_takes_the_bench_circuit_without_its_control_section():
     text = run.deck("/h/header.spice", "/h/cells.spice")
     assert text.startswith("preamplifier noise spectrum")
-    assert "XPRE vddpre vss pbias inp inn equalise outp outn dt_preamp" in text
+    assert "XPRE vddpre vss pbias chopp chopn equalise outp outn dt_preamp" in text
     assert f".include {ROOT}/netlist/wireloads.spice" in text
     assert "$ROOT" not in text and "onoise_total" not in text and "\nop\n" not in text
     assert text.count(".control") == 1 and ".option sparse" in text
