@@ -5,6 +5,7 @@ from pathlib import Path
 import numpy as np
 
 from frontend_run import WIRELOADS, drivers, frontend_lines, supply
+from loop_design import lfsr
 from spice import Session, SimulationError, read_waveforms
 
 PERIOD = 10e-6
@@ -15,22 +16,21 @@ SAMPLE_LEAD = 50e-9
 MAX_STEP = 200e-9
 TABLE_NAME = "charge_packets.txt"
 
-# logic timing against the clock source: registered outputs move just after the rise, the select
-# lines follow the latch, which decides about 13 ns after the fall
+# registered logic outputs move just after the rise of the clock source
 REGISTER_DELAY = 4e-9
-DECISION_DELAY = 15e-9
 
 # capacitors of one half in units of Cu, as drawn in the schematic
 UNITS = {"alpha": 14, "c1": 100, "cr2": 6, "c2": 100, "cz": 40, "cd": 1}
 
-# bits and dither levels of cycles 1 to 11 after the reset cycle; cycle 1 takes the charge of
-# the reset switches and is left out of every mean
-BITS = (1, 0, 1, 0, 1, 1, 0, 1, 0, 0, 1)
-DITHER = (0, 1, 1, 0, 0, 1, 0, 0, 1, 1, 0)
+# dither levels of cycles 1 to 24 after the reset cycle, the logic's own sequence from FRST; the
+# bits are the loop's. Cycle 1 takes the charge of the reset switches and is left out of every mean.
+DITHER = tuple(int(level) for level in lfsr(24))
 FIRST_USED = 2
+MIN_CYCLES = 3
 
 NODES = {"v1": ("xlf.v1p", "xlf.v1n"), "r": ("xlf.rp", "xlf.rn"), "v2": ("v2p", "v2n"), "z": ("xlf.zp", "xlf.zn")}
-PROBES = [f"v({node})" for pair in NODES.values() for node in pair] + ["v(ve1)", "v(ve5)", "v(pae)", "v(pbe)", "v(q)"]
+PROBES = [f"v({node})" for pair in NODES.values() for node in pair] + \
+    ["v(ve1)", "v(ve5)", "v(pae)", "v(pbe)", "v(q)", "v(selp)", "v(seln)"]
 SETTLED = 20e-6
 NAMES = ("q0", "q1", "qd", "qa", "qz")
 
@@ -57,24 +57,35 @@ def pwl(levels, times, edge):
     return " ".join(f"{value:.9e}" for value in points)
 
 
-def logic_sources(vdd, bits, dither):
-    """PWL text of the inverter inputs for FRST, DITHER, SELP and SELN; each carries the inverted level."""
-    cycles = len(bits)
-    rises = [cycle_start(n) + REGISTER_DELAY for n in range(1, cycles + 1)]
-    decisions = [cycle_start(n) + PERIOD / 2 + DECISION_DELAY for n in range(1, cycles + 1)]
-    levels = {
-        "frst": ([1, 0], rises[:1]),
-        "dither": ([0] + list(dither), rises),
-        "selp": ([0] + [1 - bit for bit in bits], decisions),
-        "seln": ([0] + list(bits), decisions),
-    }
+def logic_sources(vdd, dither):
+    """PWL text of the inverter inputs for FRST and DITHER; each carries the inverted level."""
+    rises = [cycle_start(n) + REGISTER_DELAY for n in range(1, len(dither) + 1)]
+    levels = {"frst": ([1, 0], rises[:1]), "dither": ([0] + list(dither), rises)}
     return {name: pwl([vdd * (1 - level) for level in values], times, LOGIC_EDGE)
             for name, (values, times) in levels.items()}
 
 
-def deck(header, netlist, vdd, bits=BITS, dither=DITHER):
-    sources = logic_sources(vdd, bits, dither)
-    logic = ("frst", "dither", "selp", "seln")
+def select_gates():
+    """SELP = ~Q & ~FRST and SELN = Q & ~FRST as NAND gates into the output inverters' inputs.
+
+    frst_b is the logic's inverted FRST, which also feeds the FRST inverter."""
+    nfet = "sky130_fd_pr__nfet_01v8 L=0.15 W=0.65 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 nrd=0.446 nrs=0.446 " \
+        "sa=0 sb=0 sd=0 mult=1 m=1"
+    pfet = "sky130_fd_pr__pfet_01v8 L=0.15 W=1.0 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 " \
+        "sa=0 sb=0 sd=0 mult=1 m=1"
+    lines = [f"XMq_p q_b q vdd vdd {pfet}", f"XMq_n q_b q vss vss {nfet}"]
+    for name, data in (("selp", "q_b"), ("seln", "q")):
+        lines += [
+            f"XM{name}_pd {name}_b {data} vdd vdd {pfet}",
+            f"XM{name}_pf {name}_b frst_b vdd vdd {pfet}",
+            f"XM{name}_nd {name}_b {data} {name}_x vss {nfet}",
+            f"XM{name}_nf {name}_x frst_b vss vss {nfet}",
+        ]
+    return "\n".join(lines)
+
+
+def deck(header, netlist, vdd, dither=DITHER):
+    sources = logic_sources(vdd, dither)
     return f"""loop filter charge packets
 .include {header}
 .include {netlist}
@@ -89,15 +100,17 @@ XWLCLKGEN vss clk wl_dt_clkgen
 
 XLF vdd vss vcm ve1 ve5 pa pae pb pbe selp seln dither frst v2p v2n dt_loopfilter
 
-* the comparator as the filter's load; the capacitor stands for the logic's input pin on Q
+* the comparator as the filter's load
 XPRE vdd vss pbias v2p v2n eq outp outn dt_preamp
 XLAT vdd vss outp outn strobe q qb dt_latch
-XCQ q vss sky130_fd_pr__cap_mim_m3_1 W=1 L=1 m=1
 .nodeset v(q)=0 v(qb)={{vdd}} v(outp)=0.38 v(outn)=0.38
 
+* the latch's decision steers phase B of its own cycle, as in the logic
+{select_gates()}
+
 * filter controls from the logic's output inverters
-{drivers(logic)}
-{chr(10).join(f"V{name}_b {name}_b vss PWL({sources[name]})" for name in logic)}
+{drivers(("frst", "dither", "selp", "seln"))}
+{chr(10).join(f"V{name}_b {name}_b vss PWL({sources[name]})" for name in ("frst", "dither"))}
 
 * a charge tolerance of 100 fC halves the time points; it moved every packet by under 2e-5 Cu V
 .option klu chgtol=1e-13
@@ -113,7 +126,7 @@ set wr_vecnames
 
 
 def phase_samples(wave, cycles, vdd):
-    """Half-differential v1, r, v2 and z, and VE1, VE5 and Q, at every sample time.
+    """Half-differential v1, r, v2 and z, and VE1, VE5, Q, SELP and SELN, at every sample time.
 
     The early phases are checked at each sample, so a sample that falls in the wrong phase fails."""
     times = sample_times(cycles)
@@ -133,7 +146,8 @@ def phase_samples(wave, cycles, vdd):
 
     samples = {name: (at(f"v({plus})") - at(f"v({minus})")) / 2 for name, (plus, minus) in NODES.items()}
     samples["ve1"], samples["ve5"] = at("v(ve1)"), at("v(ve5)")
-    samples["q"] = at("v(q)")
+    for name in ("q", "selp", "seln"):
+        samples[name] = at(f"v({name})")
     return samples
 
 
@@ -160,31 +174,32 @@ def phase_charges(samples, units=UNITS):
     return charge_a, charge_b, charge_z, float(mismatch)
 
 
-def fit_groups(charges, groups, state):
-    """Charges less the part that follows the state, fitted as one slope over all groups.
+def fit_groups(charges, groups, states):
+    """Charges less the part that follows the states, fitted as one slope each over all groups.
 
-    Every group keeps its own mean. Returns (corrected charges, slope)."""
-    columns = [mask.astype(float) for mask in groups] + [state]
-    design = np.column_stack(columns)
-    coefficients = np.linalg.lstsq(design, charges, rcond=None)[0]
-    return charges - coefficients[-1] * state, float(coefficients[-1])
+    Every group keeps its own mean. Returns (corrected charges, slopes)."""
+    design = np.column_stack([mask.astype(float) for mask in groups] + list(states))
+    slopes = np.linalg.lstsq(design, charges, rcond=None)[0][len(groups):]
+    return charges - np.column_stack(states) @ slopes, [float(slope) for slope in slopes]
 
 
 def summary(values):
     return float(np.mean(values)), (float(np.std(values, ddof=1)) if len(values) > 1 else 0.0), int(len(values))
 
 
-def packets(samples, bits=BITS, dither=DITHER, units=UNITS, first=FIRST_USED):
+def packets(samples, bits, dither=DITHER, units=UNITS, first=FIRST_USED):
     """q0, q1, qd, qa and qz in Cu volts, each with its spread over the cycles that carry it.
 
     The extracted filter has more capacitance on its nodes than the nominal counts (wiring, the
     preamplifier's input), so a charge computed with the counts moves with the node voltages. The
-    bit and dither packets are fitted against the voltage that their phase leaves behind, which
-    removes what the top-plate wiring and the preamplifier hold, and are taken at zero. The C2-CZ
-    share is fitted against the step of V2, which removes the extra capacitance of V2. Each slope,
-    with its sign changed, is that extra capacitance in Cu. What the extra capacitance of V1 and V2
-    takes from a packet in proportion to its own size stays in it, so the packets reproduce the
-    voltage steps of the circuit when the nominal counts are used."""
+    bit packets are fitted against V1 after phase B, because the array's top plates and their
+    wiring start every phase B from VCM. The phase-A share is fitted against V2 after phase A, for
+    the preamplifier's gate-to-drain charge against outputs that were equalised in phase B, and
+    against the step of V2 in phase A, for what V2 holds from one phase to the next. The C2-CZ
+    share is fitted against the step of V2 in phase B. Every packet is taken at zero, and each
+    slope, with its sign changed, is an extra capacitance in Cu. What the extra capacitance of V1
+    takes from a bit packet in proportion to its own size stays in it, so the bit packets
+    reproduce the steps of V1 when the nominal counts are used."""
     bits, levels = np.asarray(bits), np.asarray(dither)
     charge_a, charge_b, charge_z, mismatch = phase_charges(samples, units)
     if len(bits) != len(charge_a) or len(levels) != len(charge_a):
@@ -196,17 +211,25 @@ def packets(samples, bits=BITS, dither=DITHER, units=UNITS, first=FIRST_USED):
     groups = {"bit 0": bits == 0, "bit 1": bits == 1, "no dither step": steps == 0, "dither step up": steps == 1,
               "dither step down": steps == -1}
     groups = {name: mask[used] for name, mask in groups.items()}
-    empty = [name for name, mask in groups.items() if np.sum(mask) < 2]
-    if empty:
-        raise ValueError("the pattern has fewer than two cycles for " + ", ".join(empty))
+    short = [name for name in ("no dither step", "dither step up", "dither step down")
+             if np.sum(groups[name]) < MIN_CYCLES]
+    if short:
+        raise ValueError(f"the dither pattern has fewer than {MIN_CYCLES} cycles with " + ", ".join(short))
+
+    # the bits are the loop's own, so a corner where one of them is rare fails here
+    counts = {bit: int(np.sum(groups[f"bit {bit}"])) for bit in (0, 1)}
+    if min(counts.values()) < MIN_CYCLES:
+        raise SimulationError(f"the loop decided {counts[0]} bits 0 and {counts[1]} bits 1 in {int(np.sum(used))} "
+                              f"cycles, fewer than {MIN_CYCLES} of one")
 
     v2 = np.asarray(samples["v2"], dtype=float)
     after_b = np.asarray(samples["v1"], dtype=float)[2::2][used]
-    after_a, step_z = v2[1::2][used], (v2[2::2] - v2[1::2])[used]
-    bit_charges, slope_b = fit_groups(charge_b[used], [groups["bit 0"], groups["bit 1"]], after_b)
-    share_charges, slope_a = fit_groups(
-        charge_a[used], [groups["no dither step"], groups["dither step up"], groups["dither step down"]], after_a)
-    z_charges, slope_z = fit_groups(charge_z[used], [groups["bit 0"], groups["bit 1"]], step_z)
+    after_a, step_a, step_z = v2[1::2][used], np.diff(v2)[0::2][used], np.diff(v2)[1::2][used]
+    bit_charges, (slope_b,) = fit_groups(charge_b[used], [groups["bit 0"], groups["bit 1"]], [after_b])
+    share_charges, (slope_a, slope_held) = fit_groups(
+        charge_a[used], [groups["no dither step"], groups["dither step up"], groups["dither step down"]],
+        [after_a, step_a])
+    z_charges, (slope_z,) = fit_groups(charge_z[used], [groups["bit 0"], groups["bit 1"]], [step_z])
 
     residual = share_charges[groups["no dither step"]]
     moving = groups["dither step up"] | groups["dither step down"]
@@ -220,6 +243,7 @@ def packets(samples, bits=BITS, dither=DITHER, units=UNITS, first=FIRST_USED):
     result["qz0"] = float(np.mean(z_charges[groups["bit 0"]]))
     result["qz1"] = float(np.mean(z_charges[groups["bit 1"]]))
     result["extra_b"], result["extra_a"], result["extra_z"] = -slope_b, -slope_a, -slope_z
+    result["held_a"] = -slope_held
     result["settle_uv"] = mismatch * 1e6
     return result
 
@@ -238,16 +262,27 @@ def check_packets(entry, tolerance=0.2):
     return entry
 
 
-def decisions(samples, bits, vdd):
-    """Cycles whose latch decision differs from the bit that the pattern feeds to phase B."""
-    q = np.asarray(samples["q"])[2::2]
-    if np.any((q > 0.1 * vdd) & (q < 0.9 * vdd)):
-        raise SimulationError("Q is not at a logic level at the end of a phase B")
-    return int(np.sum((q > vdd / 2) != (np.asarray(bits) == 1)))
+def loop_bits(samples, vdd):
+    """Bits of cycles 1 on, as the select lines carried them through each phase B.
+
+    Returns (bits, against): against counts the cycles whose select lines differ from Q. Both lines
+    low at the end of the reset cycle, and exactly one high at the end of every phase B."""
+    levels = {}
+    for name in ("q", "selp", "seln"):
+        level = np.asarray(samples[name], dtype=float)
+        if np.any((level > 0.1 * vdd) & (level < 0.9 * vdd)):
+            raise SimulationError(f"{name.upper()} is not at a logic level at a sample")
+        levels[name] = level > vdd / 2
+    if levels["selp"][0] or levels["seln"][0]:
+        raise SimulationError("a select line is high at the end of the reset cycle")
+    selp, seln, q = levels["selp"][2::2], levels["seln"][2::2], levels["q"][2::2]
+    if np.any(selp == seln):
+        raise SimulationError("SELP and SELN are at the same level at the end of a phase B")
+    return seln.astype(int), int(np.sum(seln != q))
 
 
 COLUMNS = [name for key in NAMES for name in (key, f"{key}_spread", f"{key}_cycles")] + \
-    ["qz0", "qz1", "extra_b", "extra_a", "extra_z", "ve1", "ve5", "settle_uv", "decisions_against"]
+    ["qz0", "qz1", "extra_b", "extra_a", "held_a", "extra_z", "ve1", "ve5", "settle_uv", "decisions_against"]
 
 
 def write_table(path, results):
@@ -291,9 +326,11 @@ def charge_packets(header, netlist, folder, temps=(-40, 27, 85)):
 
     Returns {temp: entry}. An entry holds q0, q1, qd, qa and qz in Cu volts, each with _spread (standard
     deviation over its cycles) and _cycles; qz0 and qz1, qz over the bit-0 and the bit-1 cycles;
-    extra_b, extra_a and extra_z, the extra capacitances in Cu that packets() fits; ve1 and ve5, the
+    extra_b, extra_a, held_a and extra_z, the extra capacitances in Cu that packets() fits; ve1 and ve5, the
     mean junction voltages of the run in V; settle_uv, the largest difference between two sharing
-    nodes at a sample; decisions_against, the cycles whose latch decision is not the fed bit."""
+    nodes at a sample; decisions_against, the cycles whose select lines did not carry the latch's decision,
+    which fails the run. The bits are the loop's: the latch's decision steers phase B of its own
+    cycle through gates that form SELP and SELN as the logic does."""
     temps = [float(temp) for temp in temps]
     if not temps or len(set(temps)) != len(temps):
         raise ValueError("temps must list distinct temperatures")
@@ -303,7 +340,7 @@ def charge_packets(header, netlist, folder, temps=(-40, 27, 85)):
     folder.mkdir(parents=True, exist_ok=True)
     deck_path = folder / "packets.sp"
     deck_path.write_text(deck(header, netlist, vdd))
-    cycles = len(BITS)
+    cycles = len(DITHER)
     stop = cycle_start(cycles + 1)
 
     results = {}
@@ -321,10 +358,14 @@ def charge_packets(header, netlist, folder, temps=(-40, 27, 85)):
             if wave["time"][-1] < stop * (1 - 1e-6):
                 raise SimulationError(f"the run at {temp:g} C ended at {wave['time'][-1]:.4g} s")
             samples = phase_samples(wave, cycles, vdd)
-            entry = packets(samples)
+            bits, against = loop_bits(samples, vdd)
+            if against:
+                raise SimulationError(f"at {temp:g} C the select lines differ from Q in {against} cycles")
+            entry = packets(samples, bits)
             used = slice(2 * FIRST_USED - 1, None)
             entry["ve1"], entry["ve5"] = float(np.mean(samples["ve1"][used])), float(np.mean(samples["ve5"][used]))
-            entry["decisions_against"] = decisions(samples, BITS, vdd)
+            entry["decisions_against"] = against
+            entry["bits"] = "".join(str(bit) for bit in bits)
             results[temp] = check_packets(entry)
     finally:
         session.close()
@@ -343,7 +384,7 @@ def main():
     for temp, entry in results.items():
         reference = ideal(entry)
         print(f"{temp:g} C: VE1 {entry['ve1']:.6f} V, VE5 - VE1 {(entry['ve5'] - entry['ve1']) * 1e3:.4f} mV, "
-              f"settled within {entry['settle_uv']:.2f} uV, {entry['decisions_against']} decisions against the bits")
+              f"settled within {entry['settle_uv']:.2f} uV, bits {entry['bits']}")
         for name in NAMES:
             line = f"  {name} = {entry[name]:+.6f} +- {entry[name + '_spread']:.6f} Cu V over {entry[name + '_cycles']}"
             if name in reference:
@@ -351,7 +392,7 @@ def main():
             print(line)
         print(f"  qz over bit 0 {entry['qz0']:+.6f}, over bit 1 {entry['qz1']:+.6f} Cu V")
         print(f"  extra capacitance: {entry['extra_b']:.3f} Cu after phase B, {entry['extra_a']:.3f} after phase A, "
-              f"{entry['extra_z']:.3f} on C2 and CZ")
+              f"{entry['held_a']:.3f} held on V2 in phase A, {entry['extra_z']:.3f} on C2 and CZ")
 
 
 if __name__ == "__main__":

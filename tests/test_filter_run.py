@@ -12,13 +12,14 @@ from spice import SimulationError  # noqa: E402
 VDD = 1.8
 VCM = 0.45
 PACKETS = {"q0": 0.5907, "q1": -0.6553, "qd": 0.0421, "qa": 0.0013, "qz": -0.0007}
+BITS = (0, 0, 0, 1, 0, 1, 0, 1, 1, 0, 1, 0, 0, 1, 0, 1, 1, 0, 0, 1, 0, 1, 0, 0)
 
 
-def simulate(packets, bits=filter_run.BITS, dither=filter_run.DITHER, extra=(0.0, 0.0, 0.0)):
+def simulate(packets, bits=BITS, dither=filter_run.DITHER, extra=(0.0, 0.0, 0.0), held=0.0):
     """Half-differential node voltages at the end of every phase, from the filter equations.
 
     extra adds capacitance in Cu: to the node that phase A and phase B leave behind, and to V2 in the
-    C2-CZ share."""
+    C2-CZ share. held adds capacitance on V2 that keeps its charge through both phases."""
     units = filter_run.UNITS
     c1, cr2, c2, cz, cs = units["c1"], units["cr2"], units["c2"] + units["cd"], units["cz"], units["alpha"] + 1
     extra_a, extra_b, extra_z = extra
@@ -26,19 +27,21 @@ def simulate(packets, bits=filter_run.BITS, dither=filter_run.DITHER, extra=(0.0
     level = 0
     samples = {name: [0.0] for name in ("v1", "r", "v2", "z")}
     for bit, new_level in zip(bits, dither):
-        v2 = r = (cr2 * r + c2 * v2 + packets["qd"] * (new_level - level) + packets["qa"]) / (cr2 + c2 + extra_a)
+        v2 = r = (cr2 * r + (c2 + held) * v2 + packets["qd"] * (new_level - level) + packets["qa"]) / \
+            (cr2 + c2 + held + extra_a)
         level = new_level
         for name, value in zip(("v1", "r", "v2", "z"), (v1, r, v2, z)):
             samples[name].append(value)
         packet = packets["q1"] if bit else packets["q0"]
         v1 = r = (c1 * v1 + cr2 * r + packet) / (c1 + cr2 + cs + extra_b)
-        v2 = z = ((c2 + extra_z) * v2 + cz * z + packets.get(f"qz{bit}", packets["qz"])) / (c2 + cz + extra_z)
+        v2 = z = ((c2 + held + extra_z) * v2 + cz * z + packets.get(f"qz{bit}", packets["qz"])) / \
+            (c2 + cz + held + extra_z)
         for name, value in zip(("v1", "r", "v2", "z"), (v1, r, v2, z)):
             samples[name].append(value)
     return {name: np.array(values) for name, values in samples.items()}
 
 
-def waveforms(samples, bits=filter_run.BITS, swap_halves=False, swap_phases=False):
+def waveforms(samples, bits=BITS, swap_halves=False, swap_phases=False):
     """Node waveforms that hold each phase's sample value around its sample time."""
     times = filter_run.sample_times(len(bits))
     rng = np.random.default_rng(3)
@@ -56,12 +59,18 @@ def waveforms(samples, bits=filter_run.BITS, swap_halves=False, swap_phases=Fals
     wave["v(ve1)"] = np.full(time.size, 0.6555)
     wave["v(ve5)"] = np.full(time.size, 0.6976)
     decided = np.concatenate(([0], np.repeat(bits, 2)))
+    held = np.concatenate(([0], np.ones(2 * len(bits), dtype=int)))
     wave["v(q)"] = VDD * decided[index]
+    wave["v(seln)"] = VDD * (decided * held)[index]
+    wave["v(selp)"] = VDD * ((1 - decided) * held)[index]
     return wave
 
 
-def extract(wave, bits=filter_run.BITS):
-    return filter_run.packets(filter_run.phase_samples(wave, len(bits), VDD), bits=bits)
+def extract(wave, cycles=len(BITS)):
+    samples = filter_run.phase_samples(wave, cycles, VDD)
+    bits, against = filter_run.loop_bits(samples, VDD)
+    assert against == 0
+    return filter_run.packets(samples, bits)
 
 
 def test_packets_are_recovered_from_the_equations():
@@ -69,8 +78,10 @@ def test_packets_are_recovered_from_the_equations():
     for name, value in PACKETS.items():
         assert result[name] == pytest.approx(value, abs=1e-9)
         assert result[f"{name}_spread"] < 1e-9
-    assert (result["q0_cycles"], result["q1_cycles"], result["qd_cycles"], result["qa_cycles"]) == (5, 5, 6, 4)
-    assert result["qz_cycles"] == 10
+    used = np.array(BITS[filter_run.FIRST_USED - 1:])
+    assert (result["q0_cycles"], result["q1_cycles"]) == (np.sum(used == 0), np.sum(used == 1)) == (13, 10)
+    assert (result["qd_cycles"], result["qa_cycles"]) == (11, 12)
+    assert result["qz_cycles"] == 23
     assert result["settle_uv"] < 1e-6
     assert (result["qz0"], result["qz1"]) == pytest.approx((PACKETS["qz"], PACKETS["qz"]), abs=1e-9)
 
@@ -80,13 +91,25 @@ def test_extra_capacitance_is_fitted_out():
     for name, value in PACKETS.items():
         assert result[name] == pytest.approx(value, abs=1e-9)
     assert (result["extra_a"], result["extra_b"], result["extra_z"]) == pytest.approx((1.5, 2.5, 3.5), abs=1e-6)
+    assert result["held_a"] == pytest.approx(0.0, abs=1e-6)
 
 
 def test_bit_dependent_share_charge_is_split():
     result = extract(waveforms(simulate(dict(PACKETS, qz0=-0.0009, qz1=-0.0003), extra=(0.0, 0.0, 2.0))))
     assert (result["qz0"], result["qz1"]) == pytest.approx((-0.0009, -0.0003), abs=1e-9)
-    assert result["qz"] == pytest.approx(-0.0006, abs=1e-9)
+    assert result["qz"] == pytest.approx((13 * -0.0009 + 10 * -0.0003) / 23, abs=1e-9)
     assert result["extra_z"] == pytest.approx(2.0, abs=1e-6)
+
+
+def test_shares_are_not_biased_by_capacitance_held_on_v2():
+    shares = dict(PACKETS, qz0=-0.0012, qz1=-0.0004)
+    result = extract(waveforms(simulate(shares, extra=(1.5, 0.0, 0.0), held=3.0)))
+    assert (result["qz0"], result["qz1"]) == pytest.approx((-0.0012, -0.0004), abs=1e-9)
+    assert result["qz"] == pytest.approx((13 * -0.0012 + 10 * -0.0004) / 23, abs=1e-9)
+    assert result["qz_spread"] > 1e-4
+    for name in ("q0", "q1", "qd", "qa"):
+        assert result[name] == pytest.approx(PACKETS[name], abs=1e-9)
+    assert (result["extra_a"], result["held_a"], result["extra_z"]) == pytest.approx((1.5, 3.0, 3.0), abs=1e-6)
 
 
 def test_each_packet_lands_in_its_own_slot():
@@ -134,22 +157,22 @@ def test_unsettled_nodes_fail():
     samples = simulate(PACKETS)
     samples["r"][5] += 1e-4
     with pytest.raises(SimulationError):
-        filter_run.packets(samples)
+        filter_run.packets(samples, BITS)
 
 
 def test_missing_vector_or_short_run_fails():
     wave = waveforms(simulate(PACKETS))
     del wave["v(xlf.zn)"]
     with pytest.raises(SimulationError):
-        filter_run.phase_samples(wave, len(filter_run.BITS), VDD)
+        filter_run.phase_samples(wave, len(BITS), VDD)
     wave = waveforms(simulate(PACKETS))
-    short = wave["time"] < filter_run.sample_times(len(filter_run.BITS))[-1] - 1e-6
+    short = wave["time"] < filter_run.sample_times(len(BITS))[-1] - 1e-6
     with pytest.raises(SimulationError):
-        filter_run.phase_samples({name: values[short] for name, values in wave.items()}, len(filter_run.BITS), VDD)
+        filter_run.phase_samples({name: values[short] for name, values in wave.items()}, len(BITS), VDD)
 
 
 def test_pattern_without_a_dither_step_down_fails():
-    bits = filter_run.BITS
+    bits = BITS
     dither = (0,) + (1,) * (len(bits) - 1)
     samples = simulate(PACKETS, bits=bits, dither=dither)
     with pytest.raises(ValueError):
@@ -162,7 +185,8 @@ def test_sample_times_sit_before_each_clock_edge():
 
 
 def test_logic_sources_carry_inverted_levels_at_their_edges():
-    sources = filter_run.logic_sources(VDD, bits=(1, 0), dither=(0, 1))
+    sources = filter_run.logic_sources(VDD, dither=(0, 1, 1, 0))
+    assert sorted(sources) == ["dither", "frst"]
     points = {name: np.array(text.split(), dtype=float).reshape(-1, 2) for name, text in sources.items()}
 
     # FRST high through the reset cycle, low from the first rise after it
@@ -170,13 +194,64 @@ def test_logic_sources_carry_inverted_levels_at_their_edges():
     assert points["frst"][-1, 1] == VDD
     assert points["frst"][1, 0] == pytest.approx(12.5e-6 + filter_run.REGISTER_DELAY)
 
-    # SELP low through reset and the bit-1 cycle, high after the decision for the bit-0 cycle
-    assert points["selp"][:, 1].tolist() == [VDD, VDD, 0.0]
-    assert points["selp"][1, 0] == pytest.approx(27.5e-6 + filter_run.DECISION_DELAY)
-    assert points["seln"][:, 1].tolist() == [VDD, VDD, 0.0, 0.0, VDD]
-    assert points["seln"][1, 0] == pytest.approx(17.5e-6 + filter_run.DECISION_DELAY)
+    # DITHER rises at the start of cycle 2 and falls at the start of cycle 4
+    assert points["dither"][:, 1].tolist() == [VDD, VDD, 0.0, 0.0, VDD]
     assert points["dither"][1, 0] == pytest.approx(22.5e-6 + filter_run.REGISTER_DELAY)
-    assert points["dither"][-1, 1] == 0.0
+    assert points["dither"][3, 0] == pytest.approx(42.5e-6 + filter_run.REGISTER_DELAY)
+
+
+def test_dither_is_the_logic_sequence_with_every_step():
+    assert filter_run.DITHER[:8] == (1, 0, 1, 0, 1, 1, 0, 0)
+    steps = np.diff(np.concatenate(([0], filter_run.DITHER)))[filter_run.FIRST_USED - 1:]
+    assert [int(np.sum(steps == step)) for step in (-1, 0, 1)] == [6, 12, 5]
+
+
+def test_select_gates_form_both_lines_from_q_and_frst():
+    lines = filter_run.select_gates().split("\n")
+    assert len(lines) == 10
+    assert all("ad=" in line and "pd=" in line for line in lines)
+
+    # pull-up devices in parallel from VDD, pull-down devices in series, so each gate is a NAND
+    nodes = {line.split()[0]: line.split()[1:5] for line in lines}
+    assert nodes["XMselp_pd"][:3] == ["selp_b", "q_b", "vdd"] and nodes["XMselp_pf"][:3] == ["selp_b", "frst_b", "vdd"]
+    assert nodes["XMseln_pd"][:3] == ["seln_b", "q", "vdd"] and nodes["XMseln_pf"][:3] == ["seln_b", "frst_b", "vdd"]
+    assert nodes["XMselp_nd"][:3] == ["selp_b", "q_b", "selp_x"] and nodes["XMselp_nf"][:3] == ["selp_x", "frst_b", "vss"]
+    assert nodes["XMseln_nd"][:3] == ["seln_b", "q", "seln_x"] and nodes["XMseln_nf"][:3] == ["seln_x", "frst_b", "vss"]
+    assert nodes["XMq_p"][:3] == ["q_b", "q", "vdd"] and nodes["XMq_n"][:3] == ["q_b", "q", "vss"]
+
+
+def test_bits_come_from_the_select_lines():
+    samples = filter_run.phase_samples(waveforms(simulate(PACKETS)), len(BITS), VDD)
+    bits, against = filter_run.loop_bits(samples, VDD)
+    assert bits.tolist() == list(BITS)
+    assert against == 0
+
+    # a Q that disagrees with the lines is counted, and the lines' bit is kept
+    samples["q"][6] = VDD - samples["q"][6]
+    bits, against = filter_run.loop_bits(samples, VDD)
+    assert bits.tolist() == list(BITS)
+    assert against == 1
+
+
+def test_select_lines_out_of_step_fail():
+    clean = filter_run.phase_samples(waveforms(simulate(PACKETS)), len(BITS), VDD)
+    for name, index, level in (("selp", 4, None), ("seln", 0, VDD), ("selp", 0, VDD), ("q", 3, VDD / 2),
+                               ("seln", 8, 0.4 * VDD)):
+        samples = {key: np.array(values) for key, values in clean.items()}
+        samples[name][index] = VDD - samples[name][index] if level is None else level
+        with pytest.raises(SimulationError):
+            filter_run.loop_bits(samples, VDD)
+
+
+def test_too_few_cycles_of_one_bit_fail():
+    bits = (0,) * 20 + (1, 0, 1, 0)
+    samples = simulate(PACKETS, bits=bits)
+    with pytest.raises(SimulationError, match="bits 1"):
+        filter_run.packets(samples, bits)
+    bits = (1,) * 21 + (0, 0, 0)
+    result = filter_run.packets(simulate(PACKETS, bits=bits), bits)
+    assert result["q0_cycles"] == 3
+    assert result["q0"] == pytest.approx(PACKETS["q0"], abs=1e-9)
 
 
 def entry(scale=1.0):
@@ -184,7 +259,7 @@ def entry(scale=1.0):
     for name in filter_run.NAMES:
         values[f"{name}_spread"] = 1e-4
         values[f"{name}_cycles"] = 5
-    values.update(qz0=-0.0009, qz1=-0.0005, extra_b=2.5, extra_a=1.2, extra_z=8.8, ve1=0.6555, ve5=0.6976,
+    values.update(qz0=-0.0009, qz1=-0.0005, extra_b=2.5, extra_a=1.2, held_a=1.1, extra_z=8.8, ve1=0.6555, ve5=0.6976,
                   settle_uv=0.3, decisions_against=4)
     return values
 
