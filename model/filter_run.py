@@ -22,9 +22,9 @@ REGISTER_DELAY = 4e-9
 # capacitors of one half in units of Cu, as drawn in the schematic
 UNITS = {"alpha": 14, "c1": 100, "cr2": 6, "c2": 100, "cz": 40, "cd": 1}
 
-# dither levels of cycles 1 to 24 after the reset cycle, the logic's own sequence from FRST; the
+# dither levels of cycles 1 to 20 after the reset cycle, the logic's own sequence from FRST; the
 # bits are the loop's. Cycle 1 takes the charge of the reset switches and is left out of every mean.
-DITHER = tuple(int(level) for level in lfsr(24))
+DITHER = tuple(int(level) for level in lfsr(20))
 FIRST_USED = 2
 MIN_CYCLES = 3
 

@@ -12,7 +12,7 @@ from spice import SimulationError  # noqa: E402
 VDD = 1.8
 VCM = 0.45
 PACKETS = {"q0": 0.5907, "q1": -0.6553, "qd": 0.0421, "qa": 0.0013, "qz": -0.0007}
-BITS = (0, 0, 0, 1, 0, 1, 0, 1, 1, 0, 1, 0, 0, 1, 0, 1, 1, 0, 0, 1, 0, 1, 0, 0)
+BITS = (0, 0, 0, 1, 0, 1, 0, 1, 1, 0, 1, 0, 0, 1, 0, 1, 1, 0, 0, 1)
 
 
 def simulate(packets, bits=BITS, dither=filter_run.DITHER, extra=(0.0, 0.0, 0.0), held=0.0):
@@ -79,9 +79,9 @@ def test_packets_are_recovered_from_the_equations():
         assert result[name] == pytest.approx(value, abs=1e-9)
         assert result[f"{name}_spread"] < 1e-9
     used = np.array(BITS[filter_run.FIRST_USED - 1:])
-    assert (result["q0_cycles"], result["q1_cycles"]) == (np.sum(used == 0), np.sum(used == 1)) == (13, 10)
-    assert (result["qd_cycles"], result["qa_cycles"]) == (11, 12)
-    assert result["qz_cycles"] == 23
+    assert (result["q0_cycles"], result["q1_cycles"]) == (np.sum(used == 0), np.sum(used == 1)) == (10, 9)
+    assert (result["qd_cycles"], result["qa_cycles"]) == (9, 10)
+    assert result["qz_cycles"] == 19
     assert result["settle_uv"] < 1e-6
     assert (result["qz0"], result["qz1"]) == pytest.approx((PACKETS["qz"], PACKETS["qz"]), abs=1e-9)
 
@@ -97,7 +97,7 @@ def test_extra_capacitance_is_fitted_out():
 def test_bit_dependent_share_charge_is_split():
     result = extract(waveforms(simulate(dict(PACKETS, qz0=-0.0009, qz1=-0.0003), extra=(0.0, 0.0, 2.0))))
     assert (result["qz0"], result["qz1"]) == pytest.approx((-0.0009, -0.0003), abs=1e-9)
-    assert result["qz"] == pytest.approx((13 * -0.0009 + 10 * -0.0003) / 23, abs=1e-9)
+    assert result["qz"] == pytest.approx((10 * -0.0009 + 9 * -0.0003) / 19, abs=1e-9)
     assert result["extra_z"] == pytest.approx(2.0, abs=1e-6)
 
 
@@ -105,7 +105,7 @@ def test_shares_are_not_biased_by_capacitance_held_on_v2():
     shares = dict(PACKETS, qz0=-0.0012, qz1=-0.0004)
     result = extract(waveforms(simulate(shares, extra=(1.5, 0.0, 0.0), held=3.0)))
     assert (result["qz0"], result["qz1"]) == pytest.approx((-0.0012, -0.0004), abs=1e-9)
-    assert result["qz"] == pytest.approx((13 * -0.0012 + 10 * -0.0004) / 23, abs=1e-9)
+    assert result["qz"] == pytest.approx((10 * -0.0012 + 9 * -0.0004) / 19, abs=1e-9)
     assert result["qz_spread"] > 1e-4
     for name in ("q0", "q1", "qd", "qa"):
         assert result[name] == pytest.approx(PACKETS[name], abs=1e-9)
@@ -203,7 +203,7 @@ def test_logic_sources_carry_inverted_levels_at_their_edges():
 def test_dither_is_the_logic_sequence_with_every_step():
     assert filter_run.DITHER[:8] == (1, 0, 1, 0, 1, 1, 0, 0)
     steps = np.diff(np.concatenate(([0], filter_run.DITHER)))[filter_run.FIRST_USED - 1:]
-    assert [int(np.sum(steps == step)) for step in (-1, 0, 1)] == [6, 12, 5]
+    assert [int(np.sum(steps == step)) for step in (-1, 0, 1)] == [5, 10, 4]
 
 
 def test_select_gates_form_both_lines_from_q_and_frst():
@@ -244,11 +244,11 @@ def test_select_lines_out_of_step_fail():
 
 
 def test_too_few_cycles_of_one_bit_fail():
-    bits = (0,) * 20 + (1, 0, 1, 0)
+    bits = (0,) * 16 + (1, 0, 1, 0)
     samples = simulate(PACKETS, bits=bits)
     with pytest.raises(SimulationError, match="bits 1"):
         filter_run.packets(samples, bits)
-    bits = (1,) * 21 + (0, 0, 0)
+    bits = (1,) * 17 + (0, 0, 0)
     result = filter_run.packets(simulate(PACKETS, bits=bits), bits)
     assert result["q0_cycles"] == 3
     assert result["q0"] == pytest.approx(PACKETS["q0"], abs=1e-9)
