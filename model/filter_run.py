@@ -101,7 +101,9 @@ XWLCLKGEN vss clk wl_dt_clkgen
 XLF vdd vss vcm ve1 ve5 pa pae pb pbe selp seln dither frst v2p v2n dt_loopfilter
 
 * the comparator as the filter's load
-XPRE vdd vss pbias v2p v2n eq outp outn dt_preamp
+XRCHOP chop vss vss sky130_fd_pr__res_high_po_0p35 l=10.8
+XCHOP vdd vss chop v2p v2n chopp chopn dt_chopper
+XPRE vdd vss pbias chopp chopn eq outp outn dt_preamp
 XLAT vdd vss outp outn strobe q qb dt_latch
 .nodeset v(q)=0 v(qb)={{vdd}} v(outp)=0.38 v(outn)=0.38
 
