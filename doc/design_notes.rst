@@ -195,3 +195,27 @@ Metal5 sheets over the arrays
 Residual gain error of the drawn filter
    Cause: the metal5 top-plate lanes of one half pass over the bottom plates of the other half's units in the common-centroid group (7.3 fF and 7.7 fF), and the CTAT units carry a little more coupling per unit than the PTAT units. From the extracted capacitances the PTAT-to-CTAT ratio is 13.95 in place of 14, about −0.55 C. Not fixed: rows of P units only and N units only would remove the crossing, but the two CTAT units could then no longer share the group's centroid. With the drawn filter alone (the other leaves schematic, before the bias was reworked) the whole circuit read 1.0 C to 1.2 C lower at tt; with the whole core drawn it reads about 1.5 C lower than with the schematics (datasheet). The part beyond the ratio is not explained, and the one-point trim removes it.
 
+
+Model of errors and noise
+-------------------------
+
+Comparator offset drift under mismatch
+   Cause: with fixed seeds the comparator's trip point moves with temperature, because the latch's offset and the preamplifier's current-factor and load mismatch do not scale alike. In the model bench at tt (five seeds, extracted preamplifier, latch and filter) the offset ran from −4.3 mV to +9.3 mV at −40 C and moved by up to 4.7 mV to 85 C, which left up to 14.5 C after a one-point trim (``model.trimmed_error_unchopped_c``). A latch with eight times larger devices had cut the drift only to 0.3 to 0.7 mV (schematic, two seeds). Fix: the chopper dt_chopper crosses the preamplifier's inputs while CHOP is high, and dt_ctrl inverts the decision in the same cycles; CHOP is bit 9 of the cycle count, so the offset changes sign at cycles 512, 1024 and 1536 of a conversion. The same five seeds then gave 0.92 C to 1.40 C (model bench on revision 7c38320, before the closed-loop packet run).
+
+Chop sequences that correlate with the bits
+   Cause: in the loop model, with a 3 mV offset, a chop that turned every cycle left up to 9.8 C and a pseudo-random chop up to 6.0 C, because the sequence correlates with the bit pattern; a single turn at the middle of the conversion left 0.93 C, the loop's settling step after the turn falling on the largest triangular weight. Fix: turns at each quarter. The four quarters' weights cancel, and so do the settling steps of the three turns (weights 512, 1024 and 512, in opposite directions); a 3 mV offset then moves the reading by at most 0.21 C (``tests/test_sensor_model.py`` holds it under 5e-4 in μ).
+
+Charge packets fitted from a fixed bit pattern
+   Cause: the first packet run drove the select lines from a fixed pattern whose mean was 6/11, while the loop wants about 0.36 at −40 C, so V2 drifted to −2.3 mV. Charges that follow V2, above all the preamplifier's gate-to-drain charge of 1.2 to 1.4 Cu, went into the C2-CZ residual, and the model read a slope of +2.2 C over the range after trim that the transistor runs do not show. Fix: the packet run closes the loop, with SELP and SELN made from Q by kit gates as dt_ctrl makes them, and takes each cycle's bit from the circuit. The slope fell to −0.08 C (tt, extracted). Holding STROBE low changed no packet by more than 1e-5 Cu·V, so the latch's kickback carries none of it.
+
+kT/C noise added to whole shares
+   Cause: the first noise model added a charge of variance kT·C to the total of each share. A switch that opens between two capacitors only moves charge between them, so the filter's charge walked at random, and resolution read 0.16 C rms at tt. Fix: each opening moves charge of variance kT times the series capacitance of the two sides, and charge enters only where the array's top plates are reset to VCM; resolution is 0.064 C rms at tt, 27 C (model bench, tt, nominal).
+
+Noise deck inputs pulled to 0.08 V
+   Cause: with the chopper in the deck, its NMOS switches sink about 1.6 pA from each input at tt, 27 C, more than the leakage of the open PMOS that held the inputs at VCM, and the operating point put them at 0.08 V. Fix: the inputs take VCM through 1e17 H inductors, a short at DC and open above about 0.2 mHz, so they add no noise and no load anywhere in the spectrum.
+
+Chopper inverter on one side
+   Cause: with one CHOPB inverter on the axis, CHOPB ran closer to one output, and extraction gave 44.5 aF from OUTP to CHOPB against 70.1 aF from OUTN. Fix: the inverter is split into two parallel halves mirrored about the axis (MIN is 0.84 um in all); OUTP and OUTN each carry 1.084 fF, equal within 0.01 %.
+
+Temperature sweep restarted at every point
+   Cause: with the HSPICE compatibility that signoff's ngspice start-up file selects, every point of a ``dc temp`` sweep started again from gmin stepping, about 40 ms a point, so the junction run took 39 s. Fix: the sweep runs in 5 C steps and a cubic spline gives the 1 C table, within 0.07 uV of a 1 C sweep; the run takes about 10 s.
