@@ -200,7 +200,7 @@ Model of errors and noise
 -------------------------
 
 Comparator offset drift under mismatch
-   Cause: with fixed seeds the comparator's trip point moves with temperature, because the latch's offset and the preamplifier's current-factor and load mismatch do not scale alike. In the model bench at tt (five seeds, extracted preamplifier, latch and filter) the offset ran from −4.3 mV to +9.3 mV at −40 C and moved by up to 4.7 mV to 85 C, which left up to 14.5 C after a one-point trim (``model.trimmed_error_unchopped_c``). A latch with eight times larger devices had cut the drift only to 0.3 to 0.7 mV (schematic, two seeds). Fix: the chopper dt_chopper crosses the preamplifier's inputs while CHOP is high, and dt_ctrl inverts the decision in the same cycles; CHOP is bit 9 of the cycle count, so the offset changes sign at cycles 512, 1024 and 1536 of a conversion. The same five seeds then gave 0.92 C to 1.40 C (model bench on revision 7c38320, before the closed-loop packet run).
+   Cause: with fixed seeds the comparator's trip point moves with temperature, because the latch's offset and the preamplifier's current-factor and load mismatch do not scale alike. In the model bench at tt (five seeds, extracted preamplifier, latch and filter) the offset ran from −4.3 mV to +9.3 mV at −40 C and moved by up to 4.7 mV to 85 C, which left up to 14.5 C after a one-point trim (``model.trimmed_error_unchopped_c``). A latch with eight times larger devices had cut the drift only to 0.3 to 0.7 mV (schematic, two seeds). Fix: the chopper dt_chopper crosses the preamplifier's inputs while CHOP is high, and dt_ctrl inverts the decision in the same cycles; CHOP is bit 9 of the cycle count, so the offset changes sign at cycles 512, 1024 and 1536 of a conversion. The same five seeds then gave 0.92 C to 1.40 C (model bench on revision 1a9c9ad, before the closed-loop packet run).
 
 Chop sequences that correlate with the bits
    Cause: in the loop model, with a 3 mV offset, a chop that turned every cycle left up to 9.8 C and a pseudo-random chop up to 6.0 C, because the sequence correlates with the bit pattern; a single turn at the middle of the conversion left 0.93 C, the loop's settling step after the turn falling on the largest triangular weight. Fix: turns at each quarter. The four quarters' weights cancel, and so do the settling steps of the three turns (weights 512, 1024 and 512, in opposite directions); a 3 mV offset then moves the reading by at most 0.21 C (``tests/test_sensor_model.py`` holds it under 5e-4 in μ).
