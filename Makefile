@@ -16,15 +16,17 @@ build/%.spice: xschem/%.sch | build
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build -N $*.spice $<
 	@test -s $@
 
-rtl: build/dt_ctrl
+rtl: build/dt_logic
 
 # the drawn core: dt_preamp, dt_latch and dt_loopfilter into build/gds
 layout: | build
 	mkdir -p build/gds
 	cd build && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../layout/core.tcl
 
-build/dt_ctrl: rtl/dt_ctrl.sv | build
-	iverilog -g2012 -o $@ $<
+RTL := rtl/dt_logic.sv rtl/dt_ctrl.sv rtl/dt_decim.sv
+
+build/dt_logic: $(RTL) | build
+	iverilog -g2012 -s dt_logic -o $@ $(RTL)
 
 test: all
 	$(PYTHON) -m pytest -q tests

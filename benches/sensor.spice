@@ -1,7 +1,7 @@
 .include $ROOT/netlist/deltatherm.spice
 .include $ROOT/netlist/wireloads.spice
 .include $ROOT/netlist/dt_ctrl_cosim.spice
-.model dt_ctrl_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/dt_ctrl"] delay=1n
+.model dt_logic_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/dt_logic"] delay=1n
 
 * a charge tolerance of 0.1 fC (ten times the default) cuts the time points by a third; against
 * a run at reltol 1e-5 it moved V2P - V2N by under 12 uV over 11 cycles. Device bypass is

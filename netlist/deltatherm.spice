@@ -1,4 +1,4 @@
-* deltatherm top level; CODE, BUSY and DONE stay open until the decimator is placed
+* deltatherm top level
 
 .subckt deltatherm VDD VSS CLK RST_N START BS
 + CODE[20] CODE[19] CODE[18] CODE[17] CODE[16] CODE[15] CODE[14] CODE[13] CODE[12] CODE[11] CODE[10]
@@ -13,8 +13,10 @@ xlatch VDD VSS OUTP OUTN STROBE Q QB dt_latch
 xclkgen VDD VSS CLK PA PAE PB PBE STROBE EQ dt_clkgen
 
 * loop logic
-xctrl VDD VSS CLK RST_N START Q SELP SELN DEM5 DEM4 DEM3 DEM2 DEM1 DEM0 SWAP DITHER FRST BS
-+ dt_ctrl_analog
+xlogic VDD VSS CLK RST_N START Q SELP SELN DEM5 DEM4 DEM3 DEM2 DEM1 DEM0 SWAP DITHER FRST BS
++ CODE[20] CODE[19] CODE[18] CODE[17] CODE[16] CODE[15] CODE[14] CODE[13] CODE[12] CODE[11] CODE[10]
++ CODE[9] CODE[8] CODE[7] CODE[6] CODE[5] CODE[4] CODE[3] CODE[2] CODE[1] CODE[0] BUSY DONE
++ dt_logic_analog
 
 * wire loads
 xwl_bias VSS PBIAS VCM wl_dt_bias

@@ -7,7 +7,7 @@ module dt_ctrl #(
 ) (
     input  logic       clk,
     input  logic       rst_n,
-    input  logic       start,
+    input  logic       restart,
     input  logic       q,
     output logic       sel_p,
     output logic       sel_n,
@@ -18,7 +18,6 @@ module dt_ctrl #(
     output logic       bs
 );
 
-    logic        start_d;
     logic        first;
     logic [15:0] lfsr;
     logic        frst_next;
@@ -27,12 +26,11 @@ module dt_ctrl #(
     // x^16 + x^14 + x^13 + x^11 + 1, period 65535
     assign lfsr_next = {lfsr[14:0], lfsr[15] ^ lfsr[13] ^ lfsr[12] ^ lfsr[10]};
 
-    // the cycle after reset, or after a start edge
-    assign frst_next = first | (start & ~start_d);
+    // the cycle after reset, or after the decimator's restart pulse
+    assign frst_next = first | restart;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            start_d <= 1'b0;
             first   <= 1'b1;
             frst    <= 1'b1;
             bs      <= 1'b0;
@@ -41,7 +39,6 @@ module dt_ctrl #(
             lfsr    <= LFSR_SEED;
             dither  <= 1'b0;
         end else begin
-            start_d <= start;
             first   <= 1'b0;
             frst    <= frst_next;
             bs      <= q;

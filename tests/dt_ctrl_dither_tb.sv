@@ -5,14 +5,14 @@ module dt_ctrl_dither_tb;
 
     logic       clk = 1'b0;
     logic       rst_n = 1'b0;
-    logic       start = 1'b0;
+    logic       restart = 1'b0;
     logic       q = 1'b0;
     logic       sel_p, sel_n, swap, dither, frst, bs;
     logic [5:0] dem;
     string      levels = "";
 
     dt_ctrl dut (
-        .clk(clk), .rst_n(rst_n), .start(start), .q(q),
+        .clk(clk), .rst_n(rst_n), .restart(restart), .q(q),
         .sel_p(sel_p), .sel_n(sel_n), .dem(dem), .swap(swap),
         .dither(dither), .frst(frst), .bs(bs)
     );

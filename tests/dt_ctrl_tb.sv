@@ -8,7 +8,7 @@ module dt_ctrl_tb;
 
     logic       clk = 1'b0;
     logic       rst_n;
-    logic       start;
+    logic       restart;
     logic       q;
     logic       sel_p;
     logic       sel_n;
@@ -19,7 +19,7 @@ module dt_ctrl_tb;
     logic       bs;
 
     dt_ctrl #(.LFSR_SEED(SEED)) dut (
-        .clk(clk), .rst_n(rst_n), .start(start), .q(q),
+        .clk(clk), .rst_n(rst_n), .restart(restart), .q(q),
         .sel_p(sel_p), .sel_n(sel_n), .dem(dem), .swap(swap),
         .dither(dither), .frst(frst), .bs(bs)
     );
@@ -50,42 +50,40 @@ module dt_ctrl_tb;
     logic [15:0] ref_lfsr;
     logic [5:0]  ref_dem;
     logic        ref_swap;
-    logic        start_sampled;
     int          bit0_cycles;
     int          wraps;
     int          swap_toggles;
     bit [5:0]    visited;
 
     // clock with q moved shortly after the fall, as the latch does
-    task automatic cycle(input logic q_next, input logic start_next);
+    task automatic cycle(input logic q_next, input logic restart_next);
         #(PERIOD / 2) clk = 1'b1;
-        #(PERIOD / 4) start = start_next;
+        #(PERIOD / 4) restart = restart_next;
         #(PERIOD / 4) clk = 1'b0;
         #(PERIOD / 20) q = q_next;
     endtask
 
     // one clk rise against the reference, with the inputs held before it
-    task automatic checked_cycle(input logic q_next, input logic start_next);
+    task automatic checked_cycle(input logic q_next, input logic restart_next);
         logic       q_held;
         logic [5:0] dem_before;
         logic       swap_before;
         logic       frst_before;
-        logic       start_edge;
+        logic       restart_held;
         q_held = q;
         dem_before = dem;
         swap_before = swap;
         frst_before = frst;
-        start_edge = start & ~start_sampled;
-        start_sampled = start;
+        restart_held = restart;
 
         #(PERIOD / 2) clk = 1'b1;
         #1;
         check(outputs_known(), "unknown output");
         check(bs === q_held, "bs is not the held q");
         check($onehot(dem), "dem not one-hot");
-        check(frst === start_edge, "frst does not follow the start edge");
+        check(frst === restart_held, "frst does not follow the restart pulse");
 
-        if (start_edge) begin
+        if (restart_held) begin
             check(dither === 1'b0, "dither high during frst");
             ref_dem = 6'b000001;
             ref_swap = 1'b0;
@@ -119,7 +117,7 @@ module dt_ctrl_tb;
         visited |= dem;
 
         // q moves after the fall, and sel follows it at once
-        #(PERIOD / 4 - 1) start = start_next;
+        #(PERIOD / 4 - 1) restart = restart_next;
         #(PERIOD / 4) clk = 1'b0;
         #(PERIOD / 20) q = q_next;
         #1;
@@ -143,7 +141,7 @@ module dt_ctrl_tb;
 
         // inputs leave x at time zero, so reset sees a falling edge
         rst_n = 1'b0;
-        start = 1'b0;
+        restart = 1'b0;
         q = 1'b0;
 
         // reference lfsr is maximal length
@@ -155,18 +153,18 @@ module dt_ctrl_tb;
         end
         check(steps == 65535, "lfsr period is not 65535");
 
-        // reset with q and start at both levels
+        // reset with q and restart at both levels
         #(PERIOD / 3);
         check(outputs_known(), "unknown output in reset");
         check(frst === 1'b1, "frst low in reset");
         check(sel_p === 1'b0 && sel_n === 1'b0, "sel high in reset");
         check(dem === 6'b000001 && swap === 1'b0 && dither === 1'b0 && bs === 1'b0, "reset state");
         q = 1'b1;
-        start = 1'b1;
+        restart = 1'b1;
         repeat (3) cycle(1'b1, 1'b1);
         check(outputs_known(), "unknown output in reset with clk running");
         check(frst === 1'b1 && sel_p === 1'b0 && sel_n === 1'b0, "frst or sel in reset with clk running");
-        start = 1'b0;
+        restart = 1'b0;
         q = 1'b0;
 
         // release mid-cycle: frst covers the partial and the first whole cycle
@@ -186,17 +184,17 @@ module dt_ctrl_tb;
         ref_lfsr = SEED;
         ref_dem = 6'b000001;
         ref_swap = 1'b0;
-        start_sampled = 1'b0;
         #(PERIOD / 2 - 1) clk = 1'b0;
         #(PERIOD / 20);
 
-        // start held high gives one frst cycle
+        // a restart held for three cycles holds frst for three
         checked_cycle(1'b0, 1'b1);
         checked_cycle(1'b0, 1'b1);
         checked_cycle(1'b0, 1'b1);
-        checked_cycle(1'b1, 1'b1);
-        check(frst === 1'b0, "held start holds frst");
+        checked_cycle(1'b1, 1'b0);
+        check(frst === 1'b1, "frst low in the last cycle after a held restart");
         checked_cycle(1'b0, 1'b0);
+        check(frst === 1'b0, "frst high two cycles after restart fell");
 
         // all zeros: dem moves every cycle, swap every six
         bit0_cycles = 0;
@@ -210,7 +208,7 @@ module dt_ctrl_tb;
         // all ones: nothing moves but the lfsr
         repeat (12) checked_cycle(1'b1, 1'b0);
 
-        // start pulses of one cycle, twice
+        // restart pulses of one cycle, twice
         checked_cycle(1'b0, 1'b1);
         checked_cycle(1'b0, 1'b0);
         checked_cycle(1'b0, 1'b0);

@@ -1,11 +1,11 @@
-* dt_ctrl in ngspice through d_cosim, driven by dt_clkgen, 40 cycles
+* dt_ctrl and dt_decim in ngspice through d_cosim, driven by dt_clkgen, 40 cycles
 * run from the project root, which d_cosim takes its sim_args from
 * run it where a .spiceinit sets ngbehavior=hsa, as the kit expects. Without it the
 * kit's MOS cards read differently and the clkgen gaps come out about 45 % longer.
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../../build/dt_clkgen.spice
 .include ../../netlist/dt_ctrl_cosim.spice
-.model dt_ctrl_model d_cosim simulation="ivlng" sim_args=["build/dt_ctrl"] delay=1n
+.model dt_logic_model d_cosim simulation="ivlng" sim_args=["build/dt_logic"] delay=1n
 .param vdd=1.8
 .temp 27
 .option reltol=1e-4
@@ -33,7 +33,8 @@ XMqp Q q_src VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2
 XMqn Q q_src VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 mult=1 m=1
 
 Xclkgen VDD VSS CLK PA PAE PB PBE STROBE EQ dt_clkgen
-Xctrl VDD VSS CLK RST_N START Q SELP SELN dem5 dem4 dem3 dem2 dem1 dem0 SWAP DITHER FRST BS dt_ctrl_analog
+Xlogic VDD VSS CLK RST_N START Q SELP SELN dem5 dem4 dem3 dem2 dem1 dem0 SWAP DITHER FRST BS
++ code20 code19 code18 code17 code16 code15 code14 code13 code12 code11 code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 BUSY DONE dt_logic_analog
 
 * phase loads
 Xcpa PA VSS sky130_fd_pr__cap_mim_m3_1 W=8.5 L=8.5 MF=1 m=1
