@@ -4,7 +4,7 @@ NETLISTS := $(LEAVES:%=build/%.spice)
 PYTHON ?= python3
 JOBS ?= 4
 
-.PHONY: all netlist rtl layout test loop constants sensor filter-start crossings plots clean
+.PHONY: all netlist rtl layout test loop constants sensor filter-start streams crossings plots clean
 
 all: netlist rtl
 
@@ -50,6 +50,12 @@ sensor: all
 filter-start: all
 	signoff sim signoff/deltatherm.toml sensor_start_low --corner tt
 	signoff sim signoff/deltatherm.toml sensor_start_high --corner tt
+
+# generated: tests/cases/stream_*.txt, 2048-bit conversions of the whole circuit at tt,
+# committed with their generator; about 40 CPU minutes a temperature
+streams: all layout
+	signoff sim signoff/deltatherm.toml streams --corner tt --at temp=-40,85 -j 1
+	$(PYTHON) benches/record_streams.py
 
 # each block's shortest bench at the crossings of the supply, temperature and passive ranges
 crossings: all layout
