@@ -196,7 +196,7 @@ def main():
     write_inputs(folder, rows)
     objects = folder / "obj_dir"
     shutil.rmtree(objects, ignore_errors=True)
-    run(["verilator", "--binary", "--timing", "-j", "2", "-Wno-fatal", "--top-module", "decimator_tb",
+    run(["verilator", "--binary", "--timing", "-j", "1", "-Wno-fatal", "--top-module", "decimator_tb",
          f"-GCONVERSIONS={len(rows)}", "--Mdir", str(objects), str(ROOT / "benches" / "decimator_tb.sv")]
         + [str(path) for path in RTL], folder, 600)
     log = run([str(objects / "Vdecimator_tb")], folder, 300)

@@ -11,7 +11,7 @@ FLOW = ROOT / "flow"
 DESIGN = "dt_logic"
 PLATFORM = "sky130hd"
 CORNERS = ("slow", "fast")
-CORES = 2
+CORES = 1
 LIBRARY = Path(os.environ.get("PDK_ROOT", "")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "lib"
 SLOW_LIB = LIBRARY / "sky130_fd_sc_hd__ss_100C_1v60.lib"
 FAST_LIB = LIBRARY / "sky130_fd_sc_hd__ff_n40C_1v95.lib"
@@ -39,12 +39,13 @@ def slacks(log):
             min(found[("hold", corner)] for corner in CORNERS))
 
 
-def route_violations(log):
-    """Violations left after the last detailed-routing iteration."""
+def route_violations(log, report):
+    """Violations left after the last detailed-routing iteration, by the log and by the DRC report."""
     counts = re.findall(r"\[INFO DRT-0199\]\s+Number of violations = (\d+)", log)
     if not counts:
         raise ValueError("the routing log has no violation count")
-    return int(counts[-1])
+    listed = len(re.findall(r"^\s*violation type:", report, re.M | re.I))
+    return max(int(counts[-1]), listed)
 
 
 def power_uw(report):
@@ -87,6 +88,7 @@ def main():
     results = work / "results" / PLATFORM / DESIGN / "base"
     logs = work / "logs" / PLATFORM / DESIGN / "base"
     route_log = (logs / "5_2_route.log").read_text()
+    drc_report = (work / "reports" / PLATFORM / DESIGN / "base" / "5_route_drc.rpt").read_text()
 
     # routed slack at both corners, and power at the operating clock
     env.update(FLOW_RESULTS=str(results), FLOW_PLATFORM_DIR=str(Path(flow_home, "platforms", PLATFORM)),
@@ -101,7 +103,7 @@ def main():
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"setup_slack_ns = {setup:.3f}")
     print(f"hold_slack_ns = {hold:.3f}")
-    print(f"route_violations = {route_violations(route_log)}")
+    print(f"route_violations = {route_violations(route_log, drc_report)}")
     print(f"logic_power_uw = {power_uw(power):.4f}")
     print(f"cpu_s = {children.ru_utime + children.ru_stime:.0f}")
 
