@@ -92,7 +92,8 @@ def test_whole_circuit_code_is_checked():
 
 
 def test_case_names():
-    assert record_streams.case_name(Path("tt_temp_-40")) == "stream_tt_m40c.txt"
+    assert record_streams.case_name(Path("tt_temp_-40.0")) == "stream_tt_m40c.txt"
+    assert record_streams.case_name(Path("tt_temp_85.0")) == "stream_tt_85c.txt"
     assert record_streams.case_name(Path("tt_temp_85")) == "stream_tt_85c.txt"
     assert record_streams.case_name(Path("tt")) == "stream_tt_27c.txt"
 
