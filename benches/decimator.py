@@ -184,35 +184,39 @@ def run(command, folder, timeout):
     return log
 
 
+def model_bench(folder, rtl=RTL, streams=STREAMS):
+    """Build and run the Verilator bench; return its failures, the whole circuit's codes included."""
+    rows = plan(streams)
+    write_inputs(folder, rows)
+    objects = folder / "obj_dir"
+    shutil.rmtree(objects, ignore_errors=True)
+    run(["verilator", "--binary", "--timing", "-j", "1", "-Wno-fatal", "--top-module", "decimator_tb",
+         f"-GCONVERSIONS={len(rows)}", "--Mdir", str(objects), str(ROOT / "benches" / "decimator_tb.sv")]
+        + [str(path) for path in rtl], folder, 600)
+    log = run([str(objects / "Vdecimator_tb")], folder, 300)
+    for line in log.splitlines():
+        if line.startswith(("conversion", "error", "checks")):
+            print(line)
+    print(f"conversions = {len(rows)}")
+    return bench_failures(log, rows) + circuit_failures(rows)
+
+
+def reset_test(folder, rtl=RTL):
+    """Run the Icarus reset test; return the output bits left unknown."""
+    binary = folder / "decimator_reset"
+    run(["iverilog", "-g2012", "-s", "decimator_reset_tb", "-o", str(binary),
+         str(ROOT / "benches" / "decimator_reset_tb.sv")] + [str(path) for path in rtl], folder, 120)
+    return reset_unknowns(run(["vvp", "-n", str(binary)], folder, 120), output_width())
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "decimator")).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     for tool in ("verilator", "iverilog", "vvp"):
         if shutil.which(tool) is None:
             raise RuntimeError(f"{tool} is not on PATH")
-
-    # verilator bench around the model
-    rows = plan()
-    write_inputs(folder, rows)
-    objects = folder / "obj_dir"
-    shutil.rmtree(objects, ignore_errors=True)
-    run(["verilator", "--binary", "--timing", "-j", "1", "-Wno-fatal", "--top-module", "decimator_tb",
-         f"-GCONVERSIONS={len(rows)}", "--Mdir", str(objects), str(ROOT / "benches" / "decimator_tb.sv")]
-        + [str(path) for path in RTL], folder, 600)
-    log = run([str(objects / "Vdecimator_tb")], folder, 300)
-    for line in log.splitlines():
-        if line.startswith(("conversion", "error", "checks")):
-            print(line)
-    failures = bench_failures(log, rows) + circuit_failures(rows)
-
-    # icarus reset test
-    binary = folder / "decimator_reset"
-    run(["iverilog", "-g2012", "-s", "decimator_reset_tb", "-o", str(binary),
-         str(ROOT / "benches" / "decimator_reset_tb.sv")] + [str(path) for path in RTL], folder, 120)
-    reset_log = run(["vvp", "-n", str(binary)], folder, 120)
-    unknown = reset_unknowns(reset_log, output_width())
-
-    print(f"conversions = {len(rows)}")
+    failures = model_bench(folder)
+    unknown = reset_test(folder)
     print(f"failures = {failures}")
     print(f"unknown_outputs = {unknown}")
 

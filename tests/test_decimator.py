@@ -1,5 +1,4 @@
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -158,27 +157,33 @@ def test_reset_summary():
         decimator.reset_unknowns("", 35)
 
 
-def run_reset_test(folder, rtl):
-    binary = folder / "reset"
-    subprocess.run(["iverilog", "-g2012", "-s", "decimator_reset_tb", "-o", str(binary),
-                    str(ROOT / "benches" / "decimator_reset_tb.sv")] + [str(path) for path in rtl],
-                   check=True, capture_output=True, text=True, timeout=120)
-    result = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True, timeout=120)
-    assert result.returncode == 0, result.stdout + result.stderr
-    return decimator.reset_unknowns(result.stdout, decimator.output_width())
+def mutated_rtl(folder, pattern, replacement):
+    """The logic with one change in dt_decim, in folder."""
+    source = (ROOT / "rtl" / "dt_decim.sv").read_text()
+    changed, count = re.subn(pattern, replacement, source, count=1, flags=re.M)
+    assert count == 1
+    (folder / "dt_decim.sv").write_text(changed)
+    return [path for path in decimator.RTL if path.name != "dt_decim.sv"] + [folder / "dt_decim.sv"]
 
 
 def test_reset_test_passes_the_design(tmp_path):
-    assert run_reset_test(tmp_path, decimator.RTL) == 0
+    assert decimator.reset_test(tmp_path) == 0
 
 
 def test_reset_test_sees_a_register_left_out_of_reset(tmp_path):
-    source = (ROOT / "rtl" / "dt_decim.sv").read_text()
-    broken, count = re.subn(r"^\s*code\s*<=\s*'0;\n", "", source, count=1, flags=re.M)
-    assert count == 1
-    (tmp_path / "dt_decim.sv").write_text(broken)
-    rtl = [path for path in decimator.RTL if path.name != "dt_decim.sv"] + [tmp_path / "dt_decim.sv"]
-    assert run_reset_test(tmp_path, rtl) == 21
+    rtl = mutated_rtl(tmp_path, r"^\s*code\s*<=\s*'0;\n", "")
+    assert decimator.reset_test(tmp_path, rtl) == 21
+
+
+# the bench against a decimator that reads one cycle early, on a model stream
+
+def test_bench_sees_a_bit_slip(tmp_path):
+    stream = tmp_path / "stream_model.txt"
+    write_record(stream, decimator.model_stream(0.45), 0)
+    stream.write_text(stream.read_text().replace("# code = 0\n", ""))
+    assert decimator.model_bench(tmp_path, streams=[stream]) == 0
+    rtl = mutated_rtl(tmp_path, r"LEAD = 2'd3;", "LEAD = 2'd2;")
+    assert decimator.model_bench(tmp_path, rtl, [stream]) >= 10
 
 
 # whole-circuit stream reading
