@@ -12,11 +12,11 @@ module decimator_tb #(
     localparam int HOLD = 100;
 
     // how each conversion is started
-    localparam int AFTER_RESET = 0;
-    localparam int PULSE = 1;
-    localparam int HELD = 2;
-    localparam int TOGGLED = 3;
-    localparam int FOLLOWING = 4;
+    localparam logic [3:0] AFTER_RESET = 4'd0;
+    localparam logic [3:0] PULSE = 4'd1;
+    localparam logic [3:0] HELD = 4'd2;
+    localparam logic [3:0] TOGGLED = 4'd3;
+    localparam logic [3:0] FOLLOWING = 4'd4;
 
     logic        clk = 1'b0;
     logic        rst_n = 1'b1;
