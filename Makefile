@@ -4,7 +4,7 @@ NETLISTS := $(LEAVES:%=build/%.spice)
 PYTHON ?= python3
 JOBS ?= 4
 
-.PHONY: all netlist rtl layout test loop constants sensor filter-start crossings plots clean
+.PHONY: all netlist rtl layout test loop constants sensor filter-start streams crossings plots clean
 
 all: netlist rtl
 
@@ -16,15 +16,17 @@ build/%.spice: xschem/%.sch | build
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build -N $*.spice $<
 	@test -s $@
 
-rtl: build/dt_ctrl
+rtl: build/dt_logic
 
 # the drawn core: dt_preamp, dt_latch, dt_chopper and dt_loopfilter into build/gds
 layout: | build
 	mkdir -p build/gds
 	cd build && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../layout/core.tcl
 
-build/dt_ctrl: rtl/dt_ctrl.sv | build
-	iverilog -g2012 -o $@ $<
+RTL := rtl/dt_logic.sv rtl/dt_ctrl.sv rtl/dt_decim.sv
+
+build/dt_logic: $(RTL) | build
+	iverilog -g2012 -s dt_logic -o $@ $(RTL)
 
 test: all
 	$(PYTHON) -m pytest -q tests
@@ -50,6 +52,12 @@ sensor: all
 filter-start: all
 	signoff sim signoff/deltatherm.toml sensor_start_low --corner tt
 	signoff sim signoff/deltatherm.toml sensor_start_high --corner tt
+
+# generated: tests/cases/stream_*.txt, 2048-bit conversions of the whole circuit at tt,
+# committed with their generator; about 40 CPU minutes a temperature
+streams: all layout
+	signoff sim signoff/deltatherm.toml streams --corner tt --at temp=-40,85 -j 1
+	$(PYTHON) benches/record_streams.py
 
 # each block's shortest bench at the crossings of the supply, temperature and passive ranges
 crossings: all layout
