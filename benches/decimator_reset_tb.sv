@@ -18,18 +18,19 @@ module decimator_reset_tb;
     logic [20:0] code;
     logic        busy;
     logic        done;
+    logic        chop;
 
     dt_logic dut (
         .clk(clk), .rst_n(rst_n), .start(start), .q(q),
         .sel_p(sel_p), .sel_n(sel_n), .dem(dem), .swap(swap), .dither(dither),
-        .frst(frst), .bs(bs), .code(code), .busy(busy), .done(done)
+        .frst(frst), .bs(bs), .code(code), .busy(busy), .done(done), .chop(chop)
     );
 
-    logic [34:0] outputs;
-    logic [34:0] unknown = '0;
+    logic [35:0] outputs;
+    logic [35:0] unknown = '0;
     int          samples = 0;
 
-    assign outputs = {sel_p, sel_n, dem, swap, dither, frst, bs, code, busy, done};
+    assign outputs = {sel_p, sel_n, dem, swap, dither, frst, bs, code, busy, done, chop};
 
     // bit by bit, because $isunknown returned 1 on known outputs in Icarus 13
     task automatic sample();

@@ -32,11 +32,12 @@ module decimator_tb #(
     logic [20:0] code;
     logic        busy;
     logic        done;
+    logic        chop;
 
     dt_logic dut (
         .clk(clk), .rst_n(rst_n), .start(start), .q(q),
         .sel_p(sel_p), .sel_n(sel_n), .dem(dem), .swap(swap), .dither(dither),
-        .frst(frst), .bs(bs), .code(code), .busy(busy), .done(done)
+        .frst(frst), .bs(bs), .code(code), .busy(busy), .done(done), .chop(chop)
     );
 
     logic [3:0]  modes [CONVERSIONS];
@@ -78,9 +79,11 @@ module decimator_tb #(
         filler = filler ^ (filler << 13);
         filler = filler ^ (filler >> 17);
         filler = filler ^ (filler << 5);
-        if (position >= 0 && position < BITS && episodes >= 1 && episodes <= CONVERSIONS)
-            q = stream[(episodes - 1) * BITS + position];
-        else
+        // the chopper crosses the comparator's inputs while chop is high, so q is the bit inverted
+        if (position >= 0 && position < BITS && episodes >= 1 && episodes <= CONVERSIONS) begin
+            check(chop === position[9], "chop is not bit 9 of the conversion cycle");
+            q = stream[(episodes - 1) * BITS + position] ^ chop;
+        end else
             q = filler[0];
     end
 

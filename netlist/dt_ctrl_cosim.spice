@@ -1,5 +1,5 @@
 .subckt dt_logic_analog VDD VSS CLK RST_N START Q SELP SELN DEM[5] DEM[4] DEM[3] DEM[2] DEM[1] DEM[0] SWAP DITHER FRST BS
-+ CODE[20] CODE[19] CODE[18] CODE[17] CODE[16] CODE[15] CODE[14] CODE[13] CODE[12] CODE[11] CODE[10] CODE[9] CODE[8] CODE[7] CODE[6] CODE[5] CODE[4] CODE[3] CODE[2] CODE[1] CODE[0] BUSY DONE
++ CODE[20] CODE[19] CODE[18] CODE[17] CODE[16] CODE[15] CODE[14] CODE[13] CODE[12] CODE[11] CODE[10] CODE[9] CODE[8] CODE[7] CODE[6] CODE[5] CODE[4] CODE[3] CODE[2] CODE[1] CODE[0] BUSY DONE CHOP
 
 * the bridge reads Q directly, and this capacitor stands for the input pin of the logic
 Xcq Q VSS sky130_fd_pr__cap_mim_m3_1 W=1 L=1 MF=1 m=1
@@ -10,13 +10,13 @@ aconvert [CLK RST_N START Q] [clk_d rst_n_d start_d q_d] dt_logic_adc
 
 * dem and code are listed from the top bit down, the order in which d_cosim maps a Verilog vector
 alogic [clk_d rst_n_d start_d q_d] [selp_d seln_d dem5_d dem4_d dem3_d dem2_d dem1_d dem0_d swap_d dither_d frst_d bs_d
-+ code20_d code19_d code18_d code17_d code16_d code15_d code14_d code13_d code12_d code11_d code10_d code9_d code8_d code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d busy_d done_d] dt_logic_model
++ code20_d code19_d code18_d code17_d code16_d code15_d code14_d code13_d code12_d code11_d code10_d code9_d code8_d code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d busy_d done_d chop_d] dt_logic_model
 
 * the output bridge gives inverted levels, so a single inverter on each line restores the logic sense
 aoutput [selp_d seln_d dem5_d dem4_d dem3_d dem2_d dem1_d dem0_d swap_d dither_d frst_d bs_d
-+ code20_d code19_d code18_d code17_d code16_d code15_d code14_d code13_d code12_d code11_d code10_d code9_d code8_d code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d busy_d done_d]
++ code20_d code19_d code18_d code17_d code16_d code15_d code14_d code13_d code12_d code11_d code10_d code9_d code8_d code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d busy_d done_d chop_d]
 + [selp_b seln_b dem5_b dem4_b dem3_b dem2_b dem1_b dem0_b swap_b dither_b frst_b bs_b
-+ code20_b code19_b code18_b code17_b code16_b code15_b code14_b code13_b code12_b code11_b code10_b code9_b code8_b code7_b code6_b code5_b code4_b code3_b code2_b code1_b code0_b busy_b done_b] dt_logic_dac
++ code20_b code19_b code18_b code17_b code16_b code15_b code14_b code13_b code12_b code11_b code10_b code9_b code8_b code7_b code6_b code5_b code4_b code3_b code2_b code1_b code0_b busy_b done_b chop_b] dt_logic_dac
 .model dt_logic_dac dac_bridge(out_low={vdd} out_high=0 out_undef={vdd/2} t_rise=2n t_fall=2n)
 
 * output inverters for about 200 fF of switch gates
@@ -91,4 +91,8 @@ XMbusy_p BUSY busy_b VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.243
 XMbusy_n BUSY busy_b VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 mult=1 m=1
 XMdone_p DONE done_b VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 mult=1 m=1
 XMdone_n DONE done_b VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 mult=1 m=1
+
+* the chopper's control: two switch gates and the CHOPB inverter inside dt_chopper
+XMchop_p CHOP chop_b VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 mult=1 m=1
+XMchop_n CHOP chop_b VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 mult=1 m=1
 .ends

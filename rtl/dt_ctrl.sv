@@ -15,10 +15,13 @@ module dt_ctrl #(
     output logic       swap,
     output logic       dither,
     output logic       frst,
-    output logic       bs
+    output logic       bs,
+    output logic       chop
 );
 
     logic        first;
+    logic [9:0]  cycle;
+    logic        bit_now;
     logic [15:0] lfsr;
     logic        frst_next;
     logic [15:0] lfsr_next;
@@ -29,11 +32,17 @@ module dt_ctrl #(
     // the cycle after reset, or after the decimator's restart pulse
     assign frst_next = first | restart;
 
+    // The chopper crosses the comparator's inputs while chop is high, so q is the bit inverted
+    // then. chop is bit 9 of the cycle count, which cancels the offset over a 2048-cycle window.
+    assign bit_now = q ^ chop;
+    assign chop = cycle[9];
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             first   <= 1'b1;
             frst    <= 1'b1;
             bs      <= 1'b0;
+            cycle   <= '0;
             dem     <= 6'b000001;
             swap    <= 1'b0;
             lfsr    <= LFSR_SEED;
@@ -41,7 +50,8 @@ module dt_ctrl #(
         end else begin
             first   <= 1'b0;
             frst    <= frst_next;
-            bs      <= q;
+            bs      <= bit_now;
+            cycle   <= (frst_next | frst) ? '0 : cycle + 10'd1;
 
             if (frst_next) begin
                 dem    <= 6'b000001;
@@ -53,7 +63,7 @@ module dt_ctrl #(
             end else begin
                 lfsr   <= lfsr_next;
                 dither <= lfsr_next[15];
-                if (!q) begin
+                if (!bit_now) begin
                     dem <= {dem[4:0], dem[5]};
                     if (dem[5])
                         swap <= ~swap;
@@ -63,7 +73,7 @@ module dt_ctrl #(
     end
 
     // both select lines low while the filter is held
-    assign sel_p = ~q & ~frst;
-    assign sel_n = q & ~frst;
+    assign sel_p = ~bit_now & ~frst;
+    assign sel_n = bit_now & ~frst;
 
 endmodule

@@ -14,7 +14,8 @@ module dt_logic (
     output logic        bs,
     output logic [20:0] code,
     output logic        busy,
-    output logic        done
+    output logic        done,
+    output logic        chop
 );
 
     logic restart;
@@ -22,7 +23,7 @@ module dt_logic (
     dt_ctrl ctrl (
         .clk(clk), .rst_n(rst_n), .restart(restart), .q(q),
         .sel_p(sel_p), .sel_n(sel_n), .dem(dem), .swap(swap),
-        .dither(dither), .frst(frst), .bs(bs)
+        .dither(dither), .frst(frst), .bs(bs), .chop(chop)
     );
 
     dt_decim decim (

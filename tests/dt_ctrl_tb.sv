@@ -17,11 +17,12 @@ module dt_ctrl_tb;
     logic       dither;
     logic       frst;
     logic       bs;
+    logic       chop;
 
     dt_ctrl #(.LFSR_SEED(SEED)) dut (
         .clk(clk), .rst_n(rst_n), .restart(restart), .q(q),
         .sel_p(sel_p), .sel_n(sel_n), .dem(dem), .swap(swap),
-        .dither(dither), .frst(frst), .bs(bs)
+        .dither(dither), .frst(frst), .bs(bs), .chop(chop)
     );
 
     int passed = 0;
@@ -43,11 +44,13 @@ module dt_ctrl_tb;
 
     // xor reduction, because $isunknown returned 1 on known outputs in Icarus 13
     function automatic bit outputs_known();
-        return (^{sel_p, sel_n, dem, swap, dither, frst, bs}) !== 1'bx;
+        return (^{sel_p, sel_n, dem, swap, dither, frst, bs, chop}) !== 1'bx;
     endfunction
 
     // reference state, advanced at every clk rise
     logic [15:0] ref_lfsr;
+    logic [9:0]  ref_cycle;
+    int          chop_turns;
     logic [5:0]  ref_dem;
     logic        ref_swap;
     int          bit0_cycles;
@@ -70,7 +73,11 @@ module dt_ctrl_tb;
         logic       swap_before;
         logic       frst_before;
         logic       restart_held;
+        logic       chop_before;
+        logic       bit_held;
         q_held = q;
+        chop_before = chop;
+        bit_held = q_held ^ chop_before;
         dem_before = dem;
         swap_before = swap;
         frst_before = frst;
@@ -79,7 +86,7 @@ module dt_ctrl_tb;
         #(PERIOD / 2) clk = 1'b1;
         #1;
         check(outputs_known(), "unknown output");
-        check(bs === q_held, "bs is not the held q");
+        check(bs === bit_held, "bs is not the held q through the chop");
         check($onehot(dem), "dem not one-hot");
         check(frst === restart_held, "frst does not follow the restart pulse");
 
@@ -94,7 +101,7 @@ module dt_ctrl_tb;
         end else begin
             ref_lfsr = lfsr_step(ref_lfsr);
             check(dither === ref_lfsr[15], "dither differs from the lfsr");
-            if (!q_held) begin
+            if (!bit_held) begin
                 bit0_cycles++;
                 ref_dem = {ref_dem[4:0], ref_dem[5]};
                 check(dem === {dem_before[4:0], dem_before[5]}, "dem did not move one place after bit 0");
@@ -116,19 +123,25 @@ module dt_ctrl_tb;
             swap_toggles++;
         visited |= dem;
 
+        // chop is bit 9 of the cycles since frst
+        ref_cycle = (restart_held || frst_before) ? 10'd0 : ref_cycle + 10'd1;
+        check(chop === ref_cycle[9], "chop is not bit 9 of the cycle count");
+        if (chop !== chop_before)
+            chop_turns++;
+
         // q moves after the fall, and sel follows it at once
         #(PERIOD / 4 - 1) restart = restart_next;
         #(PERIOD / 4) clk = 1'b0;
         #(PERIOD / 20) q = q_next;
         #1;
-        check(sel_p === (~q & ~frst) && sel_n === (q & ~frst), "sel does not follow q");
+        check(sel_p === (~(q ^ chop) & ~frst) && sel_n === ((q ^ chop) & ~frst), "sel does not follow q");
         #(PERIOD / 20);
         q = ~q;
         #1;
-        check(sel_p === (~q & ~frst) && sel_n === (q & ~frst), "sel does not follow a q change");
+        check(sel_p === (~(q ^ chop) & ~frst) && sel_n === ((q ^ chop) & ~frst), "sel does not follow a q change");
         q = ~q;
         #1;
-        check(sel_p === (~q & ~frst) && sel_n === (q & ~frst), "sel does not follow q back");
+        check(sel_p === (~(q ^ chop) & ~frst) && sel_n === ((q ^ chop) & ~frst), "sel does not follow q back");
     endtask
 
     int seed;
@@ -184,6 +197,8 @@ module dt_ctrl_tb;
         ref_lfsr = SEED;
         ref_dem = 6'b000001;
         ref_swap = 1'b0;
+        ref_cycle = 10'd0;
+        chop_turns = 0;
         #(PERIOD / 2 - 1) clk = 1'b0;
         #(PERIOD / 20);
 
@@ -220,17 +235,20 @@ module dt_ctrl_tb;
         wraps = 0;
         swap_toggles = 0;
         visited = '0;
+        chop_turns = 0;
         for (int n = 0; n < RANDOM_CYCLES; n++)
             checked_cycle(($unsigned($random(seed)) % 100) < (20 + (n / 1000) % 60), 1'b0);
         check(visited == 6'b111111, "dem did not visit all six states in the random run");
         check(wraps == swap_toggles, "swap toggles differ from rounds");
         check(wraps == bit0_cycles / 6, "rounds differ from a sixth of the bit-0 cycles");
+        check(chop_turns == RANDOM_CYCLES / 512, "chop did not turn every 512 cycles");
 
         // asynchronous reset mid-cycle
         #(PERIOD / 8) rst_n = 1'b0;
         #1;
         check(frst === 1'b1 && sel_p === 1'b0 && sel_n === 1'b0, "reset is not asynchronous");
-        check(dem === 6'b000001 && swap === 1'b0 && dither === 1'b0 && bs === 1'b0, "state after asynchronous reset");
+        check(dem === 6'b000001 && swap === 1'b0 && dither === 1'b0 && bs === 1'b0 && chop === 1'b0,
+              "state after asynchronous reset");
         check(outputs_known(), "unknown output after asynchronous reset");
 
         $display("%0d passed, %0d failed", passed, failed);

@@ -143,7 +143,7 @@ def test_log_without_total_is_refused():
 # reset test
 
 def test_output_width():
-    assert decimator.output_width() == 35
+    assert decimator.output_width() == 36
 
 
 def test_reset_summary():
