@@ -185,3 +185,48 @@ The first whole circuit was read as at a design review, with short runs at one c
      - minor
      - HOME is a fresh empty folder every run, and an exit trap prints the pending list.
      - .ci/run.
+
+Offset cancellation
+-------------------
+
+The comparator's offset drift under mismatch (FC8) is removed by a chopper in front of the preamplifier, which changes the architecture. The change was worked through with the concrete cases below before the whole circuit was run with it; each names the run or test that shows it. "Model" means the model bench or ``model/sensor_model.py`` on its own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R3-1
+     - Offset drift under mismatch. Model bench at tt, five seeds, extracted comparator: the offset runs from −4.3 mV to +9.3 mV at −40 C and moves by up to 4.7 mV to 85 C, which leaves up to 14.5 C after a one-point trim.
+     - serious
+     - dt_chopper passes V2P and V2N straight or crossed to the preamplifier; dt_ctrl inverts the decision while CHOP is high, and CHOP is bit 9 of its count of cycles since FRST, so the offset changes sign at cycles 512, 1024 and 1536 of a conversion.
+     - The model bench prints ``trimmed_error_unchopped_c`` beside ``trimmed_error_c`` for every corner and seed; row trimmed_error.
+   * - R3-2
+     - A chop that turns every cycle, or with a pseudo-random bit, correlates with the bit pattern: a 3 mV offset still moves the reading by up to 9.8 C and 6.0 C. One turn at the middle of the conversion leaves 0.93 C, because the loop's settling step after the turn falls on the largest triangular weight.
+     - serious
+     - Turns at the quarters (+ − + −). The weights of the four quarters cancel, and so do the settling steps of the three turns, which fall on weights 512, 1024 and 512 in opposite directions.
+     - Model: a 3 mV offset moves the reading by 0.21 C at most over −40 to 85 C; ``tests/test_sensor_model.py`` holds it under 5e-4 in μ.
+   * - R3-3
+     - If the chop in the logic and the chop at the comparator differ by a cycle, or the decision is not inverted with it, the loop's feedback turns positive for half of the conversion.
+     - serious
+     - One register bit both drives CHOP and inverts Q into BS, SELP, SELN and the DEM step, in the same cycle.
+     - The dt_ctrl Icarus bench checks CHOP against bit 9 of the count and BS, SELP, SELN and DEM against Q XOR CHOP over 70,000 cycles. The decimator bench's latch returns the bit XOR CHOP and checks CHOP against the conversion cycle. The streams runs (whole circuit, one 2048-cycle conversion with three turns) compare the transistors' CODE with the model's filter of their own bits.
+   * - R3-4
+     - The chopper's NMOS switches sink about 1.6 pA from each input (tt, 27 C), so the noise deck's inputs, held at VCM only by the leakage of an open switch, settled at 0.08 V.
+     - serious
+     - The noise deck holds its inputs with 1e17 H inductors, a short at DC and open above about 0.2 mHz.
+     - preamp_noise and preamp_noise_corners.
+   * - R3-5
+     - A single CHOPB inverter on the axis couples 44.5 aF to OUTP and 70.1 aF to OUTN, an offset that does not change sign with the chop.
+     - minor
+     - The inverter is split into two mirrored halves.
+     - Extraction of dt_chopper: OUTP and OUTN carry 1.084 fF each, equal within 0.01 %; DRC and LVS in signoff/core.toml.
+   * - R3-6
+     - The whole-circuit runs of 256 cycles (sensor and agreement benches) end before the first turn at cycle 512, so they never see the chopped state.
+     - minor
+     - Not changed: the rows are stated over 256 cycles. The chopped state is run at transistor level by the streams bench (``make streams``) and is carried by the model.
+     - Streams runs (recorded in the datasheet).
