@@ -1,3 +1,4 @@
+import re
 import resource
 import subprocess
 import sys
@@ -16,9 +17,23 @@ from spice import SimulationError, check_output  # noqa: E402
 CYCLES = 256
 
 
-def whole_circuit_deck(header, netlist):
-    """The sensor bench's circuit and analysis, with this corner's models and cells."""
-    body = (ROOT / "benches" / "sensor.spice").read_text().replace("$ROOT", str(ROOT))
+def whole_circuit_deck(header, netlist, folder):
+    """The sensor bench's circuit and analysis, with this corner's models and cells.
+
+    The bench's own includes of benches/ are written out, and $ROOT is replaced, because ngspice
+    reads $ROOT as an environment variable and d_cosim's arguments are not expanded at all. The
+    compiled logic is linked into the run folder, because ngspice lowers the case of that path."""
+    body = (ROOT / "benches" / "sensor.spice").read_text()
+    body = re.sub(r"(?m)^\.include \$ROOT/(benches/\S+)$", lambda match: (ROOT / match[1]).read_text(), body)
+
+    def link(match):
+        place = Path(folder) / "logic_cosim"
+        place.unlink(missing_ok=True)
+        place.symlink_to(ROOT / match[1])
+        return './logic_cosim"'
+
+    body = re.sub(r'\$ROOT/(build/[^"]+)"', link, body)
+    body = body.replace("$ROOT", str(ROOT))
     return f"agreement: whole circuit, {CYCLES} cycles from reset\n.include {header}\n.include {netlist}\n{body}\n.end\n"
 
 
@@ -34,7 +49,7 @@ def main():
 
     # the whole circuit runs in its own process while the block runs go on
     deck = folder / "whole.sp"
-    deck.write_text(whole_circuit_deck(env["HEADER"], env["NETLIST"]))
+    deck.write_text(whole_circuit_deck(env["HEADER"], env["NETLIST"], folder))
     log = open(folder / "whole.log", "w")
     whole = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     try:
