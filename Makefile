@@ -56,7 +56,7 @@ filter-start: all
 # generated: tests/cases/stream_*.txt, 2048-bit conversions of the whole circuit at tt,
 # committed with their generator; about 40 CPU minutes a temperature
 streams: all layout
-	signoff sim signoff/deltatherm.toml streams --corner tt --at temp=-40,85 -j 1
+	signoff sim signoff/deltatherm.toml streams --corner tt --at temp=-40,85 -j 2
 	$(PYTHON) benches/record_streams.py
 
 # each block's shortest bench at the crossings of the supply, temperature and passive ranges

@@ -26,9 +26,32 @@ The clock is 100 kHz with 50 % duty. Phase A is CLK high and phase B is CLK low.
      - Array top plates, C1 and CR2 share; the bottom plates move by the bit. C2 shares with CZ.
      - The preamplifier outputs are equalised.
 
-Bit 0 moves the positive half's PTAT array from VE1 to VE5 and bit 1 moves its CTAT unit from VE1 to VSS; the negative half takes the same charges with the opposite sign. Injection, clock feedthrough and kickback are therefore common mode. The bit decided at the end of phase A steers phase B of the same cycle and reaches the comparator at the start of the next phase A, so the loop has one cycle of delay. C2 is kept apart from the memory capacitor CZ, so the comparator sees a weighted sum of V1 and the slow CZ state, which places the stabilising zero (Sen, Design of Sampling Mixer and A/D Converter for High IF Digitization, sections 4.2 and 4.4.1). Because each cycle resets the array's top plates to VCM, the filter's DC gain is one and a comparator offset Vos enters the balance as (α + 1)·Vos, about 7 C/mV before trim.
+Bit 0 moves the positive half's PTAT array from VE1 to VE5 and bit 1 moves its CTAT unit from VE1 to VSS; the negative half takes the same charges with the opposite sign. Injection, clock feedthrough and kickback are therefore common mode. The bit decided at the end of phase A steers phase B of the same cycle and reaches the comparator at the start of the next phase A, so the loop has one cycle of delay. C2 is kept apart from the memory capacitor CZ, so the comparator sees a weighted sum of V1 and the slow CZ state, which places the stabilising zero (Sen, Design of Sampling Mixer and A/D Converter for High IF Digitization, sections 4.2 and 4.4.1). Because each cycle resets the array's top plates to VCM, the filter's DC gain is one and a comparator offset Vos enters the balance as (α + 1)·Vos, about 7 C/mV, unless it is chopped as below.
 
-DEM advances only after a bit-0 cycle, so every six PTAT packets use all six units, and SWAP exchanges the two pnp devices once every DEM round. The dither is one bit of a 16-bit LFSR (x^16 + x^14 + x^13 + x^11 + 1, reload value 0xACE1) as a level; the dither unit's bottom plate moves between VE1 and VE5, so its charge is the first difference of the sequence and has zero mean. FRST holds C1, CR2, C2 and CZ of both halves at VCM during reset and for one cycle after a rising edge of START, reloads the LFSR and clears DEM and SWAP.
+DEM advances only after a bit-0 cycle, so every six PTAT packets use all six units, and SWAP exchanges the two pnp devices once every DEM round. The dither is one bit of a 16-bit LFSR (x^16 + x^14 + x^13 + x^11 + 1, reload value 0xACE1) as a level; the dither unit's bottom plate moves between VE1 and VE5, so its charge is the first difference of the sequence and has zero mean. FRST holds C1, CR2, C2 and CZ of both halves at VCM during reset and for one cycle after dt_decim's restart pulse, reloads the LFSR and clears DEM and SWAP.
+
+The comparator is chopped. dt_chopper passes V2P and V2N to the preamplifier straight while CHOP is low and crossed while it is high, and dt_ctrl inverts Q in the same cycles before it registers BS, drives SELP and SELN and steps DEM. CHOP is bit 9 of dt_ctrl's count of cycles since FRST, so the four quarters of a conversion run straight, crossed, straight and crossed. The triangular weights of the four quarters cancel, and so do the loop's settling steps at the three turns, so the comparator's offset and its drift with temperature leave the reading. Outside a conversion CHOP goes on turning every 512 cycles.
+
+Conversion
+----------
+
+A conversion is 2048 cycles of the modulator from FRST. dt_decim weights bit k of the conversion by k + 1 for k below 1024 and by 2047 − k from there on, which is two cascaded 1024-cycle boxcars, and sums the weights of the ones into CODE. CODE runs from 0 to 2^20, and μ = CODE / 2^20 is the triangular-weighted mean that the model and the benches use.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Event
+     - Behaviour
+   * - RST_N released
+     - A conversion starts by itself. BUSY is high from reset, and dt_ctrl holds FRST for the first cycle.
+   * - START rises while BUSY is low
+     - The edge passes a two-stage synchroniser. BUSY rises at the third CLK rise after it, and dt_decim sends dt_ctrl a one-cycle restart, so FRST covers the next cycle.
+   * - START held high
+     - One conversion. The next needs a new rising edge.
+   * - START moves while BUSY is high
+     - Ignored. An edge that reaches the synchroniser after DONE starts the next conversion, one to three cycles after DONE.
+   * - End of conversion
+     - DONE is high for one cycle, 2051 cycles after BUSY rose (three cycles of the BS pipeline and 2048 bits). CODE is loaded with DONE and holds until the next DONE; BUSY falls with DONE.
 
 Ports
 -----
@@ -50,13 +73,19 @@ Ports
      - active low; dt_ctrl is reset at the first CLK rise while it is low
    * - START
      - input
-     - a rising edge restarts the modulator from FRST
+     - a rising edge while BUSY is low starts a conversion; asynchronous, synchronised inside
    * - BS
      - output
      - the bitstream, registered at CLK rise (the bit of the previous cycle)
-   * - CODE[20:0], BUSY, DONE
+   * - CODE[20:0]
      - output
-     - not connected: the decimator is not built
+     - sinc² code of the last conversion, 0 to 2^20, held from DONE to the next DONE
+   * - BUSY
+     - output
+     - high while a conversion runs
+   * - DONE
+     - output
+     - high for one cycle when CODE is loaded
 
 .. list-table:: Leaf cells
    :header-rows: 1
@@ -82,9 +111,18 @@ Ports
    * - dt_clkgen
      - VDD VSS CLK PA PAE PB PBE STROBE EQ
      - STROBE and a buffered clock from CLK, a 2350 um res_high_po line that sets both gaps, NOR gates for PAE and PBE, and PA and PB as delayed copies of PAE and PBE through 650 um and 450 um lines; 28 MOS, static
+   * - dt_chopper
+     - VDD VSS CHOP INP INN OUTP OUTN
+     - four minimum nfet_01v8 switches, straight while CHOP is low and crossed while it is high, and a CHOPB inverter split into two mirrored halves
    * - dt_ctrl
-     - clk rst_n start q sel_p sel_n dem[5:0] swap dither frst bs
-     - SystemVerilog; in the transient through d_cosim (netlist/dt_ctrl_cosim.spice), every input bridge at VDD/2, one transistor inverter driving every output line
+     - clk rst_n restart q sel_p sel_n dem[5:0] swap dither frst bs chop
+     - SystemVerilog: bit register through the chop, DEM with pnp swap, LFSR dither, FRST, cycle count for CHOP
+   * - dt_decim
+     - clk rst_n start bs code[20:0] busy done restart
+     - SystemVerilog: START synchroniser, conversion control, sinc² accumulator of 21 bits
+   * - dt_logic
+     - clk rst_n start q sel_p sel_n dem[5:0] swap dither frst bs code[20:0] busy done chop
+     - dt_ctrl and dt_decim together; in the transient through d_cosim (netlist/dt_ctrl_cosim.spice), every input bridge at VDD/2, one transistor inverter driving every output line
 
 .. list-table:: Loop filter, each half (units of Cu = 50 fF)
    :header-rows: 1
