@@ -195,7 +195,7 @@ def model_bench(folder, rtl=RTL, streams=STREAMS):
         + [str(path) for path in rtl], folder, 600)
     log = run([str(objects / "Vdecimator_tb")], folder, 300)
     for line in log.splitlines():
-        if line.startswith(("conversion", "error", "checks")):
+        if line.startswith(("conversion", "miss", "checks")):
             print(line)
     print(f"conversions = {len(rows)}")
     return bench_failures(log, rows) + circuit_failures(rows)

@@ -52,7 +52,7 @@ module decimator_tb #(
         if (!condition) begin
             failures++;
             if (failures <= 40)
-                $display("error: conversion %0d: %s at %0t ns", current, what, $time);
+                $display("miss: conversion %0d: %s at %0t ns", current, what, $time);
         end
     endtask
 
