@@ -182,6 +182,11 @@ The core is drawn by ``layout/core.tcl``, one Magic script run by ``make layout`
      - Two mirror-image halves. Every signal track is a left and right pair at one height or lies on the axis, supply shields run between the regeneration nets, and ON and OP cross once in a shielded channel.
      - pass, pass
      - 410 fF
+   * - dt_chopper
+     - 14.45 um × 16.03 um (232 um²)
+     - Two mirror-image halves. The CHOPB inverter is split into parallel halves on both sides of the axis, OUTP and OUTN are a track pair at one height, INP and INN run the full width between VSS shields, and every input strip has the same length. OUTP and OUTN each carry 1.084 fF of wiring, equal within 0.01 %.
+     - pass, pass
+     - 25.6 fF
 
 Extraction is capacitance only. Magic adds about 2.8 fF of plate-to-plate wiring to every MIM unit, which scales all the filter's capacitors together. The metal5 top-plate lanes of one half pass over bottom plates of the other half's units in the matched group, so the extracted PTAT-to-CTAT ratio is 13.95 in place of 14, about −0.55 C. The whole circuit reads about 1.5 C lower with the drawn core than with the schematics (−1.38 C against +0.15 C at tt, 27 C); the rest of that shift is not explained, and the one-point trim removes it.
 
@@ -189,7 +194,7 @@ The latch's input offset is about 30 mV per fF of imbalance between ON and OP, b
 
 .. figure:: img/core_layout.png
 
-   The drawn core: dt_loopfilter, dt_preamp and dt_latch (``make plots``, from the GDS).
+   The drawn core: dt_loopfilter, dt_preamp, dt_latch and dt_chopper (``make plots``, from the GDS).
 
 Results
 -------
