@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before design work by readers who had no part in it and were given only the requirements and the plan. Each fault below was shown with a failing case. The table keeps the fault, its severity, the fix now in the design and the run that covers it. A row whose cover is marked *not yet covered* belongs to a part that is not built, and the same item stands in ``signoff/pending``.
+The plan was reviewed before design work by readers who had no part in it and were given only the requirements and the plan. Each fault below was shown with a failing case. The table keeps the fault, its severity, the fix now in the design and the run that covers it. Every row is now covered by a run or a test.
 
-Figures in the last column name the run that made them. "Model" is ``make loop`` (the loop model in ``model/loop_design.py``). "Schematic" is a ``signoff`` run on the xschem netlists with estimated wire loads, and "extracted" one with dt_preamp, dt_latch and dt_loopfilter taken from their drawn layouts; unless a line names another run, it is the clean-clone ``.ci/run`` whose figures stand in the README (revision 19dd675).
+Figures in the last column name the run that made them. "Model" is ``make loop`` (the loop model in ``model/loop_design.py``). "Schematic" is a ``signoff`` run on the xschem netlists with estimated wire loads, and "extracted" one with dt_preamp, dt_latch and dt_loopfilter taken from their drawn layouts; unless a line names another run, it is the clean-clone ``.ci/run`` of revision 19dd675, except for the covers of DR2, DR8, DR9, DR12, R2-1, R2-2 and R2-4 and the table on offset cancellation, which come from the clean-clone ``.ci/run`` of revision 2582ecd whose figures stand in the README.
 
 First review
 ------------
@@ -26,7 +26,7 @@ First review
      - Switch injection left out of the model moved μ by about 0.014.
      - serious
      - The filter is differential in the schematic (two halves, each with its own array, C1, CR2, C2, CZ and dither unit), so injection is common mode.
-     - dt_loopfilter, schematic and drawn. The charge-packet block run and the agreement bench are *not yet covered*.
+     - dt_loopfilter, schematic and drawn. The model takes its packets from a closed-loop block run of the extracted filter with injection and leakage in them, and the agreement bench holds the model within 0.00012 to 0.00031 of the transistors' μ at tt, ss and ff (row model_agreement, at most 0.01).
    * - DR3
      - A DEM pointer stepping every cycle aliases with the bit pattern, so at μ = 1/2 only three of six units supply the PTAT packet.
      - serious
@@ -56,12 +56,12 @@ First review
      - pnp IS mismatch of the small device came to about 1.8 C trimmed at the worst seed.
      - serious
      - pnp_05v5_W3p40L3p40 and a swap of the two devices' roles once every DEM round.
-     - Schematic dt_frontend; ``sensor.swap_changes`` is 18 to 26 (extracted core), held at 1 or more by a project row. The model's trimmed error over seeds is *not yet covered*.
+     - Schematic dt_frontend; ``sensor.swap_changes`` is 18 to 26 (extracted core), held at 1 or more by a project row. The model bench takes the junction voltages of all twelve DEM and swap states for every seed; trimmed_error over five seeds at every corner is 0.29 C to 2.00 C.
    * - DR9
      - The planned fault "PTAT array one unit short" moved the trimmed error by only 0.7 to 1.4 C.
      - serious
      - The fault is the CTAT unit's phase-A bottom plate on VE5.
-     - *Not yet covered*: it comes with the model bench.
+     - [[fault]] ``tests/faults/ctat_bottom_plate.patch``, in the schematic and the layout alike, fails trimmed_error (model bench at tt: 1.42 C to 4.04 C over the five seeds, against 0.29 C to 2.00 C without it).
    * - DR10
      - CI time and reltol: at reltol 1e-3 a 0.4 V node carries more tolerance than the 0.3 mV step.
      - serious
@@ -76,7 +76,7 @@ First review
      - A 20-bit accumulator gives the same code as a 21-bit one for streams with μ below 0.6.
      - serious
      - All-ones and all-zeros streams, START while busy, recorded 2048-bit streams.
-     - *Not yet covered*: dt_decim is not built.
+     - The decimator bench (15 conversions, among them all ones and two recorded transistor streams) gives 0 failures; with ``tests/faults/decim_accumulator_short.patch`` both all-ones conversions read 0, and logic_bench fails.
    * - DR13
      - With the bridge defaults a clock edge passes through x and clocks the Verilog twice.
      - minor
@@ -99,12 +99,12 @@ Second review
      - Charge injection and leakage change with temperature, but charge packets measured only at the corner's own temperature let the trim remove a drift of about 3 C at ff, 85 C.
      - serious
      - The model bench measures the charge packets at −40, 27 and 85 C for every corner and seed, with full 5 us phases, and interpolates them.
-     - *Not yet covered*: rule recorded for the model bench.
+     - The model bench measures the packets at −40, 27 and 85 C in one ngspice process for every corner and seed, with full 5 us phases, and carries them over temperature by the quadratic through the three.
    * - R2-2
      - Preamplifier flicker noise entered the model as white noise, so slow noise across conversions was averaged away.
      - serious
      - The model takes the .noise spectrum extended to 0.01 Hz and draws noise of that spectrum continuously across conversions; the preamp_noise row is unchanged.
-     - *Not yet covered*: rule recorded for the model bench. The preamplifier's flicker corner is about 1.9 kHz at ss, 85 C (schematic).
+     - The model bench draws the comparator's noise from the .noise spectrum of its corner (0.01 Hz to 100 MHz) as one record over 4096 back-to-back conversions; resolution is 0.034 C to 0.081 C rms over every corner and seed, and 0.056 C rms at ss, 85 C (row resolution, .noise estimate). The preamplifier's flicker corner is about 1.9 kHz at ss, 85 C (schematic).
    * - R2-3
      - A bit register clocked by the CLK fall captures the previous Q, so each decision would steer the next cycle's phase B and the loop would have two cycles of delay.
      - serious
@@ -114,7 +114,7 @@ Second review
      - START during a conversion resets the modulator while the decimator carries on, and a START held high holds FRST.
      - serious
      - dt_ctrl takes FRST from the rising edge of START only, so a held START does not hold it. The decimator is to own START, ignore it while busy and send dt_ctrl a one-cycle begin pulse.
-     - Edge detection: the dt_ctrl Icarus bench. The decimator's part is *not yet covered*.
+     - dt_decim owns START behind a two-stage synchroniser and ignores it while BUSY; the decimator bench runs a START pulsed while idle, a START held high and a START toggled every cycle while busy, with the conversion that follows, and checks FRST, BUSY, DONE and CODE in each.
 
 Review of the first cut
 -----------------------
