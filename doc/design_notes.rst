@@ -156,6 +156,9 @@ Comparator bench runs
 Device bypass shifts the loop
    Cause: ngspice's device bypass sped the 256-cycle run by a third but moved V2P − V2N by about 45 uV against a run without it, about 0.3 C of reading. Fix: no bypass; the charge tolerance is raised to 0.1 fC instead, which moved V2P − V2N by under 12 uV over 11 cycles against a run at reltol 1e-5.
 
+Whole-circuit run timed out at ff, −40 C
+   Cause: the decimator's 23 outputs, each through a bridge and an inverter, and the chopper made a 256-cycle run about 25 % slower (411 s against 329 s alone at tt, 27 C), and in the clean-clone run of revision 2582ecd, with both configurations running side by side on 8 cores, the run at ff, −40 C passed the bench's 10-minute limit and gave no value. Fix: the sensor bench allows 25 minutes. The logic's outputs were not reduced, because CODE, BUSY and DONE are ports of the top level.
+
 Drawn core
 ----------
 
