@@ -104,7 +104,7 @@ Ports
      - two halves on cap_mim_m3_1 units of 4.85 um × 4.85 um (50 fF); select gates; switches as listed below
    * - dt_preamp
      - VDD VSS PBIAS INP INN EQ OUTP OUTN
-     - pfet_01v8_lvt pair W = 80 um, L = 2 um, res_high_po loads of 238.5 um with NMOS sinks, 16 um × 16 um MIM between the outputs, NMOS equaliser
+     - pfet_01v8_lvt pair W = 80 um, L = 2 um, res_high_po loads of 238.5 um with NMOS sinks, two 16 um × 16 um MIM capacitors between the outputs in opposite orientations, NMOS equaliser
    * - dt_latch
      - VDD VSS INP INN STROBE Q QB
      - PMOS-input latch reset while STROBE is low, high-threshold inverters and a NAND SR latch; no static current
@@ -113,7 +113,7 @@ Ports
      - STROBE and a buffered clock from CLK, a 2350 um res_high_po line that sets both gaps, NOR gates for PAE and PBE, and PA and PB as delayed copies of PAE and PBE through 650 um and 450 um lines; 28 MOS, static
    * - dt_chopper
      - VDD VSS CHOP INP INN OUTP OUTN
-     - four minimum nfet_01v8 switches, straight while CHOP is low and crossed while it is high, and a CHOPB inverter split into two mirrored halves
+     - four minimum nfet_01v8 switches, straight while CHOP is low and crossed while it is high, and a CHOPB inverter of 0.84 um devices, drawn as two mirrored halves
    * - dt_ctrl
      - clk rst_n restart q sel_p sel_n dem[5:0] swap dither frst bs chop
      - SystemVerilog: bit register through the chop, DEM with pnp swap, LFSR dither, FRST, cycle count for CHOP
@@ -159,7 +159,7 @@ Layout
 
 The core is drawn by ``layout/core.tcl``, one Magic script run by ``make layout``. It places the kit's own device generators (``magic::gencell``) and wires them itself, each leaf in a namespace of its own, and writes ``build/gds/*.gds``. Every port is labelled on metal in the leaf's top cell, and every leaf carries its own substrate and well taps. Dummies have all their terminals tied together, so LVS drops them and the schematics hold none.
 
-.. list-table:: Drawn leaves (``signoff run signoff/core.toml``, clean-clone run)
+.. list-table:: Drawn leaves (``signoff run signoff/core.toml``, clean-clone run of revision 2582ecd)
    :header-rows: 1
 
    * - Cell
@@ -188,18 +188,166 @@ The core is drawn by ``layout/core.tcl``, one Magic script run by ``make layout`
      - pass, pass
      - 25.6 fF
 
-Extraction is capacitance only. Magic adds about 2.8 fF of plate-to-plate wiring to every MIM unit, which scales all the filter's capacitors together. The metal5 top-plate lanes of one half pass over bottom plates of the other half's units in the matched group, so the extracted PTAT-to-CTAT ratio is 13.95 in place of 14, about −0.55 C. The whole circuit reads about 1.5 C lower with the drawn core than with the schematics (−1.38 C against +0.15 C at tt, 27 C); the rest of that shift is not explained, and the one-point trim removes it.
+Extraction is capacitance only. Magic adds about 2.8 fF of plate-to-plate wiring to every MIM unit, which scales all the filter's capacitors together. The metal5 top-plate lanes of one half pass over bottom plates of the other half's units in the matched group, so the extracted PTAT-to-CTAT ratio is 13.95 in place of 14, about −0.55 C. The whole circuit reads about 1.5 C lower with the drawn core than with the schematics. At tt, 27 C the sensor bench reads −1.38 C with the drawn core, and read +0.15 C with the schematics in an earlier run, made before the chopper was added. The rest of that shift is not explained, and the one-point trim removes it.
 
-The latch's input offset is about 30 mV per fF of imbalance between ON and OP, because its input pair runs at a large overdrive once its tail jumps to VDD, so its wiring is drawn mirror-symmetric. Its about 410 fF of wiring makes a decision near the trip point take up to 130 ns at ss, −40 C, against 24 ns on the schematic. Q still settles at least 120 ns before the first phase-B switch at every corner.
+The latch's input offset is about 30 mV per fF of imbalance between ON and OP, because its input pair runs at a large overdrive once its tail jumps to VDD, so its wiring is drawn mirror-symmetric. Its about 410 fF of wiring makes a decision near the trip point take up to 139 ns at ss, −40 C, against 24 ns on the schematic. Q still settles at least 120 ns before the first phase-B switch at every corner.
 
 .. figure:: img/core_layout.png
 
-   The drawn core: dt_loopfilter, dt_preamp, dt_latch and dt_chopper (``make plots``, from the GDS).
+   The drawn core, from left to right dt_loopfilter, dt_preamp, dt_latch and dt_chopper (``layout/render.py`` on the GDS of revision 2582ecd).
 
 Results
 -------
 
-Figures below come from the clean-clone ``.ci/run`` of revision 19dd675, whose successors change documentation and bench comments and make the comparator bench read VDD once, unless a line names another run. "Extracted" means dt_preamp, dt_latch and dt_loopfilter simulated from their drawn layouts, with dt_bias, dt_frontend and dt_clkgen as schematics with the estimated wire loads of ``netlist/wireloads.spice``. The loop figures come from the loop model (``make loop``).
+Figures below come from the clean-clone ``.ci/run`` of revision 2582ecd, unless a line names another run. That run builds everything from source in a fresh clone with an empty HOME, runs the tests and then ``signoff run`` on both configurations side by side. "Extracted" means dt_loopfilter, dt_chopper, dt_preamp and dt_latch simulated from their drawn layouts (Magic, capacitance only), with dt_bias, dt_frontend and dt_clkgen as xschem schematics with the estimated wire loads of ``netlist/wireloads.spice``. Signoff's own table marks these rows "on the schematic" because three blocks have no layout, while the cells of every run are the extracted leaves. "Schematic" means a bench whose blocks are all schematics, and "model" the Python model fed by block runs on the extracted core in the same command.
+
+``signoff run signoff/core.toml`` ended in SIGNOFF PASS. ``signoff run signoff/deltatherm.toml`` ended in SIGNOFF FAIL, so the run failed. The sensor bench at ff, −40 C had not finished after its 10-minute time-out, so conversion_corners and the five project rows taken from the same runs (dem_faults, dem_states, select_faults, swap_changes, longest_run) have no value at that point and stand as errors. Every other row was met, except the stretch row untrimmed_error, which gates nothing. ``signoff/pending`` was empty.
+
+.. list-table:: Rows of the specification
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Result
+     - Where
+     - Source
+   * - trimmed_error
+     - at most 2.5 C
+     - 0.29 to 2.00 C over 15 runs, worst at tt, seed 3 (−37 C)
+     - tt, ss, ff, five seeds each, −40 to 85 C
+     - model
+   * - untrimmed_error (stretch)
+     - at most 5 C
+     - missed in 2 of 15 runs (5.67 C at ff, seed 3, and 5.51 C at tt, seed 3), the others 0.28 to 4.04 C
+     - tt, ss, ff, five seeds each, −40 to 85 C
+     - model
+   * - resolution
+     - at most 0.15 C rms
+     - 0.056 C rms (.noise estimate)
+     - ss, 85 C, nominal
+     - model
+   * - resolution_stretch (stretch)
+     - at most 0.08 C rms
+     - met: 0.056 C rms (.noise estimate)
+     - ss, 85 C, nominal
+     - model
+   * - model_agreement
+     - at most 0.01
+     - 0.00012 to 0.00031, worst at tt
+     - tt, ss, ff at the corner's temperature
+     - model against extracted core
+   * - comparator_resolve
+     - at most 5000 ns
+     - 1382 to 2431 ns, worst at ss, 85 C, the same in both configurations
+     - tt, ss, ff at −40 and 85 C
+     - extracted
+   * - preamp_noise
+     - at most 60 uV rms
+     - 23.9 uV rms (.noise estimate)
+     - ss, 85 C
+     - extracted preamplifier, .noise estimate
+   * - startup
+     - at most 50 us
+     - 26.4 us (ss, −40 C, a dip to 0.9 V)
+     - tt, ss, ff at −40 and 85 C
+     - schematic
+   * - power
+     - at most 23 uW
+     - 14.55 uW
+     - tt, 27 C, 1.8 V
+     - extracted
+   * - conversion_typical
+     - −5 to 5 C
+     - −1.52 to −1.32 C (worst −40 C)
+     - tt at −40, 27 and 85 C
+     - extracted
+   * - conversion_corners
+     - −10 to 10 C
+     - no value at ff, −40 C (time-out), −1.52 to −0.84 C in the other five runs
+     - tt, ss, ff at −40 and 85 C
+     - extracted
+   * - logic_bench
+     - 0 failures
+     - 0 failures in 15 conversions
+     - one run
+     - register level (Verilator)
+   * - logic_reset
+     - 0 unknown outputs
+     - 0 of 36 output bits
+     - one run
+     - register level (Icarus)
+   * - logic_setup_slack
+     - at least 0 ns
+     - 17.765 ns
+     - slow and fast, 5 % derate
+     - routed, OpenROAD
+   * - logic_hold_slack
+     - at least 0 ns
+     - 0.091 ns
+     - slow and fast, 5 % derate
+     - routed, OpenROAD
+   * - logic_routed
+     - 0 violations
+     - 0
+     - one run
+     - routed, OpenROAD
+
+.. list-table:: Rows of the project
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Result
+     - Source
+   * - comparator_resolve_mismatch, five seeds at every corner, −40 and 85 C
+     - at most 5000 ns
+     - 1393 to 2641 ns (worst ss, −40 C, seed 5)
+     - extracted
+   * - preamp_noise_corners, every corner, −40 and 85 C
+     - at most 60 uV rms
+     - 19.8 to 25.9 uV rms (worst ff, 85 C)
+     - extracted preamplifier, .noise estimate
+   * - unit_supply, unit current from 1.62 V to 1.98 V
+     - at most 1 %
+     - 0.29 to 0.42 %
+     - schematic
+   * - vcm_settle, after every ramp and dip
+     - at most 50 us
+     - 15.8 to 36.1 us
+     - schematic
+   * - clock_gap
+     - at least 20 ns
+     - 59.0 ns at the least (ff, −40 C)
+     - schematic dt_clkgen, extracted loads
+   * - clock_lead
+     - at least 5 ns
+     - 11.05 ns at the least (ff, −40 C)
+     - schematic dt_clkgen, extracted loads
+   * - clock_decision_margin
+     - at least 20 ns
+     - 120.9 ns at the least (ff, −40 C)
+     - schematic dt_clkgen, extracted latch
+   * - dem_faults, select_faults
+     - 0
+     - 0 in five runs, no value at ff, −40 C
+     - extracted
+   * - dem_states
+     - 6
+     - 6 in five runs, no value at ff, −40 C
+     - extracted
+   * - swap_changes
+     - at least 1
+     - 18 to 26 in five runs, no value at ff, −40 C
+     - extracted
+   * - longest_run
+     - at most 8
+     - 5 in five runs, no value at ff, −40 C
+     - extracted
+
+Whole circuit
+~~~~~~~~~~~~~
+
+The sensor bench runs the whole circuit for 256 cycles from reset, with dt_ctrl and dt_decim in ngspice through d_cosim. The reading uses the constants of ``model/constants.json`` and is not trimmed. The 256 cycles end before the first turn of the chop at cycle 512, so these runs see the comparator straight only.
 
 .. list-table:: Whole circuit, 256 cycles from reset (sensor bench, extracted core)
    :header-rows: 1
@@ -211,67 +359,346 @@ Figures below come from the clean-clone ``.ci/run`` of revision 19dd675, whose s
      - Error
      - Power
      - Longest run
+     - DEM states
+     - Swap changes
      - CPU
    * - tt, 1.8 V
      - −40 C
      - 0.36853
      - −41.52 C
      - −1.52 C
-     - 11.82 uW
+     - 11.83 uW
      - 5
-     - 375 s
+     - 6
+     - 26
+     - 585 s
    * - tt, 1.8 V
      - 27 C
      - 0.47180
      - 25.62 C
      - −1.38 C
-     - 14.54 uW
+     - 14.55 uW
      - 5
-     - 321 s
+     - 6
+     - 22
+     - 523 s
    * - tt, 1.8 V
      - 85 C
      - 0.56274
      - 83.68 C
      - −1.32 C
-     - 16.86 uW
+     - 17.06 uW
      - 5
-     - 330 s
+     - 6
+     - 18
+     - 542 s
    * - ss, 1.62 V
      - −40 C
-     - 0.36932
-     - −41.00 C
-     - −1.00 C
-     - 9.68 uW
+     - 0.36957
+     - −40.84 C
+     - −0.84 C
+     - 9.67 uW
      - 5
-     - 322 s
+     - 6
+     - 26
+     - 590 s
    * - ss, 1.62 V
      - 85 C
      - 0.56256
      - 83.56 C
      - −1.44 C
-     - 13.67 uW
+     - 13.70 uW
      - 5
-     - 317 s
+     - 6
+     - 18
+     - 550 s
    * - ff, 1.98 V
      - −40 C
-     - 0.36859
-     - −41.48 C
-     - −1.48 C
-     - 14.76 uW
-     - 5
-     - 358 s
+     - no value
+     - no value
+     - no value
+     - no value
+     - no value
+     - no value
+     - no value
+     - time-out after 10 minutes
    * - ff, 1.98 V
      - 85 C
      - 0.56305
      - 83.87 C
      - −1.13 C
-     - 22.75 uW
+     - 24.43 uW
      - 5
-     - 321 s
+     - 6
+     - 18
+     - 588 s
 
-The CPU column is ngspice's analysis time with eight runs sharing the 8 cores of the CI machine. In every run the DEM word visited all six states, moved exactly one place after every bit-0 cycle and never after a bit 1 (``dem_faults`` = 0), and every phase B was steered by the decision of its own cycle (``select_faults`` = 0). The same deck with the schematics in place of the drawn leaves read +0.15 C at tt, 27 C (``signoff sim signoff/deltatherm.toml sensor --corner tt --at temp=27 --schematic``, on the revision before this one's sensor settings; the drawn filter's ratio is explained under Layout). The bench sets xtrtol = 3, which brought a run at tt, 27 C from 425 s to 276 s alone. Against the previous clean-clone run of the same circuit at the default setting, μ moved by at most 1.2e-4 (ss, −40 C, about 0.09 C, one or two bits near the ends of the window), just over the 1e-4 set as the bound for keeping it, and by 6.1e-5 or less in the other seven runs. Power at ff, 85 C and 1.98 V is 22.75 uW; the power row is stated at tt, 27 C, 1.8 V only.
+The CPU column is ngspice's analysis time in the CI run, with other runs sharing the 8 cores. In every finished run the DEM word visited all six states, moved exactly one place after every bit-0 cycle and never after a bit 1 (``dem_faults`` = 0), and every phase B was steered by the decision of its own cycle (``select_faults`` = 0). The power row is its own run of the same deck at tt, 27 C, and gave the same figures in 557 s.
 
-.. list-table:: Comparator (comparator bench, extracted preamplifier, latch and loop filter)
+The run at ff, −40 C is slower than the others, not stuck. The agreement bench runs the same deck as its own process, with no 10-minute time-out, and finished at ff, −40 C in 652 s of analysis time (μ = 0.36859, which the constants read as −41.48 C). That is not a figure of conversion_corners. In the previous clean-clone run (revision 19dd675, before the chopper and the decimator were in the transient) the eight sensor runs took 317 to 375 s each.
+
+Power at ff, 85 C and 1.98 V is 24.43 uW, above the 23 uW of the power row, which is stated at tt, 27 C, 1.8 V only (22.75 uW in the run of revision 19dd675).
+
+.. figure:: img/power.png
+
+   Supply power of the whole circuit over 256 cycles, with the power row's 23 uW dashed, which applies at tt, 27 C only, and no point at ff, −40 C (sensor bench, extracted core, clean-clone run of revision 2582ecd).
+
+.. list-table:: Power at tt, 27 C, 1.8 V
+   :header-rows: 1
+
+   * - Part
+     - Power
+     - Source
+   * - transistors, the whole circuit over a conversion (power row)
+     - 14.55 uW
+     - sensor bench, extracted core
+   * - logic, dt_ctrl and dt_decim at 100 kHz
+     - 0.97 uW
+     - OpenROAD report_power on the routed design, sky130_fd_sc_hd tt, 25 C, 1.80 V
+   * - sum
+     - 15.52 uW
+     - transistors and logic
+
+The logic power assumes that Q toggles in half of the cycles and that START and RST_N stay put. In the transient the logic runs in d_cosim and draws no supply current, so the two parts do not overlap. The transistor figure includes the inverters that drive the logic's outputs.
+
+Model of errors and noise
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model bench (``benches/model_errors.py``) first runs the blocks at the corner and mismatch seed of the run, through the same models and cells that signoff gives every other bench, so the drawn leaves are extracted and dt_bias, dt_frontend and dt_clkgen are schematics. The front end with its bias gives VE1 and VE5 of all 12 DEM and SWAP states from −42 to 87 C, one dc sweep per state in 5 C steps with a cubic spline between them. The loop filter runs in closed loop with the chopper, preamplifier and latch as its load, at −40, 27 and 85 C, with full 5 us phases and 20 cycles of the logic's dither sequence. Each cycle's bit comes from the circuit, and the run yields the charge packets of bit 0, bit 1 and the dither step with switch injection included. The comparator's trip point is found after a 50 mV prior decision of each sign at −40, 27 and 85 C, all in one ngspice process. Their mean is the offset, and half their difference the recovery term. The preamplifier's input-referred noise spectrum comes from .noise between 0.01 Hz and 100 MHz at the corner's temperature.
+
+The modulator then runs in Python cycle by cycle. It uses the packets of each DEM and SWAP state, scaled by that state's junction voltages, and brings packets and trip points to any temperature by the polynomial through the three block temperatures. It carries the LFSR dither of dt_ctrl, DEM after each bit 0 with SWAP once every round, and the chop by quarters, which turns the sign of the offset at cycles 512, 1024 and 1536. kT/C noise enters as charge moved between two capacitors when the switch between them opens (variance kT times their series capacitance), and as charge of variance kT·C only where the array's top plates are reset to VCM. Each conversion is weighted by the sinc² window of dt_decim and read with the constants of ``model/constants.json``.
+
+The error sweep covers −40 to 85 C in 1 C steps, with 0.05 C steps over ±1 C around the temperatures where μ is 2/5, 3/7 and 1/2, so that a dead zone would show as a step. The trimmed error is the worst error after subtracting the error at 27 C, and the untrimmed error is the worst error with no trim. The same sweep without the chop gives the unchopped figure. Resolution is the standard deviation of 4096 back-to-back 2048-cycle conversions at the corner's temperature, with the comparator's noise drawn as one continuous record from the .noise spectrum (the part above half the clock folded in as white noise) and kT/C noise in every cycle. It is a .noise estimate, because ngspice has no periodic noise analysis.
+
+.. list-table:: Model of errors and noise (model bench, extracted core, the other blocks schematic)
+   :header-rows: 1
+
+   * - Corner
+     - Seed
+     - Offset at −40 C
+     - Offset at 85 C
+     - Offset drift
+     - Trimmed error, no chop
+     - Trimmed error
+     - Untrimmed error
+     - Resolution (.noise estimate)
+     - CPU
+   * - tt
+     - 1
+     - −0.77 mV
+     - −0.76 mV
+     - 0.02 mV
+     - 0.34 C
+     - 0.29 C
+     - 2.64 C
+     - 0.048 C rms
+     - 249 s
+   * - tt
+     - 2
+     - −2.25 mV
+     - −1.03 mV
+     - 1.21 mV
+     - 2.33 C
+     - 0.89 C
+     - 3.78 C
+     - 0.041 C rms
+     - 252 s
+   * - tt
+     - 3
+     - −4.32 mV
+     - −2.59 mV
+     - 1.73 mV
+     - 6.85 C
+     - 2.00 C
+     - 5.51 C
+     - 0.034 C rms
+     - 268 s
+   * - tt
+     - 4
+     - −4.15 mV
+     - −2.33 mV
+     - 1.82 mV
+     - 4.71 C
+     - 0.40 C
+     - 0.58 C
+     - 0.058 C rms
+     - 274 s
+   * - tt
+     - 5
+     - +9.29 mV
+     - +4.58 mV
+     - 4.71 mV
+     - 12.97 C
+     - 0.63 C
+     - 3.33 C
+     - 0.081 C rms
+     - 309 s
+   * - ss
+     - nominal
+     - +0.14 mV
+     - +0.09 mV
+     - 0.05 mV
+     - 0.14 C
+     - 0.29 C
+     - 0.99 C
+     - 0.056 C rms
+     - 220 s
+   * - ss
+     - 1
+     - −0.80 mV
+     - −0.81 mV
+     - 0.01 mV
+     - 1.57 C
+     - 1.51 C
+     - 2.51 C
+     - 0.040 C rms
+     - 254 s
+   * - ss
+     - 2
+     - −2.11 mV
+     - −1.21 mV
+     - 0.90 mV
+     - 1.98 C
+     - 0.44 C
+     - 3.22 C
+     - 0.061 C rms
+     - 286 s
+   * - ss
+     - 3
+     - −4.05 mV
+     - −2.41 mV
+     - 1.65 mV
+     - 6.03 C
+     - 1.52 C
+     - 3.41 C
+     - 0.066 C rms
+     - 291 s
+   * - ss
+     - 4
+     - −3.79 mV
+     - −2.13 mV
+     - 1.66 mV
+     - 4.61 C
+     - 0.32 C
+     - 0.28 C
+     - 0.051 C rms
+     - 220 s
+   * - ss
+     - 5
+     - +8.34 mV
+     - +4.16 mV
+     - 4.18 mV
+     - 11.68 C
+     - 0.75 C
+     - 2.90 C
+     - 0.059 C rms
+     - 241 s
+   * - ff
+     - 1
+     - −0.61 mV
+     - −0.67 mV
+     - 0.05 mV
+     - 0.41 C
+     - 0.47 C
+     - 3.58 C
+     - 0.053 C rms
+     - 194 s
+   * - ff
+     - 2
+     - −1.84 mV
+     - −0.65 mV
+     - 1.19 mV
+     - 2.51 C
+     - 0.91 C
+     - 3.50 C
+     - 0.052 C rms
+     - 208 s
+   * - ff
+     - 3
+     - −4.39 mV
+     - −2.72 mV
+     - 1.68 mV
+     - 6.19 C
+     - 1.51 C
+     - 5.67 C
+     - 0.061 C rms
+     - 235 s
+   * - ff
+     - 4
+     - −4.24 mV
+     - −2.44 mV
+     - 1.81 mV
+     - 3.93 C
+     - 1.17 C
+     - 0.96 C
+     - 0.052 C rms
+     - 238 s
+   * - ff
+     - 5
+     - +9.39 mV
+     - +4.70 mV
+     - 4.69 mV
+     - 13.60 C
+     - 0.46 C
+     - 4.04 C
+     - 0.041 C rms
+     - 229 s
+
+Offsets are the comparator's, referred to V2P − V2N, and the drift is their spread over −40, 27 and 85 C. Resolution is taken at the corner's own temperature (27 C at tt, 85 C at ss, −40 C at ff), and the resolution row judges the nominal run at ss only. The trimmed_error and untrimmed_error rows judge the 15 seeded runs. The nominal run at ss is printed with them but judged for resolution only.
+
+With the chop the trimmed error is 0.29 to 2.00 C over the 15 seeded runs, against 0.34 to 13.60 C without it. Where the offset is small (seed 1 at every corner, and the nominal run at ss) the chop moves the trimmed error by 0.15 C or less, either way. Every trimmed error above 1 C has its worst point at the cold end, from −40 to −37 C. The untrimmed error misses its stretch bound of 5 C in two runs: 5.51 C at tt, seed 3, and 5.67 C at ff, seed 3, both with a comparator offset near −4.3 mV at −40 C. Resolution meets both its row (0.15 C rms) and its stretch bound (0.08 C rms) at ss, 85 C. Among the seeded runs, where it is not judged, it reaches 0.081 C rms at tt, seed 5.
+
+.. figure:: img/model_error.png
+
+   Model error after a one-point trim at 27 C (left, ±2.5 C dashed) and untrimmed (right, ±5 C dashed), 16 runs at tt, ss and ff (model bench, extracted core, clean-clone run of revision 2582ecd).
+
+.. figure:: img/model_resolution.png
+
+   Spread of 4096 back-to-back 2048-cycle conversions at ss, 85 C, nominal, with the comparator's noise taken from .noise (model bench, .noise estimate, clean-clone run of revision 2582ecd).
+
+Agreement
+~~~~~~~~~
+
+The agreement bench runs the sensor bench's whole-circuit deck for 256 cycles at the corner and its own temperature, and beside it the same block runs as the model bench (junction voltages over ±3 C of that temperature, packets and trip points at it). The model then runs the same 256 cycles from reset with the same dither sequence, without noise and without a chop turn, and both bitstreams are weighted by the same triangular window.
+
+.. list-table:: Model against transistors, 256 cycles (agreement bench, extracted core)
+   :header-rows: 1
+
+   * - Corner
+     - Temperature
+     - μ, transistors
+     - μ, model
+     - Bits differing
+     - abs(difference)
+     - CPU
+   * - tt, 1.8 V
+     - 27 C
+     - 0.471802
+     - 0.472107
+     - 33
+     - 0.000305
+     - 582 s
+   * - ss, 1.62 V
+     - 85 C
+     - 0.562561
+     - 0.562805
+     - 26
+     - 0.000244
+     - 609 s
+   * - ff, 1.98 V
+     - −40 C
+     - 0.368591
+     - 0.368713
+     - 14
+     - 0.000122
+     - 710 s
+
+The CPU column counts the bench and its ngspice processes together, of which the whole circuit took 541 s, 557 s and 652 s of analysis time. The transistors' μ at tt, 27 C and ss, 85 C equals that of the sensor bench at the same point. The difference is at most 0.00031, about 0.2 C, against the row's 0.01.
+
+Comparator
+~~~~~~~~~~
+
+.. list-table:: Comparator (comparator bench, extracted chopper, preamplifier, latch and loop filter)
    :header-rows: 1
 
    * - Corner
@@ -283,36 +710,40 @@ The CPU column is ngspice's analysis time with eight runs sharing the 8 cores of
      - 198 uV
      - 243 uV
      - 20.5 ns
-     - 1799 ns
+     - 1804 ns
    * - tt, 85 C
      - 129 uV
      - 143 uV
-     - 11.0 ns
-     - 1924 ns
+     - 10.4 ns
+     - 1931 ns
    * - ss, −40 C
      - 134 uV
      - 152 uV
-     - 129.4 ns
-     - 2370 ns
+     - 139.5 ns
+     - 2390 ns
    * - ss, 85 C
      - 95 uV
      - 89 uV
-     - 19.3 ns
-     - 2419 ns
+     - 19.2 ns
+     - 2431 ns
    * - ff, −40 C
      - 256 uV
      - 321 uV
-     - 7.3 ns
-     - 1379 ns
+     - 8.0 ns
+     - 1382 ns
    * - ff, 85 C
      - 164 uV
      - 197 uV
      - 6.2 ns
-     - 1496 ns
+     - 1500 ns
 
-The trip point is found in operation: after a 50 mV decision of the other sign and a full phase A, once for each sign, and the 300 uV step is taken from that point. The comparator bench drives its phases with dt_clkgen from a clock through a kit resistor, loads dt_clkgen with the extracted loop filter, and closes its input switches with PAE, so resolve_ns runs from the rise of PAE to a valid Q. In signoff/core.toml the same bench on the same extracted leaves gave the same figures; dt_bias and dt_clkgen come there from their schematics, because they are not part of the drawn core.
+The trip point is found in operation: after a 50 mV decision of the other sign and a full phase A, once for each sign, and the 300 uV step is taken from that point. The comparator bench drives its phases with dt_clkgen from a clock through a kit resistor, loads dt_clkgen with the extracted loop filter, and closes its input switches with PAE, so resolve_ns runs from the rise of PAE to a valid Q. The chopper is held straight. Each run is 53 transients in one ngspice process. In signoff/core.toml the same bench on the same extracted leaves gave the same six figures. dt_bias and dt_clkgen come there from their schematics, because they are not part of the drawn core.
 
-.. list-table:: Comparator trip point under mismatch, five fixed seeds (extracted)
+.. figure:: img/comparator_resolve.png
+
+   resolve_ns at −40 and 85 C, nominal (dots) and five mismatch seeds (crosses) at every corner, against the 5000 ns limit (comparator bench, extracted, clean-clone run of revision 2582ecd).
+
+.. list-table:: Comparator trip point under mismatch, five fixed seeds (comparator bench, extracted)
    :header-rows: 1
 
    * - Corner
@@ -323,98 +754,101 @@ The trip point is found in operation: after a 50 mV decision of the other sign a
      - resolve_ns, worse temperature
    * - tt
      - 1
-     - +2.25 mV
-     - +1.81 mV
-     - −0.44 mV
-     - 1955 ns
-   * - tt
-     - 2
-     - +0.89 mV
-     - +0.83 mV
-     - −0.07 mV
+     - −0.77 mV
+     - −0.76 mV
+     - +0.01 mV
      - 1939 ns
    * - tt
+     - 2
+     - −2.25 mV
+     - −1.04 mV
+     - +1.21 mV
+     - 1928 ns
+   * - tt
      - 3
-     - −4.78 mV
-     - −2.19 mV
-     - +2.59 mV
-     - 2000 ns
+     - −4.32 mV
+     - −2.59 mV
+     - +1.73 mV
+     - 2016 ns
    * - tt
      - 4
-     - −3.64 mV
-     - −1.67 mV
-     - +1.97 mV
-     - 2019 ns
+     - −4.15 mV
+     - −2.33 mV
+     - +1.82 mV
+     - 2012 ns
    * - tt
      - 5
-     - +2.40 mV
-     - +1.57 mV
-     - −0.83 mV
-     - 1977 ns
+     - +9.29 mV
+     - +4.58 mV
+     - −4.71 mV
+     - 2094 ns
    * - ss
      - 1
-     - +2.01 mV
-     - +1.64 mV
-     - −0.37 mV
-     - 2442 ns
+     - −0.80 mV
+     - −0.81 mV
+     - −0.01 mV
+     - 2432 ns
    * - ss
      - 2
-     - +0.75 mV
-     - +0.70 mV
+     - −2.11 mV
+     - −1.21 mV
+     - +0.90 mV
+     - 2444 ns
+   * - ss
+     - 3
+     - −4.05 mV
+     - −2.40 mV
+     - +1.65 mV
+     - 2518 ns
+   * - ss
+     - 4
+     - −3.79 mV
+     - −2.13 mV
+     - +1.66 mV
+     - 2512 ns
+   * - ss
+     - 5
+     - +8.34 mV
+     - +4.16 mV
+     - −4.18 mV
+     - 2641 ns
+   * - ff
+     - 1
+     - −0.61 mV
+     - −0.67 mV
      - −0.05 mV
-     - 2431 ns
-   * - ss
-     - 3
-     - −4.27 mV
-     - −2.00 mV
-     - +2.27 mV
-     - 2563 ns
-   * - ss
-     - 4
-     - −3.21 mV
-     - −1.37 mV
-     - +1.84 mV
-     - 2525 ns
-   * - ss
-     - 5
-     - +1.96 mV
-     - +1.10 mV
-     - −0.87 mV
-     - 2458 ns
-   * - ff
-     - 1
-     - +2.44 mV
-     - +1.96 mV
-     - −0.48 mV
-     - 1514 ns
+     - 1500 ns
    * - ff
      - 2
-     - +1.12 mV
-     - +0.98 mV
-     - −0.14 mV
-     - 1505 ns
+     - −1.84 mV
+     - −0.65 mV
+     - +1.20 mV
+     - 1498 ns
    * - ff
      - 3
-     - −4.74 mV
-     - −2.18 mV
-     - +2.56 mV
-     - 1552 ns
+     - −4.39 mV
+     - −2.72 mV
+     - +1.68 mV
+     - 1573 ns
    * - ff
      - 4
-     - −3.88 mV
-     - −1.90 mV
-     - +1.98 mV
-     - 1574 ns
+     - −4.24 mV
+     - −2.44 mV
+     - +1.81 mV
+     - 1559 ns
    * - ff
      - 5
-     - +2.95 mV
-     - +2.07 mV
-     - −0.88 mV
-     - 1548 ns
+     - +9.39 mV
+     - +4.70 mV
+     - −4.69 mV
+     - 1617 ns
 
-By corner, the trip points of the five seeds have a standard deviation of 2.7 to 3.2 mV at −40 C and 1.4 to 1.9 mV at 85 C, and the drift from −40 to 85 C runs from −0.9 mV to +2.6 mV. At about 7 C per millivolt before the trim, the drift from −40 to 85 C alone is worth up to about 18 C after a one-point trim at 27 C, against an offset-drift budget of 0.7 C. The latch's small devices dominate this offset (see the design notes); an offset-cancelling comparator is needed before trimmed_error can be met, and the model that judges that row is not built yet.
+The trip point is the mean of the trips after a 0 and after a 1. By corner, the five seeds have a standard deviation of 5.1 to 5.7 mV at −40 C and 2.7 to 3.0 mV at 85 C, and the drift from −40 to 85 C runs from −4.7 mV to +1.8 mV. The same seeds give the same offsets in the model bench, whose block runs include this trip search. Without the chop, offsets and drifts of this size leave up to 13.6 C after a one-point trim at 27 C (model table above). With the chop the same seeds leave at most 2.00 C.
 
-.. list-table:: Preamplifier (preamp_noise bench, extracted, .noise estimate over 50 Hz to 100 MHz referred by the DC gain)
+Preamplifier
+~~~~~~~~~~~~
+
+.. list-table:: Preamplifier (preamp_noise bench, extracted chopper, preamplifier and latch, .noise estimate over 50 Hz to 100 MHz referred by the DC gain)
    :header-rows: 1
 
    * - Corner
@@ -426,15 +860,15 @@ By corner, the trip points of the five seeds have a standard deviation of 2.7 to
      - Tail VDS
      - Current
    * - tt, −40 C
-     - 19.5 uV rms
+     - 20.2 uV rms
      - 7.54
-     - 326 kHz
+     - 325 kHz
      - 0.308 V
      - 0.808 V
      - 0.684 V
      - 3.60 uA
    * - tt, 85 C
-     - 23.4 uV rms
+     - 24.5 uV rms
      - 8.82
      - 310 kHz
      - 0.461 V
@@ -442,7 +876,7 @@ By corner, the trip points of the five seeds have a standard deviation of 2.7 to
      - 0.867 V
      - 5.08 uA
    * - ss, −40 C
-     - 18.6 uV rms
+     - 19.8 uV rms
      - 7.47
      - 264 kHz
      - 0.308 V
@@ -450,7 +884,7 @@ By corner, the trip points of the five seeds have a standard deviation of 2.7 to
      - 0.466 V
      - 3.27 uA
    * - ss, 85 C
-     - 22.1 uV rms
+     - 23.9 uV rms
      - 8.91
      - 251 kHz
      - 0.462 V
@@ -458,7 +892,7 @@ By corner, the trip points of the five seeds have a standard deviation of 2.7 to
      - 0.650 V
      - 4.63 uA
    * - ff, −40 C
-     - 20.6 uV rms
+     - 21.1 uV rms
      - 7.60
      - 415 kHz
      - 0.308 V
@@ -466,15 +900,18 @@ By corner, the trip points of the five seeds have a standard deviation of 2.7 to
      - 0.905 V
      - 4.08 uA
    * - ff, 85 C
-     - 24.9 uV rms
+     - 25.9 uV rms
      - 8.69
-     - 397 kHz
+     - 396 kHz
      - 0.460 V
      - 0.435 V
      - 1.085 V
      - 5.75 uA
 
-The load resistors' noise is checked in every run on a copy of one load: its thermal noise at 1 kHz is within a factor of two of 4kTR. The output common mode at 85 C sits up to 0.462 V (ss, 85 C) against the planned 0.46 V window edge; no row bounds it.
+The preamp_noise row is the ss, 85 C run (23.9 uV rms), and preamp_noise_corners holds all six. The deck now carries the chopper in series with the inputs, which are held at VCM through inductors, and the noise is 0.5 to 1.8 uV rms higher than in the run of revision 19dd675, which had neither. The load resistors' noise is checked in every run on a copy of one load: its thermal noise at 1 kHz is within a factor of two of 4kTR. The output common mode sits at 0.462 V at ss, 85 C, just above the planned window edge of 0.46 V. No row bounds it.
+
+Start-up
+~~~~~~~~
 
 .. list-table:: Start-up (startup bench, schematic dt_bias and dt_frontend, ramps from 0 V in 10 us and 1 ms, dips to 0 to 1.1 V, a step from 1.62 V to 1.98 V)
    :header-rows: 1
@@ -529,7 +966,10 @@ The load resistors' noise is checked in every run on a copy of one load: its the
      - 0.29 %
      - 4.0 nA
 
-The worst case is a dip to 0.7 V or 0.9 V, which leaves the core current low without stopping it, except at ff, −40 C, where it is the 10 us ramp. The start-up branch carries only the re-arming sink's current once the core runs. With the 1 ms ramp the bias current is within 1 % when the ramp ends.
+The worst case is a dip to 0.7 V or 0.9 V, which leaves the core current low without stopping it, except at ff, −40 C, where it is the 10 us ramp. The start-up branch carries only the re-arming sink's current once the core runs. With the 1 ms ramp the bias current is within 1 % when the ramp ends. dt_bias draws 0.64 uA (ss, −40 C) to 1.14 uA (ff, 85 C).
+
+Clock generator
+~~~~~~~~~~~~~~~
 
 .. list-table:: Clock generator (clkgen bench, schematic dt_clkgen loaded by the extracted leaves)
    :header-rows: 1
@@ -605,12 +1045,116 @@ The worst case is a dip to 0.7 V or 0.9 V, which leaves the core current low wit
      - 121 ns
      - 128 nA
 
-STROBE rises a fraction of a nanosecond before PAE falls, so the latch decides while CR2 still shares with C2. This is kept: V2 is fully shared by then and no switch edge is in flight, and the differential kick of the decision on V2P − V2N is 0.05 uV (schematic, tt, −40 C, the comparator deck with a 50 mV prior decision and a 300 uV step), so nothing of it is left on CR2 when PAE opens.
+STROBE rises a fraction of a nanosecond before PAE falls, so the latch decides while CR2 still shares with C2. This is kept: V2 is fully shared by then and no switch edge is in flight, and the differential kick of the decision on V2P − V2N is 0.05 uV (schematic, tt, −40 C, the comparator deck with a 50 mV prior decision and a 300 uV step, an earlier run), so nothing of it is left on CR2 when PAE opens.
+
+Logic
+~~~~~
+
+dt_ctrl and dt_decim are tested together as dt_logic. The decimator bench builds a Verilator testbench around them whose latch model returns each stream's bit through the chop, and compares every CODE with the model's sinc² filter of the same 2048 bits. Its 15 conversions are the two recorded whole-circuit streams, all ones, all zeros, both alternating patterns, a single one at the first, peak, second-last and last bit, two LFSR streams, two loop-model streams (μ = 0.36 and 0.54) and all ones again. START comes after reset, as a pulse, held high, and toggled through a whole conversion, which must start the next one within three cycles of DONE. The reset test in Icarus samples every output bit after reset and counts those that are X or Z.
+
+.. list-table:: Logic (decimator and flow benches, clean-clone run of revision 2582ecd)
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Source
+   * - conversions, checks
+     - 15, 94,385
+     - decimator bench, Verilator
+   * - failures (logic_bench)
+     - 0
+     - decimator bench, Verilator
+   * - CODE of the recorded streams against the model
+     - equal (388230 and 591489)
+     - decimator bench
+   * - unknown outputs after reset (logic_reset)
+     - 0 of 36 output bits, 16 samples
+     - decimator bench, Icarus
+   * - worst setup slack (logic_setup_slack)
+     - 17.765 ns (slow corner; 19.064 ns fast)
+     - flow bench, routed, OpenROAD
+   * - worst hold slack (logic_hold_slack)
+     - 0.091 ns (fast corner; 0.826 ns slow)
+     - flow bench, routed, OpenROAD
+   * - violations after detailed routing (logic_routed)
+     - 0
+     - flow bench
+   * - standard cells
+     - 826, of which 109 flip-flops, 188 tap cells and 140 timing-repair buffers; 7,206 um² of cells on a 15,981 um² die
+     - the flow's final report (not printed by the bench)
+   * - logic power at 100 kHz
+     - 0.97 uW (0.71 uW internal, 0.26 uW switching, 3.5 nW leakage)
+     - OpenROAD report_power, sky130_fd_sc_hd tt, 25 C, 1.80 V
+
+The flow is the stock OpenROAD flow for sky130hd, with its slow (ss, 100 C, 1.60 V) and fast (ff, −40 C, 1.95 V) Liberty corners and a 5 % derate. The slack is taken on routed parasitics from OpenRCX. The SDC constrains a 100 ns clock, 100 times faster than the 100 kHz clock, so that the slack is meaningful, and every port budget is the same fraction of that period as of 10 us. The power report uses the 100 kHz clock. The flow repairs hold only to a margin of 0.1 ns (``HOLD_SLACK_MARGIN``), so the hold slack at the fast corner stays small.
+
+Recorded streams
+~~~~~~~~~~~~~~~~
+
+``make streams`` runs the whole circuit of revision 2582ecd through one 2048-cycle conversion from reset at tt, with dt_decim in the transient, and records the bits and CODE in ``tests/cases``. It is not part of CI. These are the only whole-circuit runs in which the chop turns (at cycles 512, 1024 and 1536). The reading uses the constants of ``model/constants.json`` and is not trimmed.
+
+.. list-table:: Whole circuit, one 2048-cycle conversion (streams bench, extracted core)
+   :header-rows: 1
+
+   * - Corner
+     - Die temperature
+     - μ (CODE / 2^20)
+     - CODE
+     - Model's filter of the same bits
+     - Reading
+     - Error
+     - ngspice analysis time
+   * - tt, 1.8 V
+     - −40 C
+     - 0.37024
+     - 388230
+     - 388230
+     - −40.40 C
+     - −0.40 C
+     - 3349 s
+   * - tt, 1.8 V
+     - 85 C
+     - 0.56409
+     - 591489
+     - 591489
+     - 84.53 C
+     - −0.47 C
+     - 2846 s
+
+With the chop turning, the untrimmed error of a full conversion is −0.40 C and −0.47 C, against −1.52 C and −1.32 C from the 256 unchopped cycles of the sensor bench at the same points.
+
+Planted faults
+~~~~~~~~~~~~~~
+
+Each planted fault is a patch in ``tests/faults`` applied to a copy of the project, which must fail its row.
+
+.. list-table:: Planted faults (clean-clone run of revision 2582ecd)
+   :header-rows: 1
+
+   * - Fault
+     - Row it must fail
+     - Result
+   * - bias_startup_open: the start-up branch of dt_bias disconnected
+     - startup
+     - caught: 200 us in all six runs (limit 50 us)
+   * - ctat_bottom_plate: the P half's CTAT unit on VE5 in phase A, schematic and layout
+     - trimmed_error
+     - caught: 1.34 to 4.04 C over the 15 runs, five of them above 2.5 C (worst tt, seed 3)
+   * - decim_accumulator_short: the sinc² accumulator one bit short
+     - logic_bench
+     - caught: 2 failures (the two all-ones conversions)
+   * - ptat_via_open: a PTAT unit's top-plate via left out of the layout script
+     - LVS of dt_loopfilter (signoff/core.toml)
+     - caught: 15 MIM devices in the layout against 14 in the schematic, and unmatched nets
+
+The CTAT fault raises the worst trimmed error by 0.29 to 2.12 C against the same corner and seed without it, less than the 4 C that the design review planned on, so it fails trimmed_error in five of its 15 runs (at every corner), and the row as a whole.
 
 Crossings of the specification's ranges
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Each block's shortest bench was run once outside CI at the crossings that the ranges allow: slow devices cold, fast devices hot at the low supply, and the passives against the transistors (resistors and capacitors high with fast devices, low with slow ones). The run is ``make crossings`` (corners in ``benches/crossings.toml``, extracted core) on revision d29ed31, before the sensor bench's xtrtol setting and the comparator bench's in-place sources, with preamp_noise run again on revision 6e25d82 after its noise check was made independent of the drawn load's names. The front end and the loop filter have no bench of their own, so the 256-cycle sensor bench stands for them.
+Each block's shortest bench was run once outside CI at the crossings that the ranges allow: slow devices cold, fast devices hot at the low supply, and the passives against the transistors (resistors and capacitors high with fast devices, low with slow ones). The front end and the loop filter have no bench of their own, so the 256-cycle sensor bench stands for them.
+
+This run was not repeated for revision 2582ecd. The figures below come from ``make crossings`` (corners in ``benches/crossings.toml``, extracted core) on revision d29ed31, with preamp_noise run again on revision 6e25d82. The circuit has changed since then. The chopper was added in front of the preamplifier and drawn, dt_decim joined dt_ctrl in the transient, the chop entered dt_ctrl, the sensor bench took its xtrtol setting and the comparator bench its in-place sources.
 
 .. list-table::
    :header-rows: 1
@@ -718,9 +1262,14 @@ Each block's shortest bench was run once outside CI at the crossings that the ra
      - 14.8 ns
      - 125 ns
 
-No block stopped working and no row was missed at any crossing, so no crossing became a row of its own. Two design targets that no row bounds were missed: the preamplifier's bandwidth falls to 237 kHz and 248 kHz with fast devices and high passives (target 255 to 500 kHz; phase A then holds 7.4 time constants in place of 8), and its output common mode reaches 0.467 V with slow devices and low passives at 85 C (window 0.29 to 0.46 V). The comparator still resolves in 2446 ns at the first and the noise is within its row at both.
+In that run no block stopped working and no row was missed at any crossing, so no crossing became a row of its own. Two design targets that no row bounds were missed: the preamplifier's bandwidth falls to 237 kHz and 248 kHz with fast devices and high passives (target 255 to 500 kHz; phase A then holds 7.4 time constants in place of 8), and its output common mode reaches 0.467 V with slow devices and low passives at 85 C (window 0.29 to 0.46 V). The comparator still resolves in 2446 ns at the first and the noise is within its row at both.
 
-.. list-table:: Loop model (``make loop``)
+Loop model
+~~~~~~~~~~
+
+The loop model (``model/loop_design.py``) is the charge-sharing filter with nominal capacitors, first-order junction voltages and ideal switches, with which the capacitor ratios, the zero and the dither were chosen. It has not changed since the figures below were first recorded, and ``make loop`` on revision 2582ecd gives them again.
+
+.. list-table:: Loop model (``make loop`` on revision 2582ecd)
    :header-rows: 1
 
    * - Figure
@@ -734,45 +1283,57 @@ No block stopped working and no row was missed at any crossing, so no crossing b
    * - the same, dither off
      - 1.29, 0.74, 1.55 C
    * - conversion constants (``make constants``, tt, front end and bias schematics)
-     - a0 = −291.17, a1 = 698.15, a2 = −56.38; fit residual 0.14 C
+     - a0 = −291.60, a1 = 700.80, a2 = −60.28; fit residual 0.13 C
 
 .. figure:: img/loop_dead_zone.png
 
-   Reading error around μ = 1/2 with and without dither, in 0.05 C steps (loop model, ``make plots``).
+   Reading error around μ = 1/2 with and without dither, in 0.05 C steps (loop model, ``model/plots.py``, revision 2582ecd).
 
 .. figure:: img/loop_stability.png
 
-   Longest run of equal bits and peak comparator input over μ (loop model, ``make plots``).
+   Longest run of equal bits and peak comparator input over μ (loop model, ``model/plots.py``, revision 2582ecd).
 
 .. figure:: img/junction_voltages.png
 
-   VE1 and VE5 − VE1 of the front end at tt (schematic, the junction table of ``make constants``).
+   VE1 and VE5 − VE1 of the front end at tt (schematic dt_bias and dt_frontend, the junction table that ``make constants`` wrote into ``model/constants.json``).
 
-.. list-table:: CPU time of each bench run (clean-clone CI run, eight runs sharing 8 cores, unless stated)
+CPU time
+~~~~~~~~
+
+.. list-table:: Time of each bench run (clean-clone CI run of revision 2582ecd, other runs sharing the 8 cores)
    :header-rows: 1
 
    * - Bench
-     - CPU per run
+     - Time per run
      - Runs in CI
    * - sensor (256 cycles, whole circuit, extracted core)
-     - 317 to 375 s; 276 s alone at tt, 27 C
-     - 8 (tt runs 27 C twice, once for power and once for conversion_typical)
-   * - comparator (53 transients in one ngspice session)
-     - 153 to 215 s wall, measured from the run folder's files
+     - 523 to 591 s of ngspice analysis time; ff, −40 C did not finish within its 10-minute time-out
+     - 8 (tt, 27 C twice, once for power and once for conversion_typical)
+   * - agreement (whole circuit and block runs side by side)
+     - 582 to 710 s CPU, of which the whole circuit took 541 to 652 s of analysis time
+     - 3
+   * - model (block runs, then the Python model)
+     - 194 to 309 s CPU, 216 to 533 s wall
+     - 16, and 15 more for the planted CTAT fault
+   * - comparator (53 transients in one ngspice process)
+     - 196 to 272 s wall, from the run folder's file times
      - 36 in signoff/deltatherm.toml (30 of them mismatch seeds), 6 in signoff/core.toml
    * - clkgen (three cycles)
-     - under 30 s
+     - 7 to 9 s wall
      - 6
    * - startup (two ramps, six dips, a supply step)
-     - about 16 s
-     - 6, and 6 more for the planted fault
+     - 17 to 19 s wall
+     - 6, and 6 more for the planted start-up fault
    * - preamp_noise
-     - under 5 s
+     - 1 to 2 s wall
      - 7
+   * - decimator (Verilator build and bench, Icarus reset test)
+     - 13 s wall
+     - 1, and 1 more for the planted accumulator fault
+   * - flow (stock OpenROAD flow, slack and power reports)
+     - 266 s CPU
+     - 1
 
-The whole ``.ci/run`` took 25.4 minutes of wall time on 8 cores, building, layout, tests, both configurations and both planted faults included.
+The benches print CPU time only where the table says CPU. The other figures are ngspice's analysis time, or wall time taken from the run folder's file times. In signoff/deltatherm.toml the rows took 2734 s of wall time and the planted faults 1566 s. In signoff/core.toml the comparator rows took 551 s, and DRC, LVS, extraction and the layout fault together about 40 s.
 
-Not yet built
--------------
-
-The Python model of errors and noise with its block runs, the agreement bench, the decimator dt_decim, and the OpenROAD flow for the logic are not built. Their rows (trimmed_error, untrimmed_error, resolution, model_agreement and the logic rows) stand in ``signoff/pending`` with the planted faults that come with them.
+The whole ``.ci/run`` took 72.4 minutes of wall time (397.9 CPU-minutes) on the 8-core machine, which other jobs shared during the run. That is over CI's aim of 30 minutes, and about three times the 25.4 minutes of the run of revision 19dd675, which had no model, agreement, decimator or flow bench, and whose whole-circuit runs took 317 to 375 s.

@@ -1,4 +1,5 @@
 import argparse
+import io
 import re
 from pathlib import Path
 
@@ -7,6 +8,7 @@ import numpy as np
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+from PIL import Image  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 OUT = ROOT / "doc" / "img"
@@ -24,16 +26,37 @@ def figures(log):
     return values
 
 
+def run_log(folder):
+    """A deck's run.log, or a command bench's command.log."""
+    for name in ("run.log", "command.log"):
+        if (folder / name).is_file():
+            return folder / name
+    raise FileNotFoundError(f"{folder} holds neither run.log nor command.log")
+
+
 def runs(spec, bench):
     """(corner, conditions, folder) of each run of a bench, skipping none: a run without its log fails."""
     folders = sorted(path for path in (Path(spec) / bench).glob("*") if path.is_dir())
     if not folders:
         raise FileNotFoundError(f"no runs of {bench} under {spec}")
     for folder in folders:
-        log = folder / "run.log"
-        if not log.is_file():
-            raise FileNotFoundError(f"{log} is missing")
+        run_log(folder)
         yield folder.name.split("_")[0], folder.name, folder
+
+
+def temperature(name):
+    """Temperature of a run folder such as tt_temp_-40 or tt_temp_-40_sample_2, or None."""
+    match = re.search(r"temp[=_](-?\d+(?:\.\d+)?)", name)
+    return float(match[1]) if match else None
+
+
+def save(figure, name):
+    """The figure as a 128-colour PNG, which keeps the many-line plots small."""
+    buffer = io.BytesIO()
+    figure.savefig(buffer, format="png")
+    plt.close(figure)
+    buffer.seek(0)
+    Image.open(buffer).convert("RGB").quantize(colors=128).save(OUT / name, optimize=True)
 
 
 def error_plot(spec):
@@ -54,7 +77,7 @@ def error_plot(spec):
     left.set_ylabel("reading error (C)")
     left.legend(fontsize=8)
     figure.tight_layout()
-    figure.savefig(OUT / "model_error.png")
+    save(figure, "model_error.png")
 
 
 def resolution_plot(spec):
@@ -69,17 +92,19 @@ def resolution_plot(spec):
     axes.set_title(f"model, ss, 85 C: {readings.size} conversions, {readings.std(ddof=1):.3f} C rms (.noise estimate)",
                    fontsize=9)
     figure.tight_layout()
-    figure.savefig(OUT / "model_resolution.png")
+    save(figure, "model_resolution.png")
 
 
 def power_plot(spec):
     figure, axes = plt.subplots(figsize=(5, 3), dpi=100)
     points = {}
     for corner, name, folder in runs(spec, "sensor"):
-        values = figures(folder / "run.log")
-        match = re.search(r"temp=(-?\d+)", name)
-        if "power_uw" in values and match:
-            points.setdefault(corner, []).append((float(match[1]), values["power_uw"]))
+        values = figures(run_log(folder))
+        temp = temperature(name)
+        if "power_uw" in values and temp is not None:
+            points.setdefault(corner, []).append((temp, values["power_uw"]))
+    if not points:
+        raise ValueError("no sensor run printed power_uw with its temperature")
     for corner, pairs in sorted(points.items()):
         pairs.sort()
         axes.plot(*zip(*pairs), "o-", color=COLOURS.get(corner, "k"), label=corner)
@@ -90,17 +115,21 @@ def power_plot(spec):
     axes.legend(fontsize=8)
     axes.grid(alpha=0.3)
     figure.tight_layout()
-    figure.savefig(OUT / "power.png")
+    save(figure, "power.png")
 
 
 def resolve_plot(spec):
     figure, axes = plt.subplots(figsize=(5, 3), dpi=100)
+    plotted = 0
     for corner, name, folder in runs(spec, "comparator"):
-        values = figures(folder / "run.log")
-        match = re.search(r"temp=(-?\d+)", name)
-        if "resolve_ns" in values and match:
+        values = figures(run_log(folder))
+        temp = temperature(name)
+        if "resolve_ns" in values and temp is not None:
             marker = "x" if "sample" in name else "o"
-            axes.plot(float(match[1]), values["resolve_ns"], marker, color=COLOURS.get(corner, "k"))
+            axes.plot(temp, values["resolve_ns"], marker, color=COLOURS.get(corner, "k"))
+            plotted += 1
+    if not plotted:
+        raise ValueError("no comparator run printed resolve_ns with its temperature")
     for corner, colour in COLOURS.items():
         axes.plot([], [], "o", color=colour, label=corner)
     axes.plot([], [], "x", color="k", label="mismatch seeds")
@@ -111,7 +140,7 @@ def resolve_plot(spec):
     axes.legend(fontsize=8)
     axes.grid(alpha=0.3)
     figure.tight_layout()
-    figure.savefig(OUT / "comparator_resolve.png")
+    save(figure, "comparator_resolve.png")
 
 
 def main():
