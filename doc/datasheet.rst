@@ -263,7 +263,7 @@ Figures below come from the clean-clone ``.ci/run`` of revision 2582ecd, unless 
      - extracted
    * - conversion_corners
      - −10 to 10 C
-     - no value at ff, −40 C (time-out), −1.52 to −0.84 C in the other five runs
+     - −1.52 to −0.84 C (ff, −40 C: −1.48 C, from the second run)
      - tt, ss, ff at −40 and 85 C
      - extracted
    * - logic_bench
@@ -329,19 +329,19 @@ Figures below come from the clean-clone ``.ci/run`` of revision 2582ecd, unless 
      - schematic dt_clkgen, extracted latch
    * - dem_faults, select_faults
      - 0
-     - 0 in five runs, no value at ff, −40 C
+     - 0 in every run (ff, −40 C from the second run)
      - extracted
    * - dem_states
      - 6
-     - 6 in five runs, no value at ff, −40 C
+     - 6 in every run (ff, −40 C from the second run)
      - extracted
    * - swap_changes
      - at least 1
-     - 18 to 26 in five runs, no value at ff, −40 C
+     - 18 to 26 (ff, −40 C: 26, from the second run)
      - extracted
    * - longest_run
      - at most 8
-     - 5 in five runs, no value at ff, −40 C
+     - 5 in every run (ff, −40 C from the second run)
      - extracted
 
 Whole circuit
@@ -414,14 +414,14 @@ The sensor bench runs the whole circuit for 256 cycles from reset, with dt_ctrl 
      - 550 s
    * - ff, 1.98 V
      - −40 C
-     - no value
-     - no value
-     - no value
-     - no value
-     - no value
-     - no value
-     - no value
-     - time-out after 10 minutes
+     - 0.36859
+     - −41.48 C
+     - −1.48 C
+     - 14.75 uW
+     - 5
+     - 6
+     - 26
+     - 538 s (second run; time-out after 10 minutes in the first)
    * - ff, 1.98 V
      - 85 C
      - 0.56305
@@ -435,7 +435,7 @@ The sensor bench runs the whole circuit for 256 cycles from reset, with dt_ctrl 
 
 The CPU column is ngspice's analysis time in the CI run, with other runs sharing the 8 cores. In every finished run the DEM word visited all six states, moved exactly one place after every bit-0 cycle and never after a bit 1 (``dem_faults`` = 0), and every phase B was steered by the decision of its own cycle (``select_faults`` = 0). The power row is its own run of the same deck at tt, 27 C, and gave the same figures in 557 s.
 
-The run at ff, −40 C is slower than the others, not stuck. The agreement bench runs the same deck as its own process, with no 10-minute time-out, and finished at ff, −40 C in 652 s of analysis time (μ = 0.36859, which the constants read as −41.48 C). That is not a figure of conversion_corners. In the previous clean-clone run (revision 19dd675, before the chopper and the decimator were in the transient) the eight sensor runs took 317 to 375 s each.
+The run at ff, −40 C is slower than the others, not stuck. In the first run it passed the bench's 10-minute limit; the agreement bench, which runs the same deck as its own process, finished there in 652 s of analysis time with μ = 0.36859. The bench now allows 25 minutes, and the second clean-clone run (revision 0f575ea) finished it in 538 s with the same μ; its row is in the table above. In the previous clean-clone run (revision 19dd675, before the chopper and the decimator were in the transient) the eight sensor runs took 317 to 375 s each.
 
 Power at ff, 85 C and 1.98 V is 24.43 uW, above the 23 uW of the power row, which is stated at tt, 27 C, 1.8 V only (22.75 uW in the run of revision 19dd675).
 
