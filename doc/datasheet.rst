@@ -201,7 +201,7 @@ Results
 
 Figures below come from the clean-clone ``.ci/run`` of revision 2582ecd, unless a line names another run. That run builds everything from source in a fresh clone with an empty HOME, runs the tests and then ``signoff run`` on both configurations side by side. "Extracted" means dt_loopfilter, dt_chopper, dt_preamp and dt_latch simulated from their drawn layouts (Magic, capacitance only), with dt_bias, dt_frontend and dt_clkgen as xschem schematics with the estimated wire loads of ``netlist/wireloads.spice``. Signoff's own table marks these rows "on the schematic" because three blocks have no layout, while the cells of every run are the extracted leaves. "Schematic" means a bench whose blocks are all schematics, and "model" the Python model fed by block runs on the extracted core in the same command.
 
-``signoff run signoff/core.toml`` ended in SIGNOFF PASS. ``signoff run signoff/deltatherm.toml`` ended in SIGNOFF FAIL, so the run failed. The sensor bench at ff, −40 C had not finished after its 10-minute time-out, so conversion_corners and the five project rows taken from the same runs (dem_faults, dem_states, select_faults, swap_changes, longest_run) have no value at that point and stand as errors. Every other row was met, except the stretch row untrimmed_error, which gates nothing. ``signoff/pending`` was empty.
+In the first clean-clone run (revision 2582ecd) ``signoff run signoff/core.toml`` ended in SIGNOFF PASS and ``signoff run signoff/deltatherm.toml`` in SIGNOFF FAIL: the sensor bench at ff, −40 C had not finished after its 10-minute limit, so conversion_corners and the five project rows from the same runs had no value there. The bench now allows 25 minutes. A second clean-clone run (revision 0f575ea, which changes nothing that CI runs but that limit) ended in SIGNOFF PASS for both configurations, with every row met and ``signoff/pending`` empty, in 70 minutes of wall time; every figure that both runs made is the same (123 of 123), and the figures at ff, −40 C below are from the second run. The stretch row untrimmed_error is missed in both and gates nothing.
 
 .. list-table:: Rows of the specification
    :header-rows: 1
