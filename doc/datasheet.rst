@@ -1336,4 +1336,4 @@ CPU time
 
 The benches print CPU time only where the table says CPU. The other figures are ngspice's analysis time, or wall time taken from the run folder's file times. In signoff/deltatherm.toml the rows took 2734 s of wall time and the planted faults 1566 s. In signoff/core.toml the comparator rows took 551 s, and DRC, LVS, extraction and the layout fault together about 40 s.
 
-The whole ``.ci/run`` took 72.4 minutes of wall time (397.9 CPU-minutes) on the 8-core machine in the first run, and 70.1 minutes (334.1 CPU-minutes) in the second, which other jobs shared during the run. That is over CI's aim of 30 minutes, and about three times the 25.4 minutes of the run of revision 19dd675, which had no model, agreement, decimator or flow bench, and whose whole-circuit runs took 317 to 375 s.
+The whole ``.ci/run`` took 72.4 minutes of wall time (397.9 CPU-minutes) on the 8-core machine in the first run, and 70.1 minutes (334.1 CPU-minutes) in the second, with both configurations sharing the machine and, in the second run, a release run of signoff/core.toml and a one-core release run of signoff/deltatherm.toml beside them. That is over CI's aim of 30 minutes, and about three times the 25.4 minutes of the run of revision 19dd675, which had no model, agreement, decimator or flow bench, and whose whole-circuit runs took 317 to 375 s.
