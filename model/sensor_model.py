@@ -214,12 +214,13 @@ class SensorModel:
         return self.constants["a0"] + self.constants["a1"] * mu + self.constants["a2"] * mu * mu
 
 
-def chop_sequence(cycles, block=512):
-    """The comparator's chop sign per conversion cycle: bit 9 of the cycle count, so + - + - by quarters.
+def chop_sequence(cycles, block=512, start=384):
+    """The comparator's chop sign per conversion cycle, +1 straight and -1 crossed.
 
-    Over 2048 cycles the triangular weights of the four quarters cancel, and so do the loop's
-    settling steps at the three turns, so a constant offset leaves the reading."""
-    return 1.0 - 2.0 * ((np.arange(cycles) // block) % 2)
+    dt_ctrl's chop is bit 9 of a cycle count loaded with 384 at FRST, so a conversion turns at
+    cycles 128, 640, 1152 and 1664. The triangular weights of the five blocks sum to exactly
+    zero, so a constant offset leaves the reading, and every 256-cycle run crosses the first turn."""
+    return 1.0 - 2.0 * (((np.arange(cycles) + start) // block) % 2)
 
 
 def load_constants(path=ROOT / "model" / "constants.json"):

@@ -19,6 +19,8 @@ module dt_ctrl #(
     output logic       chop
 );
 
+    localparam logic [9:0] CHOP_START = 10'd384;
+
     logic        first;
     logic [9:0]  cycle;
     logic        bit_now;
@@ -33,7 +35,9 @@ module dt_ctrl #(
     assign frst_next = first | restart;
 
     // The chopper crosses the comparator's inputs while chop is high, so q is the bit inverted
-    // then. chop is bit 9 of the cycle count, which cancels the offset over a 2048-cycle window.
+    // then. chop is bit 9 of a cycle count loaded with 384 at frst, so a conversion turns at
+    // cycles 128, 640, 1152 and 1664: the triangular weights of the five blocks cancel, and
+    // every 256-cycle run crosses a turn.
     assign bit_now = q ^ chop;
     assign chop = cycle[9];
 
@@ -42,7 +46,7 @@ module dt_ctrl #(
             first   <= 1'b1;
             frst    <= 1'b1;
             bs      <= 1'b0;
-            cycle   <= '0;
+            cycle   <= CHOP_START;
             dem     <= 6'b000001;
             swap    <= 1'b0;
             lfsr    <= LFSR_SEED;
@@ -51,7 +55,7 @@ module dt_ctrl #(
             first   <= 1'b0;
             frst    <= frst_next;
             bs      <= bit_now;
-            cycle   <= (frst_next | frst) ? '0 : cycle + 10'd1;
+            cycle   <= (frst_next | frst) ? CHOP_START : cycle + 10'd1;
 
             if (frst_next) begin
                 dem    <= 6'b000001;

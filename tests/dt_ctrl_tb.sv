@@ -51,6 +51,7 @@ module dt_ctrl_tb;
     logic [15:0] ref_lfsr;
     logic [9:0]  ref_cycle;
     int          chop_turns;
+    int          chop_phase;
     logic [5:0]  ref_dem;
     logic        ref_swap;
     int          bit0_cycles;
@@ -123,8 +124,8 @@ module dt_ctrl_tb;
             swap_toggles++;
         visited |= dem;
 
-        // chop is bit 9 of the cycles since frst
-        ref_cycle = (restart_held || frst_before) ? 10'd0 : ref_cycle + 10'd1;
+        // chop is bit 9 of the cycles since frst, counted from 384
+        ref_cycle = (restart_held || frst_before) ? 10'd384 : ref_cycle + 10'd1;
         check(chop === ref_cycle[9], "chop is not bit 9 of the cycle count");
         if (chop !== chop_before)
             chop_turns++;
@@ -197,7 +198,7 @@ module dt_ctrl_tb;
         ref_lfsr = SEED;
         ref_dem = 6'b000001;
         ref_swap = 1'b0;
-        ref_cycle = 10'd0;
+        ref_cycle = 10'd384;
         chop_turns = 0;
         #(PERIOD / 2 - 1) clk = 1'b0;
         #(PERIOD / 20);
@@ -236,12 +237,13 @@ module dt_ctrl_tb;
         swap_toggles = 0;
         visited = '0;
         chop_turns = 0;
+        chop_phase = ref_cycle % 512;
         for (int n = 0; n < RANDOM_CYCLES; n++)
             checked_cycle(($unsigned($random(seed)) % 100) < (20 + (n / 1000) % 60), 1'b0);
         check(visited == 6'b111111, "dem did not visit all six states in the random run");
         check(wraps == swap_toggles, "swap toggles differ from rounds");
         check(wraps == bit0_cycles / 6, "rounds differ from a sixth of the bit-0 cycles");
-        check(chop_turns == RANDOM_CYCLES / 512, "chop did not turn every 512 cycles");
+        check(chop_turns == (chop_phase + RANDOM_CYCLES) / 512, "chop did not turn every 512 cycles");
 
         // asynchronous reset mid-cycle
         #(PERIOD / 8) rst_n = 1'b0;

@@ -150,11 +150,13 @@ def test_noise_record_keeps_flicker_slow():
     assert np.std(blocks) > 5 * np.std(record) / np.sqrt(2048)
 
 
-def test_chop_sequence_turns_by_quarters():
+def test_chop_sequence_turns_at_the_logic_cycles():
     chop = chop_sequence(2048)
-    assert np.all(chop[:512] == 1) and np.all(chop[512:1024] == -1)
-    assert np.all(chop[1024:1536] == 1) and np.all(chop[1536:] == -1)
-    assert np.all(chop_sequence(256) == 1)
+    assert np.all(chop[:128] == 1) and np.all(chop[128:640] == -1)
+    assert np.all(chop[640:1152] == 1) and np.all(chop[1152:1664] == -1) and np.all(chop[1664:] == 1)
+    weights = np.where(np.arange(2048) < 1024, np.arange(2048) + 1, 2047 - np.arange(2048))
+    assert chop @ weights == 0
+    assert np.any(chop_sequence(256) == -1)
 
 
 @pytest.mark.parametrize("trip", [3e-3, -3e-3])
