@@ -230,3 +230,113 @@ The comparator's offset drift under mismatch (FC8) is removed by a chopper in fr
      - minor
      - Not changed: the rows are stated over 256 cycles. The chopped state is run at transistor level by the streams bench (``make streams``) and is carried by the model.
      - Streams runs (recorded in the datasheet).
+
+Review of the signed-off IP
+---------------------------
+
+The IP that first ended in SIGNOFF PASS on both configurations was read as at a design review: its leaves, logic, model, benches, CI and documents, with short runs at one corner, a rerun of the model bench at ss, seed 1 with parts switched off, and a whole ``.ci/run`` on a clean clone. Each fault was shown by a run or a worked number. Figures in the last column come from the clean-clone ``.ci/run`` named in the README unless a line names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - SR1
+     - The chop never turned in any transistor run that CI made: CHOP was bit 9 of the cycle count, so its first turn came at cycle 512, while the sensor and agreement runs stop after 256 cycles, and the comparator, noise and packet benches tied CHOP low. trimmed_error passed only through the chop (2.00 C with it, 13.6 C without), yet a chopper whose crossed outputs were wired straight passed every row and LVS.
+     - serious
+     - The chop count is loaded with 384 at FRST, so the turns fall at cycles 128, 640, 1152 and 1664 and every 256-cycle run crosses one. The comparator bench and the model's trip search measure the trip point with CHOP high as well as low. A planted fault wires the chopper's crossed outputs straight in the schematic and the layout.
+     - SR1_COVER
+   * - SR2
+     - The select lines swapped inside phase B at every chop turn: SELP and SELN followed Q XOR CHOP with CHOP registered at CLK rise, while PB stays high 11 ns after the CLK midpoint (ff, −40 C). Only d_cosim's 1 ns delay kept the wrong packet out, 0.31 to 0.63 C per lost race.
+     - serious
+     - The decoding of SELP and SELN takes the chop and FRST from registers clocked at CLK fall. The chopper's own CHOP still turns at CLK rise, so the preamplifier settles in phase A.
+     - SR2_COVER
+   * - SR3
+     - The model held the charge packets fixed while part of them reverses with the chop: at ss, seed 1 the C2–CZ share qz was +1.78e-3 Cu·V straight and −1.37e-3 crossed at −40 C (comparator kickback). Packets per chop state took that seed's trimmed error from 1.51 C to 0.25 C.
+     - serious
+     - The packet run and the trip search run in both chop states, and the model uses the packets and trip points of each cycle's state.
+     - SR3_COVER
+   * - SR4
+     - The packet run had not converged: its charge tolerance was 100 fC, about 2 Cu·V; at 1e-16 the packets moved by 2 to 3e-4 Cu·V and the ss, seed 1 trimmed error from 1.51 C to 0.69 C. qz scattered by 0.25 to 0.41e-3 from cycle to cycle.
+     - serious
+     - SR4_FIX
+     - SR4_COVER
+   * - SR5
+     - The agreement row could not see a model error of the size of the margin: 0.01 of μ is 6.3 to 6.6 C, and a comparator offset wrong by 1 mV moved μ by 0.006 and passed. The row ran before the first chop turn. At one seed a block run and the whole circuit are different dies, because mismatch is drawn in instance order.
+     - serious
+     - SR5_FIX
+     - SR5_COVER
+   * - SR6
+     - 155 tests passed with trimmed_error_c, resolution_c or resolve_ns printed halved, resolution noiseless, mu_difference divided by 10, recovery ignored or swapped, qa dropped, qz0 and qz1 swapped, or kT/C noise doubled.
+     - serious
+     - Known-answer tests that run each bench's main() on small fake block tables, and tests of the model's recovery, qa, qz and kT/C terms.
+     - SR6_COVER
+   * - SR7
+     - CI could not finish on a 2-core machine: a clean-clone run took about 335 to 400 CPU-minutes, 167 to 205 minutes on 2 cores against CI's 120.
+     - serious
+     - SR7_FIX
+     - SR7_COVER
+   * - SR8
+     - A START pulse shorter than one CLK period was lost without a trace: pulses of 0.1 to 8 us 2 us after a rise started nothing.
+     - serious
+     - SR8_FIX
+     - SR8_COVER
+   * - SR9
+     - The drawn latch's ON and OP differ by 0.10 fF of wiring, about 3 mV at the latch and 0.2 to 0.27 mV at the preamplifier input, 1.4 to 1.9 C in every unchopped 256-cycle run.
+     - minor
+     - SR9_FIX
+     - SR9_COVER
+   * - SR10
+     - Comments gave chgtol = 1e-13 as 0.1 fC and as moving the packets by under 2e-5 Cu·V; it is 100 fC and moves them by ten times that.
+     - minor
+     - Comments corrected, each with the run that shows the value.
+     - SR10_COVER
+   * - SR11
+     - The documents did not serve an integrator: the README had no ports, timing, reading recipe or trim steps, and the datasheet mixed the reference with the history of runs.
+     - minor
+     - The README gives the IP, its diagram, its interface, the reading and trim, the results and the two commands; the datasheet is a reference manual, and the history of runs is in the design notes.
+     - Reading.
+
+Review of the revised plan
+--------------------------
+
+The fixes above were read before they were built by one more reader who had no part in them, with Python runs of the model's loop and Icarus runs of edited copies of the logic. Each fault was fixed in the plan first.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RP1
+     - Chop blocks of 128 cycles or fewer multiply the loop's settling residue, which has the same sign for both offset polarities: with the ff, seed 5 offsets (9.4 mV at −40 C, 4.7 mV at 85 C) the added trimmed error is 0.29 C for 512-cycle blocks, 0.38 C for 256, 1.11 C for 128 and 1.99 C for 64.
+     - serious
+     - 512-cycle blocks with the count loaded with 384 at FRST: the triangular weights of the five blocks sum to exactly zero, and every 256-cycle run crosses the turn at cycle 128.
+     - RP1_COVER
+   * - RP2
+     - A row "select moves while PB is high = 0" would fail in every run, because FRST is registered at CLK rise and gates SELP and SELN.
+     - serious
+     - Every input of the select decoding, chop and FRST alike, takes effect after CLK fall.
+     - RP2_COVER
+   * - RP3
+     - A START catcher cleared only by the restart sticks after a START during BUSY (the first conversion after reset), and every later START is lost until RST_N.
+     - serious
+     - RP3_FIX
+     - RP3_COVER
+   * - RP4
+     - The runs that must stay came to about 205 CPU-minutes before any addition, and converging qa and qz to 0.05 C by cycles alone would take 80 to 215 packet cycles per state and temperature. A deck option proved by "256-cycle μ moves under 1e-4" fails by chance: a 5 uV trip shift changes μ by more than 1e-4 at 27 of 126 temperatures.
+     - serious
+     - RP4_FIX
+     - RP4_COVER
+   * - RP5
+     - A 0.0008 bound on one 256-cycle μ lies inside the window's own chaos: two model loops 20 to 50 uV of offset apart differ by more than 8e-4 at 1.4 to 7.6 % of temperatures.
+     - serious
+     - RP5_FIX
+     - RP5_COVER

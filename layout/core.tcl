@@ -502,6 +502,10 @@ proc draw_dt_latch {} {
         track $y($key) $x0 $x1
     }
 
+    # Extraction gave OP 0.10 fF more than ON, most of it to VDD, which is 3 mV of offset at the
+    # latch. ON's crossing track runs 0.58 um past its mirror image to even them within 0.001 fF.
+    track $y(crossing,ON,0) 26.8 27.38
+
     # supply taps, rails and shields
     tap p -28.4 0.5 28.4 1.3
     rect nwell -28.0 [expr {$pmos_bottom - 0.5}] 28.0 [expr {$top + 1.2}]
