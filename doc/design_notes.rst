@@ -168,6 +168,9 @@ Devices off their wiring
 Regeneration nets of the latch unbalanced by their neighbours
    Cause: in the first drawn latch ON carried 24.1 fF and OP 21.2 fF, the STROBE riser ran beside the ON riser (2.42 fF against 0.46 fF to OP), and two risers differed in length by two tracks. The latch's input offset is about 30 mV per fF of imbalance between ON and OP, because its input pair runs at a large overdrive once its tail jumps to VDD, so the extracted comparator tripped at −3.4 mV at tt, 85 C and did not resolve at −40 C. Fix: every left and right track pair shares a height, supply shields run between the regeneration nets, ON and OP cross once in a shielded channel, the STROBE risers sit on the axis and every riser spans the levels of its mirror image.
 
+Regeneration nets still 0.10 fF apart
+   Cause: after the mirrored redraw, extraction still gave OP 49.30 fF and ON 49.20 fF, 0.09 fF of it to VDD. At about 30 mV per fF that is 3 mV at the latch, 0.2 to 0.27 mV at the preamplifier input and 1.4 to 1.9 C in every unchopped 256-cycle run, the shift that the conversion rows of revision 0f575ea showed. Fix: ON's track in the crossing channel runs 0.58 um past its mirror image; ``signoff extract`` gives ON 49.304 fF and OP 49.303 fF, and DRC and LVS of the core pass.
+
 Held decision seen by the latch
    Cause: the SR latch's inner nodes N1 and N2 ran beside DN and DP, and N1 floats while QB is low, so DP's load depended on the decision held from the cycle before; the latch's trip point moved by 5 mV with the held state. Fix: N1 and N2 moved away from DN and DP behind a shield; the trip now moves by about 0.1 mV with the held state at the latch input.
 
@@ -222,3 +225,31 @@ Chopper inverter on one side
 
 Temperature sweep restarted at every point
    Cause: with the HSPICE compatibility that signoff's ngspice start-up file selects, every point of a ``dc temp`` sweep started again from gmin stepping, about 40 ms a point, so the junction run took 39 s. Fix: the sweep runs in 5 C steps and a cubic spline gives the 1 C table, within 0.07 uV of a 1 C sweep; the run takes about 10 s.
+
+History of runs
+---------------
+
+The sign-off figures of earlier revisions are kept here, so that the datasheet carries only those of the current one. Each line names the run that made it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 18 70
+
+   * - Revision
+     - Run
+     - Outcome
+   * - 19dd675
+     - clean-clone ``.ci/run``, 8 cores
+     - 25.4 minutes. SIGNOFF PASS for signoff/core.toml and SIGNOFF OPEN for signoff/deltatherm.toml, the model, agreement and logic not yet built. The first drawn core: the eight 256-cycle whole-circuit runs took 317 to 375 s each. The comparator's offset under five mismatch seeds ran from −4.8 mV to +3.0 mV at −40 C and drifted by up to 2.6 mV to 85 C, which led to the chopper.
+   * - 2582ecd
+     - clean-clone ``.ci/run``, 8 cores
+     - 72.4 minutes, 397.9 CPU-minutes. SIGNOFF PASS for signoff/core.toml and SIGNOFF FAIL for signoff/deltatherm.toml: the sensor run at ff, −40 C passed the bench's 10-minute limit with both configurations running side by side, so conversion_corners had no value there. The bench then allowed 25 minutes.
+   * - 0f575ea
+     - clean-clone ``.ci/run``, 8 cores
+     - 70.1 minutes, 334.1 CPU-minutes. SIGNOFF PASS for both configurations, every row met and the pending list empty. Chop by quarters, turning at cycles 512, 1024 and 1536, so no 256-cycle run crossed a turn. trimmed_error 0.29 to 2.00 C over 15 seeded model runs (0.34 to 13.60 C without the chop), resolution 0.056 C rms at ss, 85 C, model_agreement 0.00012 to 0.00031. The unchopped 256-cycle whole-circuit runs read −1.52 to −0.84 C untrimmed, most of it the 0.10 fF imbalance between the drawn latch's ON and OP (about 3 mV at the latch, 0.2 to 0.27 mV at the preamplifier input). Power 14.55 uW at tt, 27 C, and 24.43 uW at ff, 85 C, 1.98 V, where the 46 inverters that drive the logic's outputs leak.
+   * - 2582ecd
+     - ``make streams``, outside CI
+     - One 2048-cycle conversion of the whole circuit at tt, −40 C and 85 C with the chop by quarters: μ = 0.37024 and 0.56409, −0.40 C and −0.47 C untrimmed, and CODE equal to the model's sinc² filter of the same bits. These streams are the recorded inputs of the decimator bench.
+   * - d29ed31, 6e25d82
+     - ``make crossings``, outside CI
+     - Each block's shortest bench at six crossings of the supply, temperature and passive ranges, before the chopper and the decimator joined the transient. No row failed and no block stopped working. The preamplifier's bandwidth fell to 237 kHz and 248 kHz with fast devices and high passives (target 255 to 500 kHz) and its output common mode reached 0.467 V with slow devices and low passives at 85 C (window 0.29 to 0.46 V); no row bounds either.
