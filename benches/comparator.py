@@ -12,14 +12,12 @@ C2_UNITS = 107
 PERIOD = 10e-6
 FIRST_FALL = 1e-6
 TRIP_SPAN = 20e-3
-TRIP_STEPS = 13
-HYSTERESIS_SPAN = 2e-3
-HYSTERESIS_STEPS = 10
 PRIOR = 50e-3
 OVERDRIVE = 300e-6
 DELTA_LOW = 20e-9
 DELTA_HIGH = 4.8e-6
-DELTA_STEPS = 11
+DELTA_RESOLUTION = 40e-9
+DELTA_STEP = 80e-9
 WINDOW = 400e-9
 CLOCK_EDGE = 5e-9
 MAX_STEP = 50e-9
@@ -98,8 +96,9 @@ XSN inn pae swn vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2
 XC2P inp vss sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 m={{c2_units}}
 XC2N inn vss sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 m={{c2_units}}
 
-* the chopper held straight, its control tied low through a kit resistor
-XRCHOP chop vss vss sky130_fd_pr__res_high_po_0p35 l=10.8
+* chopper control through a kit resistor, low for straight and VDD for crossed
+VCHOP chop_drive vss 0
+XRCHOP chop chop_drive vss sky130_fd_pr__res_high_po_0p35 l=10.8
 XCHOP vdd vss chop inp inn chopp chopn dt_chopper
 XPRE vdd vss pbias chopp chopn equalise outp outn dt_preamp
 XLAT vdd vss outp outn strobe q qb dt_latch
@@ -147,15 +146,43 @@ def level_at(time, values, moment, vdd, allow_middle=False):
     raise BenchError(f"Q is {value:.3f} V at {moment:.4g} s, not a logic level")
 
 
-def bisect(decides_high, low, high, steps):
-    """Bracket the point where decides_high turns true, in a fixed number of steps. Returns (low, high)."""
-    if decides_high(low):
-        raise BenchError(f"already true at the low end {low:.4g}")
-    if not decides_high(high):
-        raise BenchError(f"still false at the high end {high:.4g}")
-    for _ in range(steps):
+def narrow(correct, low, high, resolution, guess=None, step=DELTA_STEP):
+    """Bracket (false, true) of width at most resolution around the point where correct turns true.
+
+    Both ends are tested. With a guess, the bracket is stepped out from it, doubling the step."""
+    def check_end(value, wanted):
+        if correct(value) != wanted:
+            raise BenchError(f"{'still false' if wanted else 'already true'} at the end {value:.4g}")
+
+    if guess is None or not low < guess < high:
+        check_end(high, True)
+        check_end(low, False)
+    elif correct(guess):
+        high, reach = guess, guess - step
+        while True:
+            if reach <= low:
+                check_end(low, False)
+                break
+            if not correct(reach):
+                low = reach
+                break
+            high, step = reach, 2 * step
+            reach = high - step
+    else:
+        low, reach = guess, guess + step
+        while True:
+            if reach >= high:
+                check_end(high, True)
+                break
+            if correct(reach):
+                high = reach
+                break
+            low, step = reach, 2 * step
+            reach = low + step
+
+    while high - low > resolution:
         middle = (low + high) / 2
-        if decides_high(middle):
+        if correct(middle):
             high = middle
         else:
             low = middle
@@ -169,14 +196,37 @@ def worst(results):
     return name, results[name]
 
 
+def decision(wave, prior, vdd, crossed=False):
+    """Loop bit and latch time of a trip test: STROBE at half VDD to the latch outputs split by half VDD."""
+    edges = timing(DELTA_HIGH)
+    time, q = wave["time"], wave["v(q)"]
+    if level_at(time, q, edges["second_rise"], vdd) ^ int(crossed) != (1 if prior > 0 else 0):
+        raise BenchError(f"the {PRIOR * 1e3:.0f} mV decision before the trip test is wrong")
+    level = level_at(time, q, time[-1], vdd)
+    step = crossing(time, wave["v(pae)"], vdd / 2, True, edges["second_rise"])
+    strobe = crossing(time, wave["v(strobe)"], vdd / 2, True, step)
+    split = (wave["v(xlat.op)"] - wave["v(xlat.on)"]) * (1 if level else -1)
+    return level ^ int(crossed), crossing(time, split, vdd / 2, True, strobe) - strobe
+
+
 class Comparator:
-    probes = ("v(pae)", "v(strobe)", "v(q)")
+    probes = ("v(pae)", "v(strobe)", "v(q)", "v(xlat.op)", "v(xlat.on)")
 
     def __init__(self, session, folder, vdd):
         self.session, self.folder, self.vdd, self.runs = session, Path(folder), vdd, 0
+        self.crossed = False
+
+    def set_chop(self, crossed):
+        self.session.command(f"alter vchop dc = {self.vdd if crossed else 0.0:g}")
+        self.crossed = bool(crossed)
+
+    def loop_bit(self, time, q, moment, allow_middle=False):
+        """The bit as the loop reads it: Q, inverted while the chopper is crossed."""
+        level = level_at(time, q, moment, self.vdd, allow_middle)
+        return None if level is None else level ^ int(self.crossed)
 
     def run(self, first, second, delta, stop):
-        """One transient; returns the waveforms of PAE, STROBE and Q."""
+        """One transient; returns the waveforms of PAE, STROBE, Q and the latch outputs."""
         self.runs += 1
         path = self.folder / "waves.txt"
         path.unlink(missing_ok=True)
@@ -185,41 +235,39 @@ class Comparator:
         self.session.command("\n".join(f"alter @{name}[pwl] = [ {listed(values)} ]" for name, values in points.items()))
         self.session.command(f"destroy all\ntran 2n {stop:.9e} 0 {MAX_STEP:g}\nwrdata {path} {' '.join(self.probes)}")
         wave = read_waveforms(path)
+        absent = [probe for probe in self.probes if probe not in wave]
+        if absent:
+            raise BenchError(f"{path}: no column {' '.join(absent)}")
         if wave["time"][-1] < stop * (1 - 1e-6):
             raise BenchError(f"run {self.runs} ended at {wave['time'][-1]:.4g} s, not {stop:.4g} s")
         return wave
 
-    def decision_after(self, prior, difference):
-        """Q after a full phase A at difference, following a decision at prior: a trip test as in the loop."""
+    def decide(self, prior, difference):
+        """Loop bit and latch time after a full phase A at difference, following a decision at prior."""
         edges = timing(DELTA_HIGH)
         wave = self.run(prior, difference, DELTA_HIGH, edges["second_fall"] + WINDOW)
+        return decision(wave, prior, self.vdd, self.crossed)
+
+    def chop_sign(self):
+        """+1 where the loop's bit follows V2P - V2N from -PRIOR to +PRIOR, -1 where it turns over, 0 where it stays."""
+        edges = timing(DELTA_HIGH)
+        wave = self.run(-PRIOR, PRIOR, DELTA_HIGH, edges["second_fall"] + WINDOW)
         time, q = wave["time"], wave["v(q)"]
-        if level_at(time, q, edges["second_rise"], self.vdd) != (1 if prior > 0 else 0):
-            raise BenchError(f"the {PRIOR * 1e3:.0f} mV decision before the trip test is wrong")
-        return level_at(time, q, time[-1], self.vdd)
+        return self.loop_bit(time, q, time[-1]) - self.loop_bit(time, q, edges["second_rise"])
 
-    def trip(self, sign, near=None):
-        """Trip point after a PRIOR decision of the sign opposite to sign, the case that resolve tests.
+    def resolve(self, trip, sign, guess=None):
+        """Shortest PAE-to-valid-Q time for trip + sign * OVERDRIVE after a decision at -sign * PRIOR.
 
-        With near, the search spans only HYSTERESIS_SPAN about it, for the second sign."""
-        if near is None:
-            low, high, steps = -TRIP_SPAN, TRIP_SPAN, TRIP_STEPS
-        else:
-            low, high, steps = near - HYSTERESIS_SPAN, near + HYSTERESIS_SPAN, HYSTERESIS_STEPS
-        low, high = bisect(lambda difference: self.decision_after(-sign * PRIOR, difference) == 1, low, high, steps)
-        return (low + high) / 2
-
-    def resolve(self, trip, sign):
-        """Shortest PAE-to-valid-Q time for trip + sign * OVERDRIVE after a decision at -sign * PRIOR."""
+        Returns (time, latch time, clock delta of the bracket's correct end) in seconds."""
         expected, latch = (1 if sign > 0 else 0), {}
 
         def correct(delta):
             edges = timing(delta)
             wave = self.run(-sign * PRIOR, trip + sign * OVERDRIVE, delta, edges["second_fall"] + WINDOW)
             time, q = wave["time"], wave["v(q)"]
-            if level_at(time, q, edges["second_rise"], self.vdd) != 1 - expected:
+            if self.loop_bit(time, q, edges["second_rise"]) != 1 - expected:
                 raise BenchError(f"the {PRIOR * 1e3:.0f} mV decision before the step is wrong")
-            if level_at(time, q, time[-1], self.vdd, allow_middle=True) != expected:
+            if self.loop_bit(time, q, time[-1], allow_middle=True) != expected:
                 return False
 
             # a clock pulse too short for the clock generator gives a runt PAE, and no phase A to time
@@ -228,55 +276,87 @@ class Comparator:
             except BenchError:
                 return False
             strobe = crossing(time, wave["v(strobe)"], self.vdd / 2, True, step)
-            valid = crossing(time, q, self.vdd / 2, expected == 1, strobe)
+            valid = crossing(time, q, self.vdd / 2, (expected ^ int(self.crossed)) == 1, strobe)
             latch[delta] = (strobe - step, valid - strobe)
             return True
 
-        _, high = bisect(correct, DELTA_LOW, DELTA_HIGH, DELTA_STEPS)
+        _, high = narrow(correct, DELTA_LOW, DELTA_HIGH, DELTA_RESOLUTION, guess)
         delta, latch_time = latch[high]
-        return delta + latch_time, latch_time
+        return delta + latch_time, latch_time, high
 
 
-def main(arguments):
-    environment = {name: os.environ.get(f"SIGNOFF_{name}") for name in ("DIR", "HEADER", "NETLIST", "VDD")}
+def arguments_of(words):
+    """Surrounding netlists and the chop-only flag from the command line."""
+    flags = [word for word in words if word.startswith("--")]
+    unknown = [flag for flag in flags if flag != "--chop"]
+    if unknown:
+        raise BenchError("unknown option " + " ".join(unknown))
+    return [word for word in words if not word.startswith("--")], "--chop" in flags
+
+
+def print_results(result):
+    print(f"chop_sign = {result['chop_sign']}")
+    if "trip_pos" in result:
+        print(f"trip_pos_uv = {result['trip_pos'] * 1e6:.3f}")
+        print(f"trip_neg_uv = {result['trip_neg'] * 1e6:.3f}")
+        print(f"trip_uv = {(result['trip_pos'] + result['trip_neg']) / 2 * 1e6:.3f}")
+        print(f"hysteresis_uv = {(result['trip_neg'] - result['trip_pos']) * 1e6:.3f}")
+    if "trip_pos_crossed" in result:
+        print(f"trip_pos_crossed_uv = {result['trip_pos_crossed'] * 1e6:.3f}")
+        print(f"trip_neg_crossed_uv = {result['trip_neg_crossed'] * 1e6:.3f}")
+        print(f"chop_residual_uv = {chop_residual(result) * 1e6:.3f}")
+    if "resolve_ns" in result:
+        print(f"resolve_pos_ns = {result['resolve_pos_ns']:.2f}")
+        print(f"resolve_neg_ns = {result['resolve_neg_ns']:.2f}")
+        print(f"latch_ns = {result['latch_ns']:.3f}")
+        print(f"resolve_ns = {result['resolve_ns']:.2f}")
+
+
+def chop_residual(result):
+    """What the chop leaves of the offset: the mean of the straight and crossed trips, both as the loop sees them."""
+    return (result["trip_pos"] + result["trip_neg"] + result["trip_pos_crossed"] + result["trip_neg_crossed"]) / 4
+
+
+def main(words):
+    environment = {name: os.environ.get(f"SIGNOFF_{name}") for name in ("DIR", "HEADER", "NETLIST", "VDD", "TEMP")}
     missing = [name for name, value in environment.items() if not value]
     if missing:
         raise BenchError("not set: " + " ".join(f"SIGNOFF_{name}" for name in missing))
     folder = Path(environment["DIR"])
-    vdd = float(environment["VDD"])
+    vdd, temp = float(environment["VDD"]), float(environment["TEMP"])
     root = Path(__file__).resolve().parent.parent
     wireloads = root / "netlist" / "wireloads.spice"
 
     # blocks around the comparator that signoff does not supply, named on the command line
-    surroundings = [(root / name).resolve() for name in arguments]
+    names, chop_only = arguments_of(words)
+    surroundings = [(root / name).resolve() for name in names]
     absent = [str(path) for path in surroundings if not path.is_file()]
     if absent:
         raise BenchError("no netlist " + " ".join(absent))
+
+    import comparator_run
     deck_path = folder / "comparator.sp"
     deck_path.write_text(deck(environment["HEADER"], environment["NETLIST"], wireloads, vdd, surroundings))
-    session = Session(deck_path, folder / "comparator.log")
+    session = comparator_run.TemperatureSession(deck_path, folder / "comparator.log")
     try:
-        bench = Comparator(session, folder, vdd)
-        trips, results, latches = {}, {}, {}
-        for sign, name in ((1, "pos"), (-1, "neg")):
-            trips[name] = bench.trip(sign, trips.get("pos"))
-            total, latch_time = bench.resolve(trips[name], sign)
-            results[f"resolve_{name}_ns"], latches[f"resolve_{name}_ns"] = total * 1e9, latch_time * 1e9
+        bench = comparator_run.TripBench(session, folder, vdd)
+        session.set_temperature(temp)
+        if chop_only:
+            bench.set_chop(True)
+            result = {"chop_sign": bench.chop_sign()}
+        else:
+            trips, _ = comparator_run.search_temperatures(bench, session.set_temperature, (temp,), (temp,),
+                                                          comparator_run.BENCH_RESOLUTION, strict=False)
+            result = trips[temp]
     finally:
         session.close()
-    name, value = worst(results)
-    print(f"trip_pos_uv = {trips['pos'] * 1e6:.3f}")
-    print(f"trip_neg_uv = {trips['neg'] * 1e6:.3f}")
-    print(f"trip_uv = {(trips['pos'] + trips['neg']) / 2 * 1e6:.3f}")
-    print(f"hysteresis_uv = {(trips['neg'] - trips['pos']) * 1e6:.3f}")
-    for key, total in results.items():
-        print(f"{key} = {total:.2f}")
-    print(f"latch_ns = {latches[name]:.3f}")
-    print(f"resolve_ns = {value:.2f}")
+    print_results(result)
     print(f"runs = {bench.runs}")
 
 
 if __name__ == "__main__":
+    # the model's search imports this file as comparator; give it this module, not a second copy
+    sys.modules.setdefault("comparator", sys.modules["__main__"])
     try:
         main(sys.argv[1:])
     except BenchError as error:

@@ -13,11 +13,14 @@ import comparator as bench  # noqa: E402
 from spice import SimulationError, TemperatureSession  # noqa: E402
 
 TEMPS = (-40, 27, 85)
+RESOLVE_TEMPS = (-40, 85)
 WIRELOADS = ROOT / "netlist" / "wireloads.spice"
 TRIPS_FILE = "comparator_trips.txt"
-COLUMNS = ["temp_c", "trip_pos_v", "trip_neg_v", "runs"]
+TRIP_KEYS = ("trip_pos", "trip_neg", "trip_pos_crossed", "trip_neg_crossed")
+COLUMNS = ["temp_c", "trip_pos_v", "trip_neg_v", "trip_pos_crossed_v", "trip_neg_crossed_v", "resolve_ns", "runs"]
 
 RESOLUTION = 5e-6
+BENCH_RESOLUTION = 10e-6
 FIRST_STEP = 1e-3
 TEMPERATURE_STEP = 200e-6
 HYSTERESIS_STEP = 50e-6
@@ -174,56 +177,86 @@ class TripSearch:
         return (self.low + self.high) / 2
 
 
-def search_temperatures(decide, set_temperature, temps=TEMPS, resolution=RESOLUTION):
-    """Both trip points at every temperature, in the order given.
+def guess_from(history, key, temp):
+    """Next guess of one trip from its values at the temperatures done, extrapolated linearly."""
+    points = [(done, values[key]) for done, values in history if key in values]
+    if not points:
+        return None
+    if len(points) == 1:
+        return points[-1][1]
+    (t1, p1), (t2, p2) = points[-2], points[-1]
+    return p2 + (p2 - p1) * (temp - t2) / (t2 - t1)
 
-    decide(prior, x) -> (bit, latch time) after a decision at prior volts. The first search is wide,
-    the others start from the last results. Returns ({temp: {"trip_pos", "trip_neg"}}, {temp: runs})."""
+
+def search_temperatures(comparator, set_temperature, temps=TEMPS, resolve_temps=(), resolution=RESOLUTION,
+                        strict=True):
+    """Trip points in both chop states at every temperature, in the order given, and the resolve time at resolve_temps.
+
+    comparator has decide(prior, x) -> (loop bit, latch time), set_chop(crossed), chop_sign() and
+    resolve(trip, sign, guess). The first search is wide, the others start from the last results.
+    A chop sign other than +1 fails under strict; otherwise the crossed trips are left out.
+    Returns ({temp: figures}, {temp: transients})."""
     if not temps or len(set(temps)) != len(temps):
         raise bench.BenchError(f"temperatures must be given once each: {temps}")
+    if not set(resolve_temps) <= set(temps):
+        raise bench.BenchError(f"resolve temperatures {resolve_temps} are not all among {temps}")
     trips, runs, history = {}, {}, []
     offset = tau = None
+    resolve_guesses = {}
     for temp in temps:
         set_temperature(temp)
-        count = 0
+        start = comparator.runs
         results = {}
-        for key, prior in (("trip_pos", -bench.PRIOR), ("trip_neg", bench.PRIOR)):
-            search = TripSearch(lambda x, prior=prior: decide(prior, x), resolution)
-            if key == "trip_neg":
-                hysteresis = history[-1][2] - history[-1][1] if history else 0.0
-                guess, step = results["trip_pos"] + hysteresis, HYSTERESIS_STEP
-            elif not history:
-                guess, step = 0.0, FIRST_STEP
-            elif len(history) == 1:
-                guess, step = history[-1][1], TEMPERATURE_STEP
-            else:
-                (t1, p1, _), (t2, p2, _) = history[-2], history[-1]
-                guess, step = p2 + (p2 - p1) * (temp - t2) / (t2 - t1), TEMPERATURE_STEP
+
+        def trip(key, prior, guess, step):
+            nonlocal offset, tau
+            search = TripSearch(lambda x: comparator.decide(prior, x), resolution)
             results[key] = search.find(guess, step, tau, offset)
             offset, tau = search.offset, search.tau
-            count += len(search.points)
-        trips[temp], runs[temp] = results, count
-        history.append((temp, results["trip_pos"], results["trip_neg"]))
+
+        # straight
+        comparator.set_chop(False)
+        guess = guess_from(history, "trip_pos", temp)
+        trip("trip_pos", -bench.PRIOR, 0.0 if guess is None else guess,
+             FIRST_STEP if guess is None else TEMPERATURE_STEP)
+        hysteresis = guess_from(history, "trip_neg", temp)
+        hysteresis = 0.0 if hysteresis is None else hysteresis - guess_from(history, "trip_pos", temp)
+        trip("trip_neg", bench.PRIOR, results["trip_pos"] + hysteresis, HYSTERESIS_STEP)
+
+        # crossed: the comparator sees -x, so its trips come back negated and in the other order
+        comparator.set_chop(True)
+        results["chop_sign"] = comparator.chop_sign()
+        if results["chop_sign"] == 1:
+            guess = guess_from(history, "trip_pos_crossed", temp)
+            trip("trip_pos_crossed", -bench.PRIOR, -results["trip_neg"] if guess is None else guess,
+                 TEMPERATURE_STEP)
+            hysteresis = results["trip_neg"] - results["trip_pos"]
+            trip("trip_neg_crossed", bench.PRIOR, results["trip_pos_crossed"] + hysteresis, HYSTERESIS_STEP)
+        elif strict:
+            raise bench.BenchError(f"chop sign {results['chop_sign']} at {temp:g} C: the crossed decision does not "
+                                   f"follow V2P - V2N as the loop reads it")
+        comparator.set_chop(False)
+
+        # resolve, straight
+        if temp in resolve_temps:
+            latches = {}
+            for sign, name in ((1, "resolve_pos_ns"), (-1, "resolve_neg_ns")):
+                trip_point = results["trip_pos" if sign > 0 else "trip_neg"]
+                total, latch, delta = comparator.resolve(trip_point, sign, resolve_guesses.get(name))
+                results[name], latches[name] = total * 1e9, latch * 1e9
+                resolve_guesses[name] = delta
+                resolve_guesses.setdefault("resolve_neg_ns", delta)
+            name, results["resolve_ns"] = bench.worst({key: results[key] for key in latches})
+            results["latch_ns"] = latches[name]
+
+        trips[temp], runs[temp] = results, comparator.runs - start
+        history.append((temp, results))
     return trips, runs
 
 
 # transistor runs
 
-def decision(wave, prior, vdd):
-    """Bit and latch time of the trip test in one run: STROBE at half VDD to the latch outputs split by half VDD."""
-    edges = bench.timing(bench.DELTA_HIGH)
-    time, q = wave["time"], wave["v(q)"]
-    if bench.level_at(time, q, edges["second_rise"], vdd) != (1 if prior > 0 else 0):
-        raise bench.BenchError(f"the {bench.PRIOR * 1e3:.0f} mV decision before the trip test is wrong")
-    bit = bench.level_at(time, q, time[-1], vdd)
-    step = bench.crossing(time, wave["v(pae)"], vdd / 2, True, edges["second_rise"])
-    strobe = bench.crossing(time, wave["v(strobe)"], vdd / 2, True, step)
-    split = (wave["v(xlat.op)"] - wave["v(xlat.on)"]) * (1 if bit else -1)
-    return bit, bench.crossing(time, split, vdd / 2, True, strobe) - strobe
-
-
 class TripBench(bench.Comparator):
-    probes = bench.Comparator.probes + ("v(xlat.op)", "v(xlat.on)")
 
     def run(self, first, second, delta, stop):
         # mismatch is drawn once at parse time, so the temperature moves inside the session
@@ -232,21 +265,17 @@ class TripBench(bench.Comparator):
         self.session.check_temperature(mark)
         return wave
 
-    def decide(self, prior, difference):
-        edges = bench.timing(bench.DELTA_HIGH)
-        wave = self.run(prior, difference, bench.DELTA_HIGH, edges["second_fall"] + bench.WINDOW)
-        return decision(wave, prior, self.vdd)
-
 
 def write_trips(path, trips, runs):
     lines = [" ".join(COLUMNS)]
     for temp in sorted(trips):
-        lines.append(f"{temp:g} {trips[temp]['trip_pos']:.6e} {trips[temp]['trip_neg']:.6e} {runs[temp]}")
+        values = [f"{trips[temp][key]:.6e}" if key in trips[temp] else "-" for key in TRIP_KEYS + ("resolve_ns",)]
+        lines.append(" ".join([f"{temp:g}", *values, str(runs[temp])]))
     Path(path).write_text("\n".join(lines) + "\n")
 
 
 def read_trips(path):
-    """Trip points by temperature from a file written by write_trips."""
+    """Trip points by temperature from a file written by write_trips; resolve_ns only where it was searched."""
     path = Path(path)
     if not path.is_file():
         raise SimulationError(f"no trip file {path}")
@@ -258,20 +287,24 @@ def read_trips(path):
     trips = {}
     for words in lines[1:]:
         try:
-            if len(words) != len(COLUMNS):
+            if len(words) != len(COLUMNS) or "-" in words[:5]:
                 raise ValueError
-            temp, pos, neg = (float(word) for word in words[:3])
-            int(words[3])
+            values = [float(word) for word in words[:5]]
+            resolve = None if words[5] == "-" else float(words[5])
+            int(words[6])
         except ValueError:
             raise SimulationError(f"{path}: cannot read '{' '.join(words)}'") from None
-        if not all(math.isfinite(value) for value in (temp, pos, neg)) or temp in trips:
+        checked = values + ([] if resolve is None else [resolve])
+        if not all(math.isfinite(value) for value in checked) or values[0] in trips:
             raise SimulationError(f"{path}: bad or repeated row '{' '.join(words)}'")
-        trips[temp] = {"trip_pos": pos, "trip_neg": neg}
+        trips[values[0]] = dict(zip(TRIP_KEYS, values[1:]))
+        if resolve is not None:
+            trips[values[0]]["resolve_ns"] = resolve
     return trips
 
 
-def run_trips(header, netlist, folder, vdd, temps=TEMPS):
-    """Trip points and transient counts by temperature, all from one parse of the deck."""
+def run_trips(header, netlist, folder, vdd, temps=TEMPS, resolve_temps=()):
+    """Trip points, resolve times and transient counts by temperature, all from one parse of the deck."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     for path in (header, netlist):
@@ -282,32 +315,40 @@ def run_trips(header, netlist, folder, vdd, temps=TEMPS):
     session = TemperatureSession(deck_path, folder / "comparator_trips.log")
     try:
         runner = TripBench(session, folder, vdd)
-        trips, runs = search_temperatures(runner.decide, session.set_temperature, temps)
+        trips, runs = search_temperatures(runner, session.set_temperature, temps, resolve_temps)
     finally:
         session.close()
     write_trips(folder / TRIPS_FILE, trips, runs)
     return trips, runs
 
 
-def comparator_trips(header, netlist, folder, vdd, temps=TEMPS):
-    """Trip points (V of V2P - V2N) after a -50 mV and a +50 mV decision, at each temperature of one mismatch draw."""
-    return run_trips(header, netlist, folder, vdd, temps)[0]
+def comparator_trips(header, netlist, folder, vdd, temps=TEMPS, resolve_temps=()):
+    """Trip points (V of V2P - V2N as the loop sees it) after a -50 mV and a +50 mV decision, straight and
+    crossed, at each temperature of one mismatch draw, and resolve_ns (straight) at each of resolve_temps."""
+    return run_trips(header, netlist, folder, vdd, temps, resolve_temps)[0]
 
 
 def label(temp):
     return f"m{-temp:g}" if temp < 0 else f"{temp:g}"
 
 
-def main():
+def main(words):
     environment = {name: os.environ.get(f"SIGNOFF_{name}") for name in ("DIR", "HEADER", "NETLIST", "VDD")}
     missing = [name for name, value in environment.items() if not value]
     if missing:
         raise SimulationError("not set: " + " ".join(f"SIGNOFF_{name}" for name in missing))
+    unknown = [word for word in words if word != "--resolve"]
+    if unknown:
+        raise SimulationError("unknown argument " + " ".join(unknown))
     folder = Path(environment["DIR"])
-    trips, runs = run_trips(environment["HEADER"], environment["NETLIST"], folder, float(environment["VDD"]))
+    resolve_temps = RESOLVE_TEMPS if "--resolve" in words else ()
+    trips, runs = run_trips(environment["HEADER"], environment["NETLIST"], folder, float(environment["VDD"]),
+                            TEMPS, resolve_temps)
     for temp, result in trips.items():
-        print(f"trip_pos_{label(temp)}_uv = {result['trip_pos'] * 1e6:.3f}")
-        print(f"trip_neg_{label(temp)}_uv = {result['trip_neg'] * 1e6:.3f}")
+        for key in TRIP_KEYS:
+            print(f"{key}_{label(temp)}_uv = {result[key] * 1e6:.3f}")
+        if "resolve_ns" in result:
+            print(f"resolve_{label(temp)}_ns = {result['resolve_ns']:.2f}")
         print(f"runs_{label(temp)} = {runs[temp]}")
     used = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
     print(f"cpu_s = {sum(usage.ru_utime + usage.ru_stime for usage in used):.1f}")
@@ -315,7 +356,7 @@ def main():
 
 if __name__ == "__main__":
     try:
-        main()
+        main(sys.argv[1:])
     except SimulationError as error:
         sys.stderr.write(f"comparator trip runs failed: {error}\n")
         sys.exit(1)

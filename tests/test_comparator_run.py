@@ -95,40 +95,107 @@ def test_search_fails_beyond_the_span_or_without_a_latch_time():
 
 
 class TwoTemperatures:
-    """Trip points known at -40 and 85 C, 40 uV apart after the two prior decisions, drifting 2.6 mV."""
+    """Trip points known at -40 and 85 C, 40 uV apart after the two prior decisions, drifting 2.6 mV.
+
+    Crossed, the comparator sees the negated difference plus 30 uV from the chopper; it settles in 1.6 us
+    at -40 C and 2.2 us at 85 C."""
 
     trips = {-40: (-1.35e-3, -1.31e-3), 85: (1.25e-3, 1.29e-3)}
+    settle = {-40: 1.6e-6, 85: 2.2e-6}
+    chopper_error = 30e-6
 
-    def __init__(self):
-        self.temp, self.runs = None, 0
+    def __init__(self, sign=1):
+        self.temp, self.runs, self.crossed, self.sign = None, 0, False, sign
+        self.resolves = []
 
     def set_temperature(self, temp):
         self.temp = temp
 
+    def set_chop(self, crossed):
+        self.crossed = crossed
+
+    def comparator_bit(self, prior, x):
+        """Q and the trip it was decided against; prior and x as the loop sees them."""
+        if self.crossed:
+            prior, x = -self.sign * prior + self.chopper_error, -self.sign * x + self.chopper_error
+        trip = self.trips[self.temp][0 if prior < 0 else 1]
+        return int(x > trip), x - trip
+
     def decide(self, prior, x):
         self.runs += 1
-        trip = self.trips[self.temp][0 if prior < 0 else 1]
-        return int(x > trip), latch_law(x, trip, offset=1e-9 + 2e-12 * self.temp)
+        bit, overdrive = self.comparator_bit(prior, x)
+        return bit ^ int(self.crossed), 1e-9 + 2e-12 * self.temp - TAU * math.log(abs(overdrive))
+
+    def chop_sign(self):
+        self.runs += 1
+        low, _ = self.comparator_bit(-bench.PRIOR, -bench.PRIOR)
+        high, _ = self.comparator_bit(bench.PRIOR, bench.PRIOR)
+        return (high ^ int(self.crossed)) - (low ^ int(self.crossed))
+
+    def resolve(self, trip, sign, guess=None):
+        self.runs += 5 if guess else 9
+        self.resolves.append((self.temp, trip, sign, guess))
+        delta = self.settle[self.temp] * (1 if sign > 0 else 1.1)
+        return delta + 3e-9, 3e-9, delta
 
 
 @pytest.mark.parametrize("temps", [(-40, 85), (85, -40)])
 def test_trips_at_two_temperatures_in_either_order(temps):
     model = TwoTemperatures()
-    trips, runs = run.search_temperatures(model.decide, model.set_temperature, temps)
+    trips, runs = run.search_temperatures(model, model.set_temperature, temps)
     assert list(trips) == list(temps)
+    half = run.RESOLUTION / 2
     for temp in temps:
-        assert trips[temp]["trip_pos"] == pytest.approx(model.trips[temp][0], abs=run.RESOLUTION / 2)
-        assert trips[temp]["trip_neg"] == pytest.approx(model.trips[temp][1], abs=run.RESOLUTION / 2)
+        pos, neg = model.trips[temp]
+        assert trips[temp]["trip_pos"] == pytest.approx(pos, abs=half)
+        assert trips[temp]["trip_neg"] == pytest.approx(neg, abs=half)
+        # crossed, as the loop sees it: the comparator's trips negated, in the other order, moved by the chopper
+        assert trips[temp]["trip_pos_crossed"] == pytest.approx(model.chopper_error - neg, abs=half)
+        assert trips[temp]["trip_neg_crossed"] == pytest.approx(model.chopper_error - pos, abs=half)
+        assert trips[temp]["chop_sign"] == 1
+        assert "resolve_ns" not in trips[temp]
     assert sum(runs.values()) == model.runs
-    assert runs[temps[1]] <= 8
+    assert runs[temps[1]] <= 18
+    assert not model.crossed
+
+
+def test_resolve_at_the_temperatures_asked_for():
+    model = TwoTemperatures()
+    trips, runs = run.search_temperatures(model, model.set_temperature, (-40, 27, 85)[::2], (85,))
+    assert "resolve_ns" not in trips[-40]
+    assert trips[85]["resolve_ns"] == pytest.approx(2.2e-6 * 1.1 * 1e9 + 3, rel=1e-9)
+    assert trips[85]["resolve_neg_ns"] > trips[85]["resolve_pos_ns"]
+    assert [(temp, sign) for temp, _, sign, _ in model.resolves] == [(85, 1), (85, -1)]
+    assert model.resolves[0][1] == trips[85]["trip_pos"] and model.resolves[1][1] == trips[85]["trip_neg"]
+    assert model.resolves[1][3] == pytest.approx(2.2e-6)
+    with pytest.raises(SimulationError):
+        run.search_temperatures(TwoTemperatures(), model.set_temperature, (-40,), (85,))
+
+
+def test_resolve_figures_keep_their_scale_and_worst():
+    model = TwoTemperatures()
+    model.settle = {-40: 2.4e-6, 85: 1.3e-6}
+    trips, _ = run.search_temperatures(model, model.set_temperature, (-40, 85), (-40, 85))
+    assert trips[-40]["resolve_ns"] == pytest.approx(2640 + 3)
+    assert trips[85]["resolve_ns"] == pytest.approx(1430 + 3)
+    assert trips[-40]["latch_ns"] == pytest.approx(3.0)
+
+
+def test_a_chopper_that_does_not_cross_fails_the_model_search():
+    model = TwoTemperatures(sign=-1)
+    with pytest.raises(SimulationError, match="chop sign -1"):
+        run.search_temperatures(model, model.set_temperature, (-40, 85))
+    model = TwoTemperatures(sign=-1)
+    trips, _ = run.search_temperatures(model, model.set_temperature, (85,), strict=False)
+    assert trips[85]["chop_sign"] == -1 and "trip_pos_crossed" not in trips[85]
 
 
 def test_repeated_or_missing_temperatures_fail():
     model = TwoTemperatures()
     with pytest.raises(SimulationError):
-        run.search_temperatures(model.decide, model.set_temperature, (85, 85))
+        run.search_temperatures(model, model.set_temperature, (85, 85))
     with pytest.raises(SimulationError):
-        run.search_temperatures(model.decide, model.set_temperature, ())
+        run.search_temperatures(model, model.set_temperature, ())
 
 
 # one transient
@@ -152,39 +219,50 @@ def trip_waves(prior_bit, bit, latch, vdd=1.8):
 def test_decision_reads_the_bit_and_the_latch_time():
     for prior, prior_bit in ((-bench.PRIOR, 0), (bench.PRIOR, 1)):
         for bit in (0, 1):
-            found, latch = run.decision(trip_waves(prior_bit, bit, 7.3e-9), prior, 1.8)
+            found, latch = bench.decision(trip_waves(prior_bit, bit, 7.3e-9), prior, 1.8)
             assert found == bit
             assert latch == pytest.approx(7.3e-9, abs=0.05e-9)
 
 
 def test_decision_refuses_a_wrong_prior_or_a_split_against_q():
     with pytest.raises(SimulationError, match="decision before the trip test"):
-        run.decision(trip_waves(1, 1, 7e-9), -bench.PRIOR, 1.8)
+        bench.decision(trip_waves(1, 1, 7e-9), -bench.PRIOR, 1.8)
     wave = trip_waves(0, 1, 7e-9)
     wave["v(xlat.op)"], wave["v(xlat.on)"] = wave["v(xlat.on)"], wave["v(xlat.op)"]
     with pytest.raises(SimulationError):
-        run.decision(wave, -bench.PRIOR, 1.8)
+        bench.decision(wave, -bench.PRIOR, 1.8)
 
 
 # trip file
 
 def test_trip_file_round_trip(tmp_path):
-    trips = {85: {"trip_pos": 128.8e-6, "trip_neg": 144.9e-6}, -40: {"trip_pos": -196.3e-6, "trip_neg": 242.3e-6}}
+    trips = {85: {"trip_pos": 128.8e-6, "trip_neg": 144.9e-6, "trip_pos_crossed": -150.1e-6,
+                  "trip_neg_crossed": -131.0e-6, "resolve_ns": 2431.5},
+             -40: {"trip_pos": -196.3e-6, "trip_neg": 242.3e-6, "trip_pos_crossed": 201.7e-6,
+                   "trip_neg_crossed": 240.2e-6}}
     run.write_trips(tmp_path / "trips.txt", trips, {85: 8, -40: 9})
     back = run.read_trips(tmp_path / "trips.txt")
     assert list(back) == [-40, 85]
     assert back[-40]["trip_pos"] == pytest.approx(-196.3e-6)
     assert back[85]["trip_neg"] == pytest.approx(144.9e-6)
+    assert back[85]["trip_pos_crossed"] == pytest.approx(-150.1e-6)
+    assert back[-40]["trip_neg_crossed"] == pytest.approx(240.2e-6)
+    assert back[85]["resolve_ns"] == pytest.approx(2431.5) and "resolve_ns" not in back[-40]
+
+
+HEADER = "temp_c trip_pos_v trip_neg_v trip_pos_crossed_v trip_neg_crossed_v resolve_ns runs\n"
 
 
 @pytest.mark.parametrize("text", [
     "",
-    "temp_c trip_pos_v trip_neg_v runs\n",
-    "temp trip_pos trip_neg runs\n-40 1e-4 2e-4 9\n",
-    "temp_c trip_pos_v trip_neg_v runs\n-40 1e-4 x 9\n",
-    "temp_c trip_pos_v trip_neg_v runs\n-40 1e-4 2e-4\n",
-    "temp_c trip_pos_v trip_neg_v runs\n-40 1e-4 2e-4 9\n-40 1e-4 2e-4 9\n",
-    "temp_c trip_pos_v trip_neg_v runs\n-40 nan 2e-4 9\n",
+    HEADER,
+    "temp_c trip_pos_v trip_neg_v runs\n-40 1e-4 2e-4 9\n",
+    HEADER + "-40 1e-4 x 1e-4 2e-4 - 9\n",
+    HEADER + "-40 1e-4 2e-4 1e-4 2e-4 9\n",
+    HEADER + "-40 1e-4 2e-4 1e-4 - - 9\n",
+    HEADER + "-40 1e-4 2e-4 1e-4 2e-4 - 9\n-40 1e-4 2e-4 1e-4 2e-4 - 9\n",
+    HEADER + "-40 nan 2e-4 1e-4 2e-4 - 9\n",
+    HEADER + "-40 1e-4 2e-4 1e-4 2e-4 inf 9\n",
 ])
 def test_garbled_trip_file_fails(tmp_path, text):
     (tmp_path / "trips.txt").write_text(text)
@@ -231,3 +309,12 @@ def test_command_line_without_environment_exits_non_zero():
                           capture_output=True, text=True)
     assert done.returncode != 0
     assert "trip_pos" not in done.stdout
+
+
+def test_command_line_refuses_an_unknown_argument(tmp_path):
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_HEADER="header.spice",
+                       SIGNOFF_NETLIST="cells.spice", SIGNOFF_VDD="1.8")
+    done = subprocess.run([sys.executable, str(ROOT / "model" / "comparator_run.py"), "--resolved"],
+                          env=environment, capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "unknown argument" in done.stderr
