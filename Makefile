@@ -4,7 +4,7 @@ NETLISTS := $(LEAVES:%=build/%.spice)
 PYTHON ?= python3
 JOBS ?= 4
 
-.PHONY: all netlist rtl layout test loop constants sensor filter-start streams crossings plots clean
+.PHONY: all netlist rtl layout packages test loop constants sensor filter-start streams crossings plots clean
 
 all: netlist rtl
 
@@ -28,7 +28,11 @@ RTL := rtl/dt_logic.sv rtl/dt_ctrl.sv rtl/dt_decim.sv
 build/dt_logic: $(RTL) | build
 	iverilog -g2012 -s dt_logic -o $@ $(RTL)
 
-test: all
+# python packages of the model, the measurement code, its plots and its tests
+packages:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy matplotlib pytest
+
+test: packages all
 	$(PYTHON) -m pytest -q tests
 
 loop:
