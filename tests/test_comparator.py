@@ -189,6 +189,7 @@ def test_run_reads_its_waveforms(tmp_path):
     (CASES / "comparator_waves.txt").read_text(),
     wave_text(11e-6).replace("0.000000000e+00\n", "x\n", 1),
     wave_text(8e-6),
+    wave_text(11e-6, ("v(pae)", "v(strobe)", "v(q)")),
 ])
 def test_run_refuses_a_missing_garbled_or_short_waveform(tmp_path, text):
     bench = comparator.Comparator(Writer(tmp_path, text), tmp_path, 1.8)
