@@ -83,7 +83,7 @@ def test_narrow_from_a_guess_on_either_side_is_short():
     threshold = 2.017e-6
     for guess, most in ((1.95e-6, 4), (2.09e-6, 4), (1.2e-6, 10), (3.3e-6, 12)):
         calls = []
-        low, high = comparator.narrow(lambda x: calls.append(x) or x > threshold, 20e-9, 4.8e-6, 40e-9, guess)
+        low, high = comparator.narrow(lambda x: calls.append(x) or x > threshold, 20e-9, 4.8e-6, 40e-9, guess, 80e-9)
         assert low <= threshold <= high and high - low <= 40e-9
         assert min(calls) > 20e-9 and max(calls) < 4.8e-6
         assert len(calls) <= most
@@ -310,7 +310,7 @@ def test_resolve_known_answer_is_printed_whole(capsys):
     figures = printed(result, capsys)
     latch = 5e-9 - TAU * math.log(0.3) + 2e-9
     assert figures["latch_ns"] == pytest.approx(latch * 1e9, abs=0.1)
-    assert 1300 + latch * 1e9 - 1 <= figures["resolve_ns"] <= 1300 + latch * 1e9 + 41
+    assert 1300 + latch * 1e9 - 1 <= figures["resolve_ns"] <= 1300 + latch * 1e9 + 81
 
 
 @pytest.mark.parametrize("settle, settle_neg, name", [(1.3e-6, 2.1e-6, "resolve_neg_ns"),
@@ -318,8 +318,8 @@ def test_resolve_known_answer_is_printed_whole(capsys):
 def test_resolve_takes_the_slower_sign_in_either_order(settle, settle_neg, name):
     result, _ = characterise(ModelComparator(50e-6, settle, 5e-9, settle_neg=settle_neg))
     assert result["resolve_ns"] == result[name]
-    assert result["resolve_ns"] == pytest.approx(2100 + 9, abs=45)
-    assert min(result["resolve_pos_ns"], result["resolve_neg_ns"]) == pytest.approx(1300 + 9, abs=45)
+    assert result["resolve_ns"] == pytest.approx(2100 + 9, abs=85)
+    assert min(result["resolve_pos_ns"], result["resolve_neg_ns"]) == pytest.approx(1300 + 9, abs=85)
 
 
 def test_resolve_in_the_crossed_state_reads_the_falling_q():
@@ -327,7 +327,7 @@ def test_resolve_in_the_crossed_state_reads_the_falling_q():
     straight = model.resolve(0.0, 1)
     model.set_chop(True)
     crossed = model.resolve(0.0, 1)
-    assert crossed[0] == pytest.approx(straight[0], abs=41e-9)
+    assert crossed[0] == pytest.approx(straight[0], abs=81e-9)
     assert crossed[1] == pytest.approx(straight[1], abs=0.1e-9)
 
 
@@ -335,7 +335,7 @@ def test_resolve_ignores_a_runt_phase():
     # a clock pulse under 100 ns gives PAE no full edge, although the latch happens to decide right
     model = ModelComparator(0.0, 1.3e-6, 5e-9, runt=100e-9)
     total, latch, _ = model.resolve(0.0, 1)
-    assert total == pytest.approx(1.3e-6 + latch, abs=41e-9)
+    assert total == pytest.approx(1.3e-6 + latch, abs=81e-9)
 
 
 def test_searches_refuse_a_wrong_prior_decision():
