@@ -1,4 +1,5 @@
 import os
+from copy import deepcopy
 import resource
 import sys
 from pathlib import Path
@@ -7,7 +8,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
-from sensor_model import Blocks, SensorModel, chop_sequence, errors, noise_record, sweep_temperatures  # noqa: E402
+from sensor_model import ALPHA, Blocks, SensorModel, chop_sequence, errors, noise_record, sweep_temperatures  # noqa: E402
 from spice import SimulationError  # noqa: E402
 
 BLOCK_TEMPS = (-40.0, 27.0, 85.0)
@@ -43,8 +44,13 @@ def by_temperature(table, keys):
     return result
 
 
+PACKET_KEYS = ("q0", "q1", "qd", "qa", "qa0", "qa1", "qz", "qz0", "qz1", "qz_v2", "qz_step", "ve1", "ve5")
+SPREAD_KEYS = ("qa_error", "qz0_error", "qz1_error")
+
+
 def block_runs(env, junction_temps, block_temps, noise_temps=()):
-    """Every parameter of the model, simulated at this corner and seed."""
+    """Every parameter of the model, simulated at this corner and seed, with the packets and trip
+    points of both chop states."""
     from comparator_run import comparator_trips
     from filter_run import charge_packets
     from frontend_run import junction_voltages
@@ -52,10 +58,16 @@ def block_runs(env, junction_temps, block_temps, noise_temps=()):
 
     folder, header, netlist = Path(env["DIR"]), env["HEADER"], env["NETLIST"]
     junction = junction_voltages(header, netlist, folder, junction_temps)
-    packets = by_temperature(charge_packets(header, netlist, folder, block_temps),
-                             ("q0", "q1", "qd", "qa", "qz", "qz0", "qz1", "ve1", "ve5"))
-    trips = by_temperature(comparator_trips(header, netlist, folder, float(env["VDD"]), block_temps),
-                           ("trip_pos", "trip_neg"))
+    runs = charge_packets(header, netlist, folder, block_temps)
+    packets = by_temperature(runs.get("straight"), PACKET_KEYS + SPREAD_KEYS)
+    crossed = by_temperature(runs.get("crossed"), PACKET_KEYS + SPREAD_KEYS)
+    if not np.array_equal(packets["temps"], crossed["temps"]):
+        raise SimulationError("the packet runs of the two chop states are at different temperatures")
+    packets.update({f"{key}_crossed": crossed[key] for key in PACKET_KEYS + SPREAD_KEYS})
+
+    table = comparator_trips(header, netlist, folder, float(env["VDD"]), block_temps)
+    keys = ("trip_pos", "trip_neg", "trip_pos_crossed", "trip_neg_crossed")
+    trips = by_temperature(table, keys if all(key in row for row in table.values() for key in keys[2:]) else keys[:2])
     noise = None
     if noise_temps:
         spectrum = preamp_noise_spectrum(header, netlist, folder, noise_temps)
@@ -75,10 +87,105 @@ def resolution(model, temp, seed, folder):
     return float(np.std(readings, ddof=1)), float(np.std(record))
 
 
+def trimmed_curve(blocks, temps, constants=None):
+    model = SensorModel(blocks, constants=constants)
+    readings = model.reading(model.mu(model.run(temps, CYCLES, chop=chop_sequence(CYCLES))))
+    return errors(temps, readings, TRIM_AT)
+
+
+def with_ideal(blocks, sources):
+    """A copy of the block tables with the named error sources set to their ideal values."""
+    junction, packets, trips = deepcopy(blocks.junction), deepcopy(blocks.packets), deepcopy(blocks.trips)
+    suffixes = ("", "_crossed")
+    if "offset" in sources or "recovery" in sources:
+        if "trip_pos_crossed" not in trips:
+            trips["trip_pos_crossed"], trips["trip_neg_crossed"] = -trips["trip_neg"], -trips["trip_pos"]
+        for suffix in suffixes:
+            pos, neg = trips["trip_pos" + suffix], trips["trip_neg" + suffix]
+            offset, recovery = (pos + neg) / 2, (neg - pos) / 2
+            offset = 0 * offset if "offset" in sources else offset
+            recovery = 0 * recovery if "recovery" in sources else recovery
+            trips["trip_pos" + suffix], trips["trip_neg" + suffix] = offset - recovery, offset + recovery
+    if "packet_ratio" in sources:
+        for suffix in suffixes:
+            ve1, ve5 = packets["ve1" + suffix], packets["ve5" + suffix]
+            packets["q0" + suffix], packets["q1" + suffix] = ALPHA * (ve5 - ve1), -ve1
+            packets["qd" + suffix] = ve5 - ve1
+    if "junction" in sources:
+        for key in ("ve1", "ve5"):
+            table = np.asarray(junction[key], dtype=float)
+            junction[key] = np.tile(table.mean(axis=0), (table.shape[0], 1))
+    for name, keys in (("qa", ("qa", "qa0", "qa1")), ("qz", ("qz", "qz0", "qz1", "qz_v2", "qz_step"))):
+        if name in sources:
+            for key in keys:
+                for suffix in suffixes:
+                    if key + suffix in packets:
+                        packets[key + suffix] = 0 * packets[key + suffix]
+    return Blocks(junction, packets, trips, blocks.noise)
+
+
+SOURCES = ("offset", "recovery", "packet_ratio", "junction", "qa", "qz")
+
+
+def breakdown(blocks, temps, trimmed):
+    """Worst change of the trimmed error when each source alone is made ideal, and what remains
+    with every source ideal: the fitted constants' curvature at this corner."""
+    result = {}
+    for source in SOURCES:
+        result[source] = float(np.max(np.abs(trimmed - trimmed_curve(with_ideal(blocks, (source,)), temps)[1])))
+    result["curvature"] = float(np.max(np.abs(trimmed_curve(with_ideal(blocks, SOURCES), temps)[1])))
+    return result
+
+
+def standard_error(blocks, temps, trimmed):
+    """Standard error of the worst trimmed error from the packet run's scatter of qa and qz.
+
+    Each share is moved by its own standard error in both chop states, and the changes add as
+    independent terms."""
+    worst = np.max(np.abs(trimmed))
+    total = 0.0
+    for key, spread in (("qa", "qa_error"), ("qz0", "qz0_error"), ("qz1", "qz1_error")):
+        for suffix in ("", "_crossed"):
+            moved = deepcopy(blocks.packets)
+            targets = ("qa", "qa0", "qa1") if key == "qa" else (key,)
+            for target in targets:
+                moved[target + suffix] = moved[target + suffix] + moved[spread + suffix]
+            shifted = trimmed_curve(Blocks(blocks.junction, moved, blocks.trips, blocks.noise), temps)[1]
+            total += (np.max(np.abs(shifted)) - worst) ** 2
+    return float(np.sqrt(total))
+
+
+def label(temp):
+    return f"m{-temp:.0f}" if temp < 0 else f"{temp:.0f}"
+
+
+def print_blocks(blocks):
+    trips, packets = blocks.trips, blocks.packets
+    states = [("straight", "")] + [("crossed", "_crossed")]
+    for name, suffix in states:
+        if "trip_pos" + suffix in trips:
+            pos, neg = trips["trip_pos" + suffix], trips["trip_neg" + suffix]
+        else:
+            pos, neg = -trips["trip_neg"], -trips["trip_pos"]
+            print("note: crossed trip points not measured, taken as the straight ones mirrored")
+        for at, low, high in zip(trips["temps"], pos, neg):
+            print(f"offset_{name}_{label(at)}c_uv = {(low + high) / 2 * 1e6:.2f}")
+            print(f"recovery_{name}_{label(at)}c_uv = {(high - low) * 1e6:.2f}")
+    for name, suffix in states:
+        for index, at in enumerate(packets["temps"]):
+            for key in ("q0", "q1", "qd", "qa0", "qa1", "qz0", "qz1", "qz_v2", "qz_step"):
+                print(f"{key}_{name}_{label(at)}c = {packets[key + suffix][index]:+.6f}")
+            print(f"q1_ratio_{name}_{label(at)}c = {-packets['q1' + suffix][index] / packets['ve1' + suffix][index]:.5f}")
+    offsets = (trips["trip_pos"] + trips["trip_neg"]) / 2
+    print(f"offset_drift_uv = {np.ptp(offsets) * 1e6:.2f}")
+
+
 def main():
     env = environment()
     temp = float(env["TEMP"])
-    model = SensorModel(block_runs(env, JUNCTION_TEMPS, BLOCK_TEMPS, (temp,)))
+    blocks = block_runs(env, JUNCTION_TEMPS, BLOCK_TEMPS, (temp,))
+    model = SensorModel(blocks)
+    print_blocks(blocks)
 
     temps = sweep_temperatures(model.constants)
     readings = model.reading(model.mu(model.run(temps, CYCLES, chop=chop_sequence(CYCLES))))
@@ -88,18 +195,14 @@ def main():
                header="temp_c reading_c untrimmed_c trimmed_c", fmt="%.6f")
     spread, noise_rms = resolution(model, temp, env["SEED"], env["DIR"])
 
-    trips = model.blocks.trips
-    offsets = (trips["trip_pos"] + trips["trip_neg"]) / 2
-    for at, offset, pos, neg in zip(trips["temps"], offsets, trips["trip_pos"], trips["trip_neg"]):
-        label = f"m{-at:.0f}" if at < 0 else f"{at:.0f}"
-        print(f"offset_{label}c_uv = {offset * 1e6:.2f}")
-        print(f"recovery_{label}c_uv = {(neg - pos) * 1e6:.2f}")
-    print(f"offset_drift_uv = {np.ptp(offsets) * 1e6:.2f}")
+    for source, change in breakdown(blocks, temps, trimmed).items():
+        print(f"trimmed_{source}_c = {change:.4f}")
     print(f"trimmed_error_unchopped_c = {np.max(np.abs(unchopped)):.4f}")
     print(f"worst_trimmed_at_c = {temps[np.argmax(np.abs(trimmed))]:.2f}")
+    print(f"trimmed_error_se_c = {standard_error(blocks, temps, trimmed):.4f}")
     print(f"trimmed_error_c = {np.max(np.abs(trimmed)):.4f}")
     print(f"untrimmed_error_c = {np.max(np.abs(untrimmed)):.4f}")
-    print(f"preamp_band_noise_uv = {model.blocks.noise['band_rms'] * 1e6:.2f}")
+    print(f"preamp_band_noise_uv = {blocks.noise['band_rms'] * 1e6:.2f}")
     print(f"comparator_noise_uv = {noise_rms * 1e6:.2f}")
     print("note: resolution_c is an estimate, the comparator's noise taken from .noise")
     print(f"resolution_c = {spread:.4f}")

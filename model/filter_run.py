@@ -22,10 +22,13 @@ REGISTER_DELAY = 4e-9
 # capacitors of one half in units of Cu, as drawn in the schematic
 UNITS = {"alpha": 14, "c1": 100, "cr2": 6, "c2": 100, "cz": 40, "cd": 1}
 
-# dither levels of cycles 1 to 20 after the reset cycle, the logic's own sequence from FRST; the
-# bits are the loop's. Cycle 1 takes the charge of the reset switches and is left out of every mean.
-DITHER = tuple(int(level) for level in lfsr(20))
+# dither levels of the cycles after the reset cycle, the logic's own sequence from FRST; the bits
+# are the loop's. Cycle 1 takes the charge of the reset switches and is left out of every mean.
+CYCLES = 20
+DITHER = tuple(int(level) for level in lfsr(CYCLES))
 FIRST_USED = 2
+STATES = ("straight", "crossed")
+CHARGE_TOLERANCE = 1e-13
 MIN_CYCLES = 3
 
 NODES = {"v1": ("xlf.v1p", "xlf.v1n"), "r": ("xlf.rp", "xlf.rn"), "v2": ("v2p", "v2n"), "z": ("xlf.zp", "xlf.zn")}
@@ -65,16 +68,18 @@ def logic_sources(vdd, dither):
             for name, (values, times) in levels.items()}
 
 
-def select_gates():
+def select_gates(crossed=False):
     """SELP = ~Q & ~FRST and SELN = Q & ~FRST as NAND gates into the output inverters' inputs.
 
+    With the chopper crossed the logic inverts the decision, so Q and its inverse trade places.
     frst_b is the logic's inverted FRST, which also feeds the FRST inverter."""
     nfet = "sky130_fd_pr__nfet_01v8 L=0.15 W=0.65 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 nrd=0.446 nrs=0.446 " \
         "sa=0 sb=0 sd=0 mult=1 m=1"
     pfet = "sky130_fd_pr__pfet_01v8 L=0.15 W=1.0 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 " \
         "sa=0 sb=0 sd=0 mult=1 m=1"
     lines = [f"XMq_p q_b q vdd vdd {pfet}", f"XMq_n q_b q vss vss {nfet}"]
-    for name, data in (("selp", "q_b"), ("seln", "q")):
+    data_p, data_n = ("q", "q_b") if crossed else ("q_b", "q")
+    for name, data in (("selp", data_p), ("seln", data_n)):
         lines += [
             f"XM{name}_pd {name}_b {data} vdd vdd {pfet}",
             f"XM{name}_pf {name}_b frst_b vdd vdd {pfet}",
@@ -84,7 +89,7 @@ def select_gates():
     return "\n".join(lines)
 
 
-def deck(header, netlist, vdd, dither=DITHER):
+def deck(header, netlist, vdd, dither=DITHER, crossed=False, chgtol=CHARGE_TOLERANCE):
     sources = logic_sources(vdd, dither)
     return f"""loop filter charge packets
 .include {header}
@@ -100,28 +105,28 @@ XWLCLKGEN vss clk wl_dt_clkgen
 
 XLF vdd vss vcm ve1 ve5 pa pae pb pbe selp seln dither frst v2p v2n dt_loopfilter
 
-* the comparator as the filter's load
-XRCHOP chop vss vss sky130_fd_pr__res_high_po_0p35 l=10.8
+* the comparator as the filter's load, chopper {"crossed" if crossed else "straight"}
+XRCHOP chop {"vdd" if crossed else "vss"} vss sky130_fd_pr__res_high_po_0p35 l=10.8
 XCHOP vdd vss chop v2p v2n chopp chopn dt_chopper
 XPRE vdd vss pbias chopp chopn eq outp outn dt_preamp
 XLAT vdd vss outp outn strobe q qb dt_latch
 .nodeset v(q)=0 v(qb)={{vdd}} v(outp)=0.38 v(outn)=0.38
 
 * the latch's decision steers phase B of its own cycle, as in the logic
-{select_gates()}
+{select_gates(crossed)}
 
 * filter controls from the logic's output inverters
 {drivers(("frst", "dither", "selp", "seln"))}
 {chr(10).join(f"V{name}_b {name}_b vss PWL({sources[name]})" for name in ("frst", "dither"))}
 
-* a charge tolerance of 100 fC halves the time points; it moved every packet by under 2e-5 Cu V
-.option klu chgtol=1e-13
+.option klu chgtol={chgtol:g}
 
 .save {' '.join(PROBES)}
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+set numdgt=12
 .endc
 .end
 """
@@ -181,6 +186,8 @@ def fit_groups(charges, groups, states):
 
     Every group keeps its own mean. Returns (corrected charges, slopes)."""
     design = np.column_stack([mask.astype(float) for mask in groups] + list(states))
+    if np.linalg.matrix_rank(design) < design.shape[1]:
+        raise SimulationError("the cycles run do not separate every group and slope of a packet fit")
     slopes = np.linalg.lstsq(design, charges, rcond=None)[0][len(groups):]
     return charges - np.column_stack(states) @ slopes, [float(slope) for slope in slopes]
 
@@ -227,23 +234,37 @@ def packets(samples, bits, dither=DITHER, units=UNITS, first=FIRST_USED):
     v2 = np.asarray(samples["v2"], dtype=float)
     after_b = np.asarray(samples["v1"], dtype=float)[2::2][used]
     after_a, step_a, step_z = v2[1::2][used], np.diff(v2)[0::2][used], np.diff(v2)[1::2][used]
+    previous = np.concatenate(([0], bits[:-1]))[used].astype(float)
     bit_charges, (slope_b,) = fit_groups(charge_b[used], [groups["bit 0"], groups["bit 1"]], [after_b])
-    share_charges, (slope_a, slope_held) = fit_groups(
-        charge_a[used], [groups["no dither step"], groups["dither step up"], groups["dither step down"]],
-        [after_a, step_a])
-    z_charges, (slope_z,) = fit_groups(charge_z[used], [groups["bit 0"], groups["bit 1"]], [step_z])
+    share_groups = [groups["no dither step"], groups["dither step up"], groups["dither step down"]]
+    share_charges, (slope_a, slope_held, slope_previous) = fit_groups(charge_a[used], share_groups,
+                                                                       [after_a, step_a, previous])
+    z_charges, (slope_z, slope_v2, slope_step) = fit_groups(charge_z[used], [groups["bit 0"], groups["bit 1"]],
+                                                            [step_z, after_a, steps[used].astype(float)])
 
+    # the share is taken after a bit 0, so the charge that the previous decision adds is left out
     residual = share_charges[groups["no dither step"]]
     moving = groups["dither step up"] | groups["dither step down"]
     dither_step = (share_charges[moving] - residual.mean()) / steps[used][moving]
+    z_spread = z_charges - np.where(groups["bit 1"], z_charges[groups["bit 1"]].mean(), z_charges[groups["bit 0"]].mean())
     values = {"q0": bit_charges[groups["bit 0"]], "q1": bit_charges[groups["bit 1"]], "qd": dither_step,
-              "qa": residual, "qz": z_charges}
+              "qa": residual, "qz": z_spread}
     result = {}
     for name in NAMES:
         result[name], result[f"{name}_spread"], result[f"{name}_cycles"] = summary(values[name])
-    # wiring from the bottom plates couples into C2, so the charge of the C2-CZ share depends on the bit
+
+    # the preamplifier's gate charge returns when EQ equalises its outputs, and the latch kicks back
+    # at the strobe, so the C2-CZ share follows the decision, V2 at the decision and the dither step
+    result["qa0"] = result["qa"]
+    result["qa1"] = result["qa"] + slope_previous
     result["qz0"] = float(np.mean(z_charges[groups["bit 0"]]))
     result["qz1"] = float(np.mean(z_charges[groups["bit 1"]]))
+    result["qz"] = float(np.mean(z_charges))
+    result["qz_v2"], result["qz_step"] = slope_v2, slope_step
+    result["qa_error"] = result["qa_spread"] / np.sqrt(result["qa_cycles"])
+    for bit in (0, 1):
+        scatter = z_spread[groups[f"bit {bit}"]]
+        result[f"qz{bit}_error"] = float(np.std(scatter, ddof=1) / np.sqrt(scatter.size)) if scatter.size > 1 else 0.0
     result["extra_b"], result["extra_a"], result["extra_z"] = -slope_b, -slope_a, -slope_z
     result["held_a"] = -slope_held
     result["settle_uv"] = mismatch * 1e6
@@ -264,11 +285,12 @@ def check_packets(entry, tolerance=0.2):
     return entry
 
 
-def loop_bits(samples, vdd):
+def loop_bits(samples, vdd, crossed=False):
     """Bits of cycles 1 on, as the select lines carried them through each phase B.
 
-    Returns (bits, against): against counts the cycles whose select lines differ from Q. Both lines
-    low at the end of the reset cycle, and exactly one high at the end of every phase B."""
+    Returns (bits, against): against counts the cycles whose select lines differ from the decision,
+    Q straight or inverted with the chopper crossed. Both lines low at the end of the reset cycle,
+    and exactly one high at the end of every phase B."""
     levels = {}
     for name in ("q", "selp", "seln"):
         level = np.asarray(samples[name], dtype=float)
@@ -280,19 +302,20 @@ def loop_bits(samples, vdd):
     selp, seln, q = levels["selp"][2::2], levels["seln"][2::2], levels["q"][2::2]
     if np.any(selp == seln):
         raise SimulationError("SELP and SELN are at the same level at the end of a phase B")
-    return seln.astype(int), int(np.sum(seln != q))
+    return seln.astype(int), int(np.sum(seln != (q ^ bool(crossed))))
 
 
 COLUMNS = [name for key in NAMES for name in (key, f"{key}_spread", f"{key}_cycles")] + \
-    ["qz0", "qz1", "extra_b", "extra_a", "held_a", "extra_z", "ve1", "ve5", "settle_uv", "decisions_against"]
+    ["qa0", "qa1", "qz0", "qz1", "qz_v2", "qz_step", "qa_error", "qz0_error", "qz1_error", "extra_b", "extra_a", "held_a", "extra_z", "ve1", "ve5", "settle_uv", "decisions_against"]
 
 
 def write_table(path, results):
     with open(path, "w") as handle:
         handle.write("# loop filter charge packets in Cu volts (Cu = 50 fF), one half, half-differential\n")
-        handle.write("temp_c " + " ".join(COLUMNS) + "\n")
-        for temp, entry in results.items():
-            handle.write(f"{temp:g} " + " ".join(f"{entry[name]:.9g}" for name in COLUMNS) + "\n")
+        handle.write("chop temp_c " + " ".join(COLUMNS) + "\n")
+        for state, table in results.items():
+            for temp, entry in table.items():
+                handle.write(f"{state} {temp:g} " + " ".join(f"{entry[name]:.9g}" for name in COLUMNS) + "\n")
 
 
 def read_table(path):
@@ -300,15 +323,17 @@ def read_table(path):
     if not path.is_file():
         raise SimulationError(f"no packet table {path}")
     lines = [line for line in path.read_text().split("\n") if line.strip() and not line.startswith("#")]
-    if not lines or lines[0].split() != ["temp_c"] + COLUMNS:
-        raise SimulationError(f"{path}: header line is not temp_c {' '.join(COLUMNS)}")
+    if not lines or lines[0].split() != ["chop", "temp_c"] + COLUMNS:
+        raise SimulationError(f"{path}: header line is not chop temp_c {' '.join(COLUMNS)}")
     results = {}
     for line in lines[1:]:
         words = line.split()
-        if len(words) != len(COLUMNS) + 1:
-            raise SimulationError(f"{path}: a row of {len(words)} values, expected {len(COLUMNS) + 1}")
+        if len(words) != len(COLUMNS) + 2:
+            raise SimulationError(f"{path}: a row of {len(words)} values, expected {len(COLUMNS) + 2}")
+        if words[0] not in STATES:
+            raise SimulationError(f"{path}: chop state {words[0]} is not one of {', '.join(STATES)}")
         try:
-            values = [float(word) for word in words]
+            values = [float(word) for word in words[1:]]
         except ValueError:
             raise SimulationError(f"{path}: a value is not a number") from None
         if not np.all(np.isfinite(values)):
@@ -317,60 +342,69 @@ def read_table(path):
         for name in COLUMNS:
             if name.endswith("_cycles") or name == "decisions_against":
                 entry[name] = int(entry[name])
-        results[values[0]] = entry
+        results.setdefault(words[0], {})[values[0]] = entry
     if not results:
         raise SimulationError(f"{path}: no rows")
     return results
 
 
-def charge_packets(header, netlist, folder, temps=(-40, 27, 85)):
-    """Charge packets of the loop filter at each temperature, all in one ngspice process.
+def charge_packets(header, netlist, folder, temps=(-40, 27, 85), states=STATES, chgtol=CHARGE_TOLERANCE,
+                   cycles=CYCLES):
+    """Charge packets of the loop filter at each temperature and chop state, one ngspice process per state.
 
-    Returns {temp: entry}. An entry holds q0, q1, qd, qa and qz in Cu volts, each with _spread (standard
-    deviation over its cycles) and _cycles; qz0 and qz1, qz over the bit-0 and the bit-1 cycles;
-    extra_b, extra_a, held_a and extra_z, the extra capacitances in Cu that packets() fits; ve1 and ve5, the
-    mean junction voltages of the run in V; settle_uv, the largest difference between two sharing
-    nodes at a sample; decisions_against, the cycles whose select lines did not carry the latch's decision,
-    which fails the run. The bits are the loop's: the latch's decision steers phase B of its own
-    cycle through gates that form SELP and SELN as the logic does."""
+    Returns {state: {temp: entry}}. An entry holds q0, q1, qd, qa and qz in Cu volts, each with _spread
+    (standard deviation over its cycles) and _cycles; qz0 and qz1, qz over the bit-0 and the bit-1
+    cycles; extra_b, extra_a, held_a and extra_z, the extra capacitances in Cu that packets() fits; ve1
+    and ve5, the mean junction voltages of the run in V; settle_uv, the largest difference between two
+    sharing nodes at a sample; decisions_against, the cycles whose select lines did not carry the
+    loop's decision, which fails the run. The bits are the loop's: the latch's decision, inverted
+    while the chopper is crossed, steers phase B of its own cycle through gates that form SELP and
+    SELN as the logic does."""
     temps = [float(temp) for temp in temps]
     if not temps or len(set(temps)) != len(temps):
         raise ValueError("temps must list distinct temperatures")
+    unknown = [state for state in states if state not in STATES]
+    if not states or unknown:
+        raise ValueError(f"chop states must be among {', '.join(STATES)}")
     header, netlist = Path(header).resolve(), Path(netlist).resolve()
     vdd = supply(header)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    deck_path = folder / "packets.sp"
-    deck_path.write_text(deck(header, netlist, vdd))
-    cycles = len(DITHER)
+    dither = tuple(int(level) for level in lfsr(cycles))
     stop = cycle_start(cycles + 1)
 
     results = {}
-    session = Session(deck_path, folder / "packets.log")
-    try:
-        for temp in temps:
-            path = folder / f"packets_{temp:g}.txt"
-            path.unlink(missing_ok=True)
-            lines = session.command(f"option temp={temp:g}\ndestroy all\ntran 10n {stop:.9e} 0 {MAX_STEP:g}")
-            announced = f"Doing analysis at TEMP = {temp:f}"
-            if not any(line.strip().startswith(announced) for line in lines):
-                raise SimulationError(f"ngspice did not report a run at {temp:g} C")
-            session.command(f"wrdata {path} {' '.join(PROBES)}")
-            wave = read_waveforms(path)
-            if wave["time"][-1] < stop * (1 - 1e-6):
-                raise SimulationError(f"the run at {temp:g} C ended at {wave['time'][-1]:.4g} s")
-            samples = phase_samples(wave, cycles, vdd)
-            bits, against = loop_bits(samples, vdd)
-            if against:
-                raise SimulationError(f"at {temp:g} C the select lines differ from Q in {against} cycles")
-            entry = packets(samples, bits)
-            used = slice(2 * FIRST_USED - 1, None)
-            entry["ve1"], entry["ve5"] = float(np.mean(samples["ve1"][used])), float(np.mean(samples["ve5"][used]))
-            entry["decisions_against"] = against
-            entry["bits"] = "".join(str(bit) for bit in bits)
-            results[temp] = check_packets(entry)
-    finally:
-        session.close()
+    for state in states:
+        crossed = state == "crossed"
+        deck_path = folder / f"packets_{state}.sp"
+        deck_path.write_text(deck(header, netlist, vdd, dither, crossed, chgtol))
+        results[state] = {}
+        session = Session(deck_path, folder / f"packets_{state}.log")
+        try:
+            for temp in temps:
+                path = folder / f"packets_{state}_{temp:g}.txt"
+                path.unlink(missing_ok=True)
+                lines = session.command(f"option temp={temp:g}\ndestroy all\ntran 10n {stop:.9e} 0 {MAX_STEP:g}")
+                announced = f"Doing analysis at TEMP = {temp:f}"
+                if not any(line.strip().startswith(announced) for line in lines):
+                    raise SimulationError(f"ngspice did not report a run at {temp:g} C")
+                session.command(f"wrdata {path} {' '.join(PROBES)}")
+                wave = read_waveforms(path)
+                if wave["time"][-1] < stop * (1 - 1e-6):
+                    raise SimulationError(f"the run at {temp:g} C ended at {wave['time'][-1]:.4g} s")
+                samples = phase_samples(wave, cycles, vdd)
+                bits, against = loop_bits(samples, vdd, crossed)
+                if against:
+                    raise SimulationError(f"at {temp:g} C, {state}, the select lines differ from the decision "
+                                          f"in {against} cycles")
+                entry = packets(samples, bits, dither)
+                used = slice(2 * FIRST_USED - 1, None)
+                entry["ve1"], entry["ve5"] = float(np.mean(samples["ve1"][used])), float(np.mean(samples["ve5"][used]))
+                entry["decisions_against"] = against
+                entry["bits"] = "".join(str(bit) for bit in bits)
+                results[state][temp] = check_packets(entry)
+        finally:
+            session.close()
 
     write_table(folder / TABLE_NAME, results)
     return results

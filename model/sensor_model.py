@@ -53,14 +53,39 @@ def through_points(temps, values, at):
     return np.polyval(np.polyfit(temps, values, min(temps.size - 1, 2)), at)
 
 
+CROSSED = "_crossed"
+PACKET_KEYS = ("q0", "q1", "qd", "qa", "qz", "ve1", "ve5")
+OPTIONAL_KEYS = ("qa0", "qa1", "qz0", "qz1", "qz_v2", "qz_step")
+TRIP_KEYS = ("trip_pos", "trip_neg")
+
+
+def chop_states(table, keys):
+    """Both chop states of a block table: its own keys straight, the same keys with _crossed crossed.
+
+    A table with no crossed key at all stands for a block that does not depend on the chop; one with
+    only some of them is garbled."""
+    present = [key for key in keys if key + CROSSED in table]
+    if present and len(present) != len(keys):
+        raise ValueError("crossed values for " + ", ".join(present) + " but not for every key")
+    crossed = {key: table[key + CROSSED] for key in keys} if present else {key: table[key] for key in keys}
+    for key in OPTIONAL_KEYS:
+        if key in table:
+            crossed[key] = table.get(key + CROSSED, table[key]) if present else table[key]
+    return table, crossed
+
+
 @dataclass
 class Blocks:
     """Everything the model takes from block runs at one corner and seed.
 
     junction: temps (N,), ve1 and ve5 (12, N) for state 6 * swap + DEM bit.
-    packets: temps (P,), q0, q1, qd, qa, qz in Cu volts, half differential, qz0 and qz1 where the
-    C2-CZ share depends on the bit, and the run's own ve1 and ve5 for scaling to other states.
-    trips: temps (C,), trip_pos after a bit 0, trip_neg after a bit 1, in volts of V2P - V2N.
+    packets: temps (P,), q0, q1, qd, qa, qz in Cu volts, half differential, with the chopper
+    straight; qa0 and qa1 where the phase-A share depends on the previous bit; qz0 and qz1 where
+    the C2-CZ share depends on the bit, with qz_v2 (Cu) times V2 at the decision and qz_step times
+    the dither step added; the run's own ve1 and ve5 for scaling to other states; and the same
+    keys with _crossed for the chopper crossed.
+    trips: temps (C,), trip_pos after a bit 0, trip_neg after a bit 1, in volts of V2P - V2N as the
+    loop sees them, straight and with _crossed.
     noise: freq and density (V per root Hz) of the comparator's input-referred noise, or None.
     """
 
@@ -77,10 +102,12 @@ class Blocks:
                 raise ValueError(f"junction table {key} has shape {table.shape}, not {(STATES, temps.size)}")
         if temps.size < 4 or np.any(np.diff(temps) <= 0):
             raise ValueError("junction temperatures must rise, four or more")
-        for key in ("q0", "q1", "qd", "qa", "qz", "ve1", "ve5"):
-            through_points(self.packets["temps"], self.packets[key], 27.0)
-        for key in ("trip_pos", "trip_neg"):
-            through_points(self.trips["temps"], self.trips[key], 27.0)
+        for state in chop_states(self.packets, PACKET_KEYS):
+            for key in state:
+                through_points(self.packets["temps"], state[key], 27.0)
+        for state in chop_states(self.trips, TRIP_KEYS):
+            for key in TRIP_KEYS:
+                through_points(self.trips["temps"], state[key], 27.0)
         if self.noise is not None:
             freq, density = np.asarray(self.noise["freq"]), np.asarray(self.noise["density"])
             if freq.shape != density.shape or freq.size < 2 or np.any(np.diff(freq) <= 0) or np.any(density < 0):
@@ -100,7 +127,7 @@ class SensorModel:
         self.ve5 = CubicSpline(junction["temps"], np.asarray(junction["ve5"], dtype=float), axis=1)
         self.span = (float(junction["temps"][0]), float(junction["temps"][-1]))
 
-    def packets(self, temps):
+    def packets(self, temps, crossed=False):
         """Packets of every state at each temperature, (E, 12), and the residual shares, (E,).
 
         The bit-0 and dither packets scale with each state's VE5 - VE1 and the bit-1 packet with its
@@ -108,54 +135,61 @@ class SensorModel:
         temps = np.atleast_1d(np.asarray(temps, dtype=float))
         if temps.min() < self.span[0] - 1e-9 or temps.max() > self.span[1] + 1e-9:
             raise ValueError(f"temperature outside the junction run, {self.span[0]:g} to {self.span[1]:g} C")
-        run = self.blocks.packets
+        run = chop_states(self.blocks.packets, PACKET_KEYS)[1 if crossed else 0]
+        at = self.blocks.packets["temps"]
         delta_run = np.asarray(run["ve5"], dtype=float) - np.asarray(run["ve1"], dtype=float)
-        ratio0 = through_points(run["temps"], np.asarray(run["q0"]) / delta_run, temps)
-        ratio1 = through_points(run["temps"], np.asarray(run["q1"]) / np.asarray(run["ve1"]), temps)
-        ratiod = through_points(run["temps"], np.asarray(run["qd"]) / delta_run, temps)
+        ratio0 = through_points(at, np.asarray(run["q0"]) / delta_run, temps)
+        ratio1 = through_points(at, np.asarray(run["q1"]) / np.asarray(run["ve1"]), temps)
+        ratiod = through_points(at, np.asarray(run["qd"]) / delta_run, temps)
         ve1, ve5 = self.ve1(temps).T, self.ve5(temps).T
         return {
             "q0": ratio0[:, None] * (ve5 - ve1),
             "q1": ratio1[:, None] * ve1,
             "qd": ratiod[:, None] * (ve5 - ve1),
-            "qa": through_points(run["temps"], run["qa"], temps),
-            "qz0": through_points(run["temps"], run.get("qz0", run["qz"]), temps),
-            "qz1": through_points(run["temps"], run.get("qz1", run["qz"]), temps),
+            "qa0": through_points(at, run.get("qa0", run["qa"]), temps),
+            "qa1": through_points(at, run.get("qa1", run["qa"]), temps),
+            "qz0": through_points(at, run.get("qz0", run["qz"]), temps),
+            "qz1": through_points(at, run.get("qz1", run["qz"]), temps),
+            "qz_v2": through_points(at, run.get("qz_v2", 0 * delta_run), temps),
+            "qz_step": through_points(at, run.get("qz_step", 0 * delta_run), temps),
         }
 
-    def thresholds(self, temps):
-        trips = self.blocks.trips
-        return (through_points(trips["temps"], trips["trip_pos"], temps),
-                through_points(trips["temps"], trips["trip_neg"], temps))
+    def thresholds(self, temps, crossed=False):
+        """Trip points after a bit 0 and after a bit 1, in volts of V2P - V2N as the loop sees them.
 
-    def run(self, temps, cycles, comparator_noise=None, thermal=None, dither=True, chop=None):
+        Without crossed trips the comparator's offset and recovery reverse exactly with the chop."""
+        trips, at = self.blocks.trips, self.blocks.trips["temps"]
+        after_zero = through_points(at, trips["trip_pos"], temps)
+        after_one = through_points(at, trips["trip_neg"], temps)
+        if not crossed:
+            return after_zero, after_one
+        if "trip_pos" + CROSSED not in trips:
+            return -after_one, -after_zero
+        return (through_points(at, trips["trip_pos" + CROSSED], temps),
+                through_points(at, trips["trip_neg" + CROSSED], temps))
+
+    def run(self, temps, cycles, comparator_noise=None, thermal=None, dither=True, chop=None, start=0):
         """Bits of conversions from FRST, one per temperature given.
 
         comparator_noise: (E, cycles) volts at the comparator input; thermal: a numpy Generator
-        for the kT/C charges, or None for none; chop: +1 or -1 per cycle, the sign of the
-        comparator's offset for a comparator whose inputs and output are swapped together."""
+        for the kT/C charges, or None for none; chop: +1 straight or -1 crossed per cycle, which
+        picks the packets and trip points of that chop state; start: the first dither level used."""
         temps = np.atleast_1d(np.asarray(temps, dtype=float))
         count, caps = temps.size, self.caps
-        packet = self.packets(temps)
-        after_zero, after_one = self.thresholds(temps)
-        offset, recovery = (after_zero + after_one) / 2, (after_one - after_zero) / 2
-        signs = np.ones(cycles) if chop is None else np.asarray(chop, dtype=float)
-        levels = lfsr(cycles) if dither else np.zeros(cycles, dtype=np.int8)
+        crossed = np.zeros(cycles, dtype=bool) if chop is None else np.asarray(chop, dtype=float) < 0
+        if crossed.shape != (cycles,):
+            raise ValueError(f"the chop sequence has {crossed.size} cycles, not {cycles}")
+        by_state = [self.packets(temps, state) for state in (False, True)]
+        trips = [self.thresholds(temps, state) for state in (False, True)]
+        levels = lfsr(start + cycles)[start:] if dither else np.zeros(cycles, dtype=np.int8)
         element = np.arange(count)
 
         # kT/C noise in Cu volts, half differential. A switch that opens between two capacitors
         # only moves charge between them (kT times their series capacitance); charge enters or
         # leaves the filter only where the array's top plates are reset to VCM.
         if thermal is not None:
-            kt = BOLTZMANN * (temps + KELVIN) / UNIT / 2.0
+            sigma = thermal_sigmas(temps, caps)
             kept = caps.c1 + caps.cr2
-            sigma = {
-                "reset": np.sqrt(kt * caps.cs),
-                "array": np.sqrt(kt * series(caps.cs, kept)),
-                "c1_cr2": np.sqrt(kt * series(caps.c1, caps.cr2)),
-                "cr2_c2": np.sqrt(kt * series(caps.cr2, caps.c2 + caps.cd)),
-                "c2_cz": np.sqrt(kt * series(caps.c2 + caps.cd, caps.cz)),
-            }
 
             def draw(name):
                 return sigma[name] * thermal.standard_normal(count)
@@ -171,11 +205,14 @@ class SensorModel:
         bits = np.zeros((count, cycles), dtype=np.int8)
         for n in range(cycles):
             state = 6 * swap + position
+            packet = by_state[int(crossed[n])]
+            after_zero, after_one = trips[int(crossed[n])]
 
             # phase A: CR2 onto C2, dither step, decision at its end
             step = int(levels[n]) - level
             level = int(levels[n])
-            charge = caps.cr2 * vr + (caps.c2 + caps.cd) * v2 + packet["qd"][element, state] * step + packet["qa"]
+            share = np.where(previous, packet["qa1"], packet["qa0"])
+            charge = caps.cr2 * vr + (caps.c2 + caps.cd) * v2 + packet["qd"][element, state] * step + share
             v2 = vr = charge / caps.phase_a
             if thermal is not None:
                 moved = draw("cr2_c2")
@@ -183,12 +220,13 @@ class SensorModel:
             seen = 2.0 * v2
             if comparator_noise is not None:
                 seen = seen + comparator_noise[:, n]
-            bit = seen > signs[n] * offset + np.where(previous, recovery, -recovery)
+            bit = seen > np.where(previous, after_one, after_zero)
             bits[:, n] = bit
 
             # phase B: the array's packet with C1 and CR2, C2 with CZ
             charge = caps.c1 * v1 + caps.cr2 * vr + np.where(bit, packet["q1"][element, state], packet["q0"][element, state])
-            held = (caps.c2 + caps.cd) * v2 + caps.cz * vz + np.where(bit, packet["qz1"], packet["qz0"])
+            held = (caps.c2 + caps.cd) * v2 + caps.cz * vz + np.where(bit, packet["qz1"], packet["qz0"]) + \
+                packet["qz_v2"] * v2 + packet["qz_step"] * step
             if thermal is not None:
                 charge = charge + draw("reset")
             v1 = vr = charge / caps.phase_b
@@ -212,6 +250,19 @@ class SensorModel:
 
     def reading(self, mu):
         return self.constants["a0"] + self.constants["a1"] * mu + self.constants["a2"] * mu * mu
+
+
+def thermal_sigmas(temps, caps):
+    """Standard deviations of the kT/C charges in Cu volts, half differential, one per opening switch."""
+    kt = BOLTZMANN * (np.asarray(temps, dtype=float) + KELVIN) / UNIT / 2.0
+    kept = caps.c1 + caps.cr2
+    return {
+        "reset": np.sqrt(kt * caps.cs),
+        "array": np.sqrt(kt * series(caps.cs, kept)),
+        "c1_cr2": np.sqrt(kt * series(caps.c1, caps.cr2)),
+        "cr2_c2": np.sqrt(kt * series(caps.cr2, caps.c2 + caps.cd)),
+        "c2_cz": np.sqrt(kt * series(caps.c2 + caps.cd, caps.cz)),
+    }
 
 
 def chop_sequence(cycles, block=512, start=384):
