@@ -8,7 +8,8 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
-from sensor_model import ALPHA, Blocks, SensorModel, chop_sequence, errors, noise_record, sweep_temperatures  # noqa: E402
+from sensor_model import (ALPHA, Blocks, SensorModel, chop_sequence, errors, noise_record,  # noqa: E402
+                          sweep_temperatures, through_points)
 from spice import SimulationError  # noqa: E402
 
 BLOCK_TEMPS = (-40.0, 27.0, 85.0)
@@ -127,32 +128,46 @@ def with_ideal(blocks, sources):
 SOURCES = ("offset", "recovery", "packet_ratio", "junction", "qa", "qz")
 
 
+def systematic(temps, change, degree=3):
+    """Worst of a cubic in temperature fitted to a change of the trimmed error.
+
+    A change of a few microvolts alters the bit pattern of single conversions and moves single
+    points by up to about 0.2 C either way, so only the smooth part is kept."""
+    return float(np.max(np.abs(np.polyval(np.polyfit(temps, change, degree), temps))))
+
+
 def breakdown(blocks, temps, trimmed):
-    """Worst change of the trimmed error when each source alone is made ideal, and what remains
-    with every source ideal: the fitted constants' curvature at this corner."""
+    """Change of the trimmed error when each source alone is made ideal, and what remains with
+    every source ideal: the fitted constants' curvature at this corner."""
     result = {}
     for source in SOURCES:
-        result[source] = float(np.max(np.abs(trimmed - trimmed_curve(with_ideal(blocks, (source,)), temps)[1])))
-    result["curvature"] = float(np.max(np.abs(trimmed_curve(with_ideal(blocks, SOURCES), temps)[1])))
+        result[source] = systematic(temps, trimmed - trimmed_curve(with_ideal(blocks, (source,)), temps)[1])
+    result["curvature"] = systematic(temps, trimmed_curve(with_ideal(blocks, SOURCES), temps)[1])
     return result
 
 
-def standard_error(blocks, temps, trimmed):
-    """Standard error of the worst trimmed error from the packet run's scatter of qa and qz.
+def standard_error(model, temps, trimmed, mu):
+    """Standard error of the trimmed error at its worst temperature, from the packet run's scatter.
 
-    Each share is moved by its own standard error in both chop states, and the changes add as
-    independent terms."""
-    worst = np.max(np.abs(trimmed))
-    total = 0.0
-    for key, spread in (("qa", "qa_error"), ("qz0", "qz0_error"), ("qz1", "qz1_error")):
-        for suffix in ("", "_crossed"):
-            moved = deepcopy(blocks.packets)
-            targets = ("qa", "qa0", "qa1") if key == "qa" else (key,)
-            for target in targets:
-                moved[target + suffix] = moved[target + suffix] + moved[spread + suffix]
-            shifted = trimmed_curve(Blocks(blocks.junction, moved, blocks.trips, blocks.noise), temps)[1]
-            total += (np.max(np.abs(shifted)) - worst) ** 2
-    return float(np.sqrt(total))
+    A charge q added every cycle moves mu by q / (q0 - q1), and qz0 and qz1 enter with the shares
+    1 - mu and mu of the cycles. Each chop state holds half of the conversion's weight. The values
+    at the block temperatures are independent, and the trim subtracts the error at 27 C."""
+    worst = int(np.argmax(np.abs(trimmed)))
+    at = np.array([temps[worst], TRIM_AT])
+    packets = model.blocks.packets
+    points = packets["temps"]
+    lagrange = np.array([through_points(points, np.eye(points.size)[index], at) for index in range(points.size)])
+    weight = lagrange[:, 0] - lagrange[:, 1]
+    share = mu[worst]
+    variance = 0.0
+    for suffix in ("", "_crossed"):
+        terms = (packets["qa_error" + suffix] ** 2 + ((1 - share) * packets["qz0_error" + suffix]) ** 2 +
+                 (share * packets["qz1_error" + suffix]) ** 2)
+        variance += 0.25 * np.sum(weight ** 2 * terms)
+    span = model.packets(at[:1])
+    gain = float(np.mean(span["q0"] - span["q1"]))
+    slope = model.constants["a1"] + 2 * model.constants["a2"] * share
+    return float(abs(slope) * np.sqrt(variance) / gain)
 
 
 def label(temp):
@@ -188,7 +203,8 @@ def main():
     print_blocks(blocks)
 
     temps = sweep_temperatures(model.constants)
-    readings = model.reading(model.mu(model.run(temps, CYCLES, chop=chop_sequence(CYCLES))))
+    mu = model.mu(model.run(temps, CYCLES, chop=chop_sequence(CYCLES)))
+    readings = model.reading(mu)
     untrimmed, trimmed = errors(temps, readings, TRIM_AT)
     _, unchopped = errors(temps, model.reading(model.mu(model.run(temps, CYCLES))), TRIM_AT)
     np.savetxt(Path(env["DIR"]) / "sweep.txt", np.column_stack([temps, readings, untrimmed, trimmed]),
@@ -199,7 +215,7 @@ def main():
         print(f"trimmed_{source}_c = {change:.4f}")
     print(f"trimmed_error_unchopped_c = {np.max(np.abs(unchopped)):.4f}")
     print(f"worst_trimmed_at_c = {temps[np.argmax(np.abs(trimmed))]:.2f}")
-    print(f"trimmed_error_se_c = {standard_error(blocks, temps, trimmed):.4f}")
+    print(f"trimmed_error_se_c = {standard_error(model, temps, trimmed, mu):.4f}")
     print(f"trimmed_error_c = {np.max(np.abs(trimmed)):.4f}")
     print(f"untrimmed_error_c = {np.max(np.abs(untrimmed)):.4f}")
     print(f"preamp_band_noise_uv = {blocks.noise['band_rms'] * 1e6:.2f}")

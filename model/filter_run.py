@@ -24,11 +24,11 @@ UNITS = {"alpha": 14, "c1": 100, "cr2": 6, "c2": 100, "cz": 40, "cd": 1}
 
 # dither levels of the cycles after the reset cycle, the logic's own sequence from FRST; the bits
 # are the loop's. Cycle 1 takes the charge of the reset switches and is left out of every mean.
-CYCLES = 20
+CYCLES = 14
 DITHER = tuple(int(level) for level in lfsr(CYCLES))
 FIRST_USED = 2
 STATES = ("straight", "crossed")
-CHARGE_TOLERANCE = 1e-13
+CHARGE_TOLERANCE = 1e-14
 MIN_CYCLES = 3
 
 NODES = {"v1": ("xlf.v1p", "xlf.v1n"), "r": ("xlf.rp", "xlf.rn"), "v2": ("v2p", "v2n"), "z": ("xlf.zp", "xlf.zn")}
@@ -196,7 +196,7 @@ def summary(values):
     return float(np.mean(values)), (float(np.std(values, ddof=1)) if len(values) > 1 else 0.0), int(len(values))
 
 
-def packets(samples, bits, dither=DITHER, units=UNITS, first=FIRST_USED):
+def packets(samples, bits, dither=None, units=UNITS, first=FIRST_USED):
     """q0, q1, qd, qa and qz in Cu volts, each with its spread over the cycles that carry it.
 
     The extracted filter has more capacitance on its nodes than the nominal counts (wiring, the
@@ -209,7 +209,8 @@ def packets(samples, bits, dither=DITHER, units=UNITS, first=FIRST_USED):
     slope, with its sign changed, is an extra capacitance in Cu. What the extra capacitance of V1
     takes from a bit packet in proportion to its own size stays in it, so the bit packets
     reproduce the steps of V1 when the nominal counts are used."""
-    bits, levels = np.asarray(bits), np.asarray(dither)
+    bits = np.asarray(bits)
+    levels = lfsr(len(bits)) if dither is None else np.asarray(dither)
     charge_a, charge_b, charge_z, mismatch = phase_charges(samples, units)
     if len(bits) != len(charge_a) or len(levels) != len(charge_a):
         raise ValueError(f"{len(charge_a)} cycles sampled, {len(bits)} bits and {len(levels)} dither levels given")

@@ -7,6 +7,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
 import filter_run  # noqa: E402
+from loop_design import lfsr  # noqa: E402
 from spice import SimulationError  # noqa: E402
 
 VDD = 1.8
@@ -15,27 +16,31 @@ PACKETS = {"q0": 0.5907, "q1": -0.6553, "qd": 0.0421, "qa": 0.0013, "qz": -0.000
 BITS = (0, 0, 0, 1, 0, 1, 0, 1, 1, 0, 1, 0, 0, 1, 0, 1, 1, 0, 0, 1)
 
 
-def simulate(packets, bits=BITS, dither=filter_run.DITHER, extra=(0.0, 0.0, 0.0), held=0.0):
+def simulate(packets, bits=BITS, dither=tuple(lfsr(len(BITS))), extra=(0.0, 0.0, 0.0), held=0.0, scatter=None):
     """Half-differential node voltages at the end of every phase, from the filter equations.
 
     extra adds capacitance in Cu: to the node that phase A and phase B leave behind, and to V2 in the
-    C2-CZ share. held adds capacitance on V2 that keeps its charge through both phases."""
+    C2-CZ share. held adds capacitance on V2 that keeps its charge through both phases. scatter adds
+    a charge of its own to the C2-CZ share of every cycle."""
     units = filter_run.UNITS
     c1, cr2, c2, cz, cs = units["c1"], units["cr2"], units["c2"] + units["cd"], units["cz"], units["alpha"] + 1
     extra_a, extra_b, extra_z = extra
     v1 = r = v2 = z = 0.0
-    level = 0
+    level = previous = 0
     samples = {name: [0.0] for name in ("v1", "r", "v2", "z")}
-    for bit, new_level in zip(bits, dither):
-        v2 = r = (cr2 * r + (c2 + held) * v2 + packets["qd"] * (new_level - level) + packets["qa"]) / \
-            (cr2 + c2 + held + extra_a)
-        level = new_level
+    scatter = np.zeros(len(bits)) if scatter is None else scatter
+    for bit, new_level, extra_charge in zip(bits, dither, scatter):
+        step = new_level - level
+        share = packets.get(f"qa{previous}", packets["qa"])
+        v2 = r = (cr2 * r + (c2 + held) * v2 + packets["qd"] * step + share) / (cr2 + c2 + held + extra_a)
+        level, previous = new_level, bit
         for name, value in zip(("v1", "r", "v2", "z"), (v1, r, v2, z)):
             samples[name].append(value)
         packet = packets["q1"] if bit else packets["q0"]
         v1 = r = (c1 * v1 + cr2 * r + packet) / (c1 + cr2 + cs + extra_b)
-        v2 = z = ((c2 + held + extra_z) * v2 + cz * z + packets.get(f"qz{bit}", packets["qz"])) / \
-            (c2 + cz + held + extra_z)
+        z_share = packets.get(f"qz{bit}", packets["qz"]) + packets.get("qz_v2", 0.0) * v2 + \
+            packets.get("qz_step", 0.0) * step + extra_charge
+        v2 = z = ((c2 + held + extra_z) * v2 + cz * z + z_share) / (c2 + cz + held + extra_z)
         for name, value in zip(("v1", "r", "v2", "z"), (v1, r, v2, z)):
             samples[name].append(value)
     return {name: np.array(values) for name, values in samples.items()}
@@ -106,10 +111,43 @@ def test_shares_are_not_biased_by_capacitance_held_on_v2():
     result = extract(waveforms(simulate(shares, extra=(1.5, 0.0, 0.0), held=3.0)))
     assert (result["qz0"], result["qz1"]) == pytest.approx((-0.0012, -0.0004), abs=1e-9)
     assert result["qz"] == pytest.approx((10 * -0.0012 + 9 * -0.0004) / 19, abs=1e-9)
-    assert result["qz_spread"] > 1e-4
+    assert result["qz_spread"] < 1e-9
     for name in ("q0", "q1", "qd", "qa"):
         assert result[name] == pytest.approx(PACKETS[name], abs=1e-9)
     assert (result["extra_a"], result["held_a"], result["extra_z"]) == pytest.approx((1.5, 3.0, 3.0), abs=1e-6)
+
+
+def test_shares_follow_the_previous_decision_v2_and_the_dither_step():
+    shares = dict(PACKETS, qa0=0.0002, qa1=-0.0001, qz0=0.0004, qz1=-0.0011, qz_v2=1.1, qz_step=-0.0004)
+    result = extract(waveforms(simulate(shares, extra=(1.3, 2.5, 9.0), held=1.2)))
+    for name in ("qa0", "qa1", "qz0", "qz1", "qz_step"):
+        assert result[name] == pytest.approx(shares[name], abs=1e-9), name
+    assert result["qz_v2"] == pytest.approx(1.1, abs=1e-6)
+    for name in ("qa_error", "qz0_error", "qz1_error", "qz_spread", "qa_spread"):
+        assert result[name] < 1e-9
+    for name in ("q0", "q1", "qd"):
+        assert result[name] == pytest.approx(shares[name], abs=1e-9)
+
+    # scatter on the shares shows in their standard errors
+    scatter = 1e-5 * np.random.default_rng(4).standard_normal(len(BITS))
+    noisy = filter_run.packets(simulate(shares, extra=(1.3, 2.5, 9.0), held=1.2, scatter=scatter), BITS)
+    assert 1e-6 < noisy["qz0_error"] < 1e-5 and 1e-6 < noisy["qz1_error"] < 1e-5
+    assert noisy["qz0"] == pytest.approx(shares["qz0"], abs=2e-5)
+
+
+def test_crossed_chopper_inverts_the_decoding_of_q():
+    nodes = {line.split()[0]: line.split()[1:3] for line in filter_run.select_gates(crossed=True).split("\n")}
+    assert nodes["XMselp_pd"] == ["selp_b", "q"] and nodes["XMseln_pd"] == ["seln_b", "q_b"]
+    straight = filter_run.deck("/h.spice", "/n.spice", VDD)
+    crossed = filter_run.deck("/h.spice", "/n.spice", VDD, crossed=True, chgtol=1e-15)
+    assert "XRCHOP chop vss vss" in straight and "XRCHOP chop vdd vss" in crossed
+    assert f"chgtol={filter_run.CHARGE_TOLERANCE:g}" in straight and "chgtol=1e-15" in crossed
+
+    samples = filter_run.phase_samples(waveforms(simulate(PACKETS)), len(BITS), VDD)
+    samples["q"] = np.where(np.arange(samples["q"].size) > 0, VDD - samples["q"], samples["q"])
+    bits, against = filter_run.loop_bits(samples, VDD, crossed=True)
+    assert bits.tolist() == list(BITS) and against == 0
+    assert filter_run.loop_bits(samples, VDD)[1] == len(BITS)
 
 
 def test_each_packet_lands_in_its_own_slot():
@@ -203,7 +241,7 @@ def test_logic_sources_carry_inverted_levels_at_their_edges():
 def test_dither_is_the_logic_sequence_with_every_step():
     assert filter_run.DITHER[:8] == (1, 0, 1, 0, 1, 1, 0, 0)
     steps = np.diff(np.concatenate(([0], filter_run.DITHER)))[filter_run.FIRST_USED - 1:]
-    assert [int(np.sum(steps == step)) for step in (-1, 0, 1)] == [5, 10, 4]
+    assert [int(np.sum(steps == step)) for step in (-1, 0, 1)] == [4, 6, 3]
 
 
 def test_select_gates_form_both_lines_from_q_and_frst():
@@ -259,6 +297,8 @@ def entry(scale=1.0):
     for name in filter_run.NAMES:
         values[f"{name}_spread"] = 1e-4
         values[f"{name}_cycles"] = 5
+    values.update(qa0=0.0002, qa1=-0.0001, qz_v2=1.1, qz_step=-0.0004, qa_error=1e-6, qz0_error=2e-6,
+                  qz1_error=3e-6)
     values.update(qz0=-0.0009, qz1=-0.0005, extra_b=2.5, extra_a=1.2, held_a=1.1, extra_z=8.8, ve1=0.6555, ve5=0.6976,
                   settle_uv=0.3, decisions_against=4)
     return values
@@ -266,20 +306,22 @@ def entry(scale=1.0):
 
 def test_table_round_trip(tmp_path):
     path = tmp_path / filter_run.TABLE_NAME
-    results = {-40.0: entry(0.9), 27.0: entry(1.0), 85.0: entry(1.1)}
+    results = {"straight": {-40.0: entry(0.9), 27.0: entry(1.0), 85.0: entry(1.1)}, "crossed": {27.0: entry(1.2)}}
     filter_run.write_table(path, results)
     back = filter_run.read_table(path)
-    assert sorted(back) == [-40.0, 27.0, 85.0]
-    assert back[85.0]["q0"] == pytest.approx(1.1 * PACKETS["q0"])
-    assert back[-40.0]["qz_cycles"] == 5
-    assert back[27.0]["decisions_against"] == 4
+    assert sorted(back) == ["crossed", "straight"]
+    assert sorted(back["straight"]) == [-40.0, 27.0, 85.0]
+    assert back["straight"][85.0]["q0"] == pytest.approx(1.1 * PACKETS["q0"])
+    assert back["crossed"][27.0]["q0"] == pytest.approx(1.2 * PACKETS["q0"])
+    assert back["straight"][-40.0]["qz_cycles"] == 5
+    assert back["straight"][27.0]["decisions_against"] == 4
 
 
 def test_missing_or_garbled_table_fails(tmp_path):
     with pytest.raises(SimulationError):
         filter_run.read_table(tmp_path / "absent.txt")
     path = tmp_path / filter_run.TABLE_NAME
-    filter_run.write_table(path, {27.0: entry()})
+    filter_run.write_table(path, {"straight": {27.0: entry()}})
     text = path.read_text()
     lines = text.split("\n")
     garbled = [
@@ -287,8 +329,9 @@ def test_missing_or_garbled_table_fails(tmp_path):
         text.replace("q0_spread", "q0_sigma"),
         "\n".join(lines[:2]) + "\n",
         "\n".join(lines[:2] + [lines[2].rsplit(" ", 1)[0]]) + "\n",
-        "\n".join(lines[:2] + [lines[2].replace(lines[2].split()[1], "x", 1)]) + "\n",
-        "\n".join(lines[:2] + [lines[2].replace(lines[2].split()[1], "nan", 1)]) + "\n",
+        "\n".join(lines[:2] + [lines[2].replace(lines[2].split()[2], "x", 1)]) + "\n",
+        "\n".join(lines[:2] + [lines[2].replace(lines[2].split()[2], "nan", 1)]) + "\n",
+        "\n".join(lines[:2] + [lines[2].replace("straight", "upright", 1)]) + "\n",
     ]
     for text in garbled:
         path.write_text(text)
