@@ -193,6 +193,8 @@ def print_blocks(blocks):
             print(f"q1_ratio_{name}_{label(at)}c = {-packets['q1' + suffix][index] / packets['ve1' + suffix][index]:.5f}")
     offsets = (trips["trip_pos"] + trips["trip_neg"]) / 2
     print(f"offset_drift_uv = {np.ptp(offsets) * 1e6:.2f}")
+    nearest = int(np.argmin(np.abs(packets["temps"] - TRIM_AT)))
+    print(f"ctat_ratio = {-packets['q1'][nearest] / packets['ve1'][nearest]:.5f}")
 
 
 def main():
