@@ -66,9 +66,8 @@ def block_runs(env, junction_temps, block_temps, noise_temps=()):
         raise SimulationError("the packet runs of the two chop states are at different temperatures")
     packets.update({f"{key}_crossed": crossed[key] for key in PACKET_KEYS + SPREAD_KEYS})
 
-    table = comparator_trips(header, netlist, folder, float(env["VDD"]), block_temps)
-    keys = ("trip_pos", "trip_neg", "trip_pos_crossed", "trip_neg_crossed")
-    trips = by_temperature(table, keys if all(key in row for row in table.values() for key in keys[2:]) else keys[:2])
+    trips = by_temperature(comparator_trips(header, netlist, folder, float(env["VDD"]), block_temps),
+                           ("trip_pos", "trip_neg", "trip_pos_crossed", "trip_neg_crossed"))
     noise = None
     if noise_temps:
         spectrum = preamp_noise_spectrum(header, netlist, folder, noise_temps)
@@ -178,11 +177,7 @@ def print_blocks(blocks):
     trips, packets = blocks.trips, blocks.packets
     states = [("straight", "")] + [("crossed", "_crossed")]
     for name, suffix in states:
-        if "trip_pos" + suffix in trips:
-            pos, neg = trips["trip_pos" + suffix], trips["trip_neg" + suffix]
-        else:
-            pos, neg = -trips["trip_neg"], -trips["trip_pos"]
-            print("note: crossed trip points not measured, taken as the straight ones mirrored")
+        pos, neg = trips["trip_pos" + suffix], trips["trip_neg" + suffix]
         for at, low, high in zip(trips["temps"], pos, neg):
             print(f"offset_{name}_{label(at)}c_uv = {(low + high) / 2 * 1e6:.2f}")
             print(f"recovery_{name}_{label(at)}c_uv = {(high - low) * 1e6:.2f}")

@@ -119,6 +119,9 @@ XLAT vdd vss outp outn strobe q qb dt_latch
 {drivers(("frst", "dither", "selp", "seln"))}
 {chr(10).join(f"V{name}_b {name}_b vss PWL({sources[name]})" for name in ("frst", "dither"))}
 
+* chgtol 1e-14 (10 fC). Against 1e-15 the packets of ss seed 1 and tt seed 3 (extracted core)
+* moved by under 3e-6 Cu V and their trimmed error by 0.04 C or less; 1e-13 is ten times
+* coarser and moved the packets by up to 2.3e-4 Cu V and the ss seed-1 trimmed error by 0.08 C.
 .option klu chgtol={chgtol:g}
 
 .save {' '.join(PROBES)}
@@ -412,24 +415,27 @@ def charge_packets(header, netlist, folder, temps=(-40, 27, 85), states=STATES, 
 
 
 def main():
-    """Run from a signoff command bench: print the packets against their ideal values."""
+    """Run from a signoff command bench: print the packets of both chop states against their ideal values."""
     environment = {name: os.environ.get(f"SIGNOFF_{name}") for name in ("DIR", "HEADER", "NETLIST")}
     missing = [name for name, value in environment.items() if not value]
     if missing:
         raise SimulationError("not set: " + " ".join(f"SIGNOFF_{name}" for name in missing))
     results = charge_packets(environment["HEADER"], environment["NETLIST"], Path(environment["DIR"]) / "packets")
-    for temp, entry in results.items():
-        reference = ideal(entry)
-        print(f"{temp:g} C: VE1 {entry['ve1']:.6f} V, VE5 - VE1 {(entry['ve5'] - entry['ve1']) * 1e3:.4f} mV, "
-              f"settled within {entry['settle_uv']:.2f} uV, bits {entry['bits']}")
-        for name in NAMES:
-            line = f"  {name} = {entry[name]:+.6f} +- {entry[name + '_spread']:.6f} Cu V over {entry[name + '_cycles']}"
-            if name in reference:
-                line += f", ideal {reference[name]:+.6f}, ratio {entry[name] / reference[name]:.5f}"
-            print(line)
-        print(f"  qz over bit 0 {entry['qz0']:+.6f}, over bit 1 {entry['qz1']:+.6f} Cu V")
-        print(f"  extra capacitance: {entry['extra_b']:.3f} Cu after phase B, {entry['extra_a']:.3f} after phase A, "
-              f"{entry['held_a']:.3f} held on V2 in phase A, {entry['extra_z']:.3f} on C2 and CZ")
+    for state, table in results.items():
+        for temp, entry in table.items():
+            reference = ideal(entry)
+            print(f"{state}, {temp:g} C: VE1 {entry['ve1']:.6f} V, VE5 - VE1 {(entry['ve5'] - entry['ve1']) * 1e3:.4f} mV, "
+                  f"settled within {entry['settle_uv']:.2f} uV, bits {entry['bits']}")
+            for name in NAMES:
+                line = f"  {name} = {entry[name]:+.6f} +- {entry[name + '_spread']:.6f} Cu V over {entry[name + '_cycles']}"
+                if name in reference:
+                    line += f", ideal {reference[name]:+.6f}, ratio {entry[name] / reference[name]:.5f}"
+                print(line)
+            print(f"  qa after bit 0 {entry['qa0']:+.6f}, after bit 1 {entry['qa1']:+.6f} Cu V")
+            print(f"  qz at bit 0 {entry['qz0']:+.6f}, at bit 1 {entry['qz1']:+.6f} Cu V, {entry['qz_v2']:+.4f} Cu times V2, "
+                  f"{entry['qz_step']:+.6f} Cu V per dither step")
+            print(f"  extra capacitance: {entry['extra_b']:.3f} Cu after phase B, {entry['extra_a']:.3f} after phase A, "
+                  f"{entry['held_a']:.3f} held on V2 in phase A, {entry['extra_z']:.3f} on C2 and CZ")
 
 
 if __name__ == "__main__":
