@@ -168,13 +168,13 @@ class SensorModel:
         return (through_points(at, trips["trip_pos" + CROSSED], temps),
                 through_points(at, trips["trip_neg" + CROSSED], temps))
 
-    def run(self, temps, cycles, comparator_noise=None, thermal=None, dither=True, chop=None, start=0, shift=None):
+    def run(self, temps, cycles, comparator_noise=None, thermal=None, dither=True, chop=None, shift=None):
         """Bits of conversions from FRST, one per temperature given.
 
         comparator_noise: (E, cycles) volts at the comparator input; thermal: a numpy Generator
         for the kT/C charges, or None for none; chop: +1 straight or -1 crossed per cycle, which
-        picks the packets and trip points of that chop state; start: the first dither level used;
-        shift: (E,) volts added to every trip point as the loop sees it, in both chop states."""
+        picks the packets and trip points of that chop state; shift: (E,) volts added to every
+        trip point as the loop sees it, in both chop states."""
         temps = np.atleast_1d(np.asarray(temps, dtype=float))
         count, caps = temps.size, self.caps
         crossed = np.zeros(cycles, dtype=bool) if chop is None else np.asarray(chop, dtype=float) < 0
@@ -183,7 +183,7 @@ class SensorModel:
         by_state = [self.packets(temps, state) for state in (False, True)]
         offsets = np.zeros(count) if shift is None else np.broadcast_to(np.asarray(shift, dtype=float), (count,))
         trips = [tuple(trip + offsets for trip in self.thresholds(temps, state)) for state in (False, True)]
-        levels = lfsr(start + cycles)[start:] if dither else np.zeros(cycles, dtype=np.int8)
+        levels = lfsr(cycles) if dither else np.zeros(cycles, dtype=np.int8)
         element = np.arange(count)
 
         # kT/C noise in Cu volts, half differential. A switch that opens between two capacitors
