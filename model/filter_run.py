@@ -119,9 +119,9 @@ XLAT vdd vss outp outn strobe q qb dt_latch
 {drivers(("frst", "dither", "selp", "seln"))}
 {chr(10).join(f"V{name}_b {name}_b vss PWL({sources[name]})" for name in ("frst", "dither"))}
 
-* chgtol 1e-14 (10 fC). Against 1e-15 the packets of ss seed 1 and tt seed 3 (extracted core)
-* moved by under 3e-6 Cu V and their trimmed error by 0.04 C or less; 1e-13 is ten times
-* coarser and moved the packets by up to 2.3e-4 Cu V and the ss seed-1 trimmed error by 0.08 C.
+* chgtol 1e-14 (10 fC). Against 1e-15 the trimmed error of ss seed 1 and tt seed 3 (extracted
+* core) moved by 0.04 C or less and the packets by up to 1.2e-4 Cu V. 1e-13 moved the ss seed-1
+* packets by up to 2.3e-4 Cu V and its trimmed error by 0.07 to 0.11 C.
 .option klu chgtol={chgtol:g}
 
 .save {' '.join(PROBES)}
