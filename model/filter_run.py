@@ -207,9 +207,11 @@ def packets(samples, bits, dither=None, units=UNITS, first=FIRST_USED):
     bit packets are fitted against V1 after phase B, because the array's top plates and their
     wiring start every phase B from VCM. The phase-A share is fitted against V2 after phase A, for
     the preamplifier's gate-to-drain charge against outputs that were equalised in phase B, and
-    against the step of V2 in phase A, for what V2 holds from one phase to the next. The C2-CZ
-    share is fitted against the step of V2 in phase B. Every packet is taken at zero, and each
-    slope, with its sign changed, is an extra capacitance in Cu. What the extra capacitance of V1
+    against the step of V2 in phase A, for what V2 holds from one phase to the next, and it is
+    split by the previous decision (qa0, qa1). The C2-CZ share is fitted against the step of V2 in
+    phase B, and split by the decision (qz0, qz1) with slopes on V2 at the decision (qz_v2) and on
+    the dither step (qz_step) that the model carries. Every packet is taken at zero, and each
+    other slope, with its sign changed, is an extra capacitance in Cu. What the extra capacitance of V1
     takes from a bit packet in proportion to its own size stays in it, so the bit packets
     reproduce the steps of V1 when the nominal counts are used."""
     bits = np.asarray(bits)
