@@ -214,8 +214,9 @@ class SensorModel:
             step = int(levels[n]) - level
             level = int(levels[n])
             share = np.where(previous, packet["qa1"], packet["qa0"])
+            # the preamplifier's gate charge, qz_v2 times V2, is held in phase A and given back in phase B
             charge = caps.cr2 * vr + (caps.c2 + caps.cd) * v2 + packet["qd"][element, state] * step + share
-            v2 = vr = charge / caps.phase_a
+            v2 = vr = charge / (caps.phase_a + packet["qz_v2"])
             if thermal is not None:
                 moved = draw("cr2_c2")
                 v2, vr = v2 + moved / (caps.c2 + caps.cd), vr - moved / caps.cr2

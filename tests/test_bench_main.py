@@ -18,7 +18,7 @@ from test_sensor_model import ideal_blocks  # noqa: E402
 FIGURE = re.compile(r"^(\w+) = ([-+0-9.eE]+)$", re.M)
 
 # resolution of the fake blocks below over 64 conversions at 85 C, recorded from this seeded run
-RESOLUTION = 0.0328
+RESOLUTION = 0.0821
 
 
 def fake_blocks():
