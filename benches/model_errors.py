@@ -1,4 +1,5 @@
 import os
+from copy import deepcopy
 import resource
 import sys
 from pathlib import Path
@@ -7,7 +8,8 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
-from sensor_model import Blocks, SensorModel, chop_sequence, errors, noise_record, sweep_temperatures  # noqa: E402
+from sensor_model import (ALPHA, Blocks, SensorModel, chop_sequence, errors, noise_record,  # noqa: E402
+                          sweep_temperatures, through_points)
 from spice import SimulationError  # noqa: E402
 
 BLOCK_TEMPS = (-40.0, 27.0, 85.0)
@@ -43,8 +45,13 @@ def by_temperature(table, keys):
     return result
 
 
+PACKET_KEYS = ("q0", "q1", "qd", "qa", "qa0", "qa1", "qz", "qz0", "qz1", "qz_v2", "qz_step", "ve1", "ve5")
+SPREAD_KEYS = ("qa_error", "qz0_error", "qz1_error")
+
+
 def block_runs(env, junction_temps, block_temps, noise_temps=()):
-    """Every parameter of the model, simulated at this corner and seed."""
+    """Every parameter of the model, simulated at this corner and seed, with the packets and trip
+    points of both chop states."""
     from comparator_run import comparator_trips
     from filter_run import charge_packets
     from frontend_run import junction_voltages
@@ -52,10 +59,15 @@ def block_runs(env, junction_temps, block_temps, noise_temps=()):
 
     folder, header, netlist = Path(env["DIR"]), env["HEADER"], env["NETLIST"]
     junction = junction_voltages(header, netlist, folder, junction_temps)
-    packets = by_temperature(charge_packets(header, netlist, folder, block_temps),
-                             ("q0", "q1", "qd", "qa", "qz", "qz0", "qz1", "ve1", "ve5"))
+    runs = charge_packets(header, netlist, folder, block_temps)
+    packets = by_temperature(runs.get("straight"), PACKET_KEYS + SPREAD_KEYS)
+    crossed = by_temperature(runs.get("crossed"), PACKET_KEYS + SPREAD_KEYS)
+    if not np.array_equal(packets["temps"], crossed["temps"]):
+        raise SimulationError("the packet runs of the two chop states are at different temperatures")
+    packets.update({f"{key}_crossed": crossed[key] for key in PACKET_KEYS + SPREAD_KEYS})
+
     trips = by_temperature(comparator_trips(header, netlist, folder, float(env["VDD"]), block_temps),
-                           ("trip_pos", "trip_neg"))
+                           ("trip_pos", "trip_neg", "trip_pos_crossed", "trip_neg_crossed"))
     noise = None
     if noise_temps:
         spectrum = preamp_noise_spectrum(header, netlist, folder, noise_temps)
@@ -75,31 +87,135 @@ def resolution(model, temp, seed, folder):
     return float(np.std(readings, ddof=1)), float(np.std(record))
 
 
+def trimmed_curve(blocks, temps, constants=None):
+    model = SensorModel(blocks, constants=constants)
+    readings = model.reading(model.mu(model.run(temps, CYCLES, chop=chop_sequence(CYCLES))))
+    return errors(temps, readings, TRIM_AT)
+
+
+def with_ideal(blocks, sources):
+    """A copy of the block tables with the named error sources set to their ideal values."""
+    junction, packets, trips = deepcopy(blocks.junction), deepcopy(blocks.packets), deepcopy(blocks.trips)
+    suffixes = ("", "_crossed")
+    if "offset" in sources or "recovery" in sources:
+        if "trip_pos_crossed" not in trips:
+            trips["trip_pos_crossed"], trips["trip_neg_crossed"] = -trips["trip_neg"], -trips["trip_pos"]
+        for suffix in suffixes:
+            pos, neg = trips["trip_pos" + suffix], trips["trip_neg" + suffix]
+            offset, recovery = (pos + neg) / 2, (neg - pos) / 2
+            offset = 0 * offset if "offset" in sources else offset
+            recovery = 0 * recovery if "recovery" in sources else recovery
+            trips["trip_pos" + suffix], trips["trip_neg" + suffix] = offset - recovery, offset + recovery
+    if "packet_ratio" in sources:
+        for suffix in suffixes:
+            ve1, ve5 = packets["ve1" + suffix], packets["ve5" + suffix]
+            packets["q0" + suffix], packets["q1" + suffix] = ALPHA * (ve5 - ve1), -ve1
+            packets["qd" + suffix] = ve5 - ve1
+    if "junction" in sources:
+        for key in ("ve1", "ve5"):
+            table = np.asarray(junction[key], dtype=float)
+            junction[key] = np.tile(table.mean(axis=0), (table.shape[0], 1))
+    for name, keys in (("qa", ("qa", "qa0", "qa1")), ("qz", ("qz", "qz0", "qz1", "qz_v2", "qz_step"))):
+        if name in sources:
+            for key in keys:
+                for suffix in suffixes:
+                    if key + suffix in packets:
+                        packets[key + suffix] = 0 * packets[key + suffix]
+    return Blocks(junction, packets, trips, blocks.noise)
+
+
+SOURCES = ("offset", "recovery", "packet_ratio", "junction", "qa", "qz")
+
+
+def systematic(temps, change, degree=3):
+    """Worst of a cubic in temperature fitted to a change of the trimmed error.
+
+    A change of a few microvolts alters the bit pattern of single conversions and moves single
+    points by up to about 0.2 C either way, so only the smooth part is kept."""
+    return float(np.max(np.abs(np.polyval(np.polyfit(temps, change, degree), temps))))
+
+
+def breakdown(blocks, temps, trimmed):
+    """Change of the trimmed error when each source alone is made ideal, and what remains with
+    every source ideal: the fitted constants' curvature at this corner."""
+    result = {}
+    for source in SOURCES:
+        result[source] = systematic(temps, trimmed - trimmed_curve(with_ideal(blocks, (source,)), temps)[1])
+    result["curvature"] = systematic(temps, trimmed_curve(with_ideal(blocks, SOURCES), temps)[1])
+    return result
+
+
+def standard_error(model, temps, trimmed, mu):
+    """Standard error of the trimmed error at its worst temperature, from the packet run's scatter.
+
+    A charge q added every cycle moves mu by q / (q0 - q1), and qz0 and qz1 enter with the shares
+    1 - mu and mu of the cycles. Each chop state holds half of the conversion's weight. The values
+    at the block temperatures are independent, and the trim subtracts the error at 27 C."""
+    worst = int(np.argmax(np.abs(trimmed)))
+    at = np.array([temps[worst], TRIM_AT])
+    packets = model.blocks.packets
+    points = packets["temps"]
+    lagrange = np.array([through_points(points, np.eye(points.size)[index], at) for index in range(points.size)])
+    weight = lagrange[:, 0] - lagrange[:, 1]
+    share = mu[worst]
+    variance = 0.0
+    for suffix in ("", "_crossed"):
+        terms = (packets["qa_error" + suffix] ** 2 + ((1 - share) * packets["qz0_error" + suffix]) ** 2 +
+                 (share * packets["qz1_error" + suffix]) ** 2)
+        variance += 0.25 * np.sum(weight ** 2 * terms)
+    span = model.packets(at[:1])
+    gain = float(np.mean(span["q0"] - span["q1"]))
+    slope = model.constants["a1"] + 2 * model.constants["a2"] * share
+    return float(abs(slope) * np.sqrt(variance) / gain)
+
+
+def label(temp):
+    return f"m{-temp:.0f}" if temp < 0 else f"{temp:.0f}"
+
+
+def print_blocks(blocks):
+    trips, packets = blocks.trips, blocks.packets
+    states = [("straight", "")] + [("crossed", "_crossed")]
+    for name, suffix in states:
+        pos, neg = trips["trip_pos" + suffix], trips["trip_neg" + suffix]
+        for at, low, high in zip(trips["temps"], pos, neg):
+            print(f"offset_{name}_{label(at)}c_uv = {(low + high) / 2 * 1e6:.2f}")
+            print(f"recovery_{name}_{label(at)}c_uv = {(high - low) * 1e6:.2f}")
+    for name, suffix in states:
+        for index, at in enumerate(packets["temps"]):
+            for key in ("q0", "q1", "qd", "qa0", "qa1", "qz0", "qz1", "qz_v2", "qz_step"):
+                print(f"{key}_{name}_{label(at)}c = {packets[key + suffix][index]:+.6f}")
+            print(f"q1_ratio_{name}_{label(at)}c = {-packets['q1' + suffix][index] / packets['ve1' + suffix][index]:.5f}")
+    offsets = (trips["trip_pos"] + trips["trip_neg"]) / 2
+    print(f"offset_drift_uv = {np.ptp(offsets) * 1e6:.2f}")
+    nearest = int(np.argmin(np.abs(packets["temps"] - TRIM_AT)))
+    print(f"ctat_ratio = {-packets['q1'][nearest] / packets['ve1'][nearest]:.5f}")
+
+
 def main():
     env = environment()
     temp = float(env["TEMP"])
-    model = SensorModel(block_runs(env, JUNCTION_TEMPS, BLOCK_TEMPS, (temp,)))
+    blocks = block_runs(env, JUNCTION_TEMPS, BLOCK_TEMPS, (temp,))
+    model = SensorModel(blocks)
+    print_blocks(blocks)
 
     temps = sweep_temperatures(model.constants)
-    readings = model.reading(model.mu(model.run(temps, CYCLES, chop=chop_sequence(CYCLES))))
+    mu = model.mu(model.run(temps, CYCLES, chop=chop_sequence(CYCLES)))
+    readings = model.reading(mu)
     untrimmed, trimmed = errors(temps, readings, TRIM_AT)
     _, unchopped = errors(temps, model.reading(model.mu(model.run(temps, CYCLES))), TRIM_AT)
     np.savetxt(Path(env["DIR"]) / "sweep.txt", np.column_stack([temps, readings, untrimmed, trimmed]),
                header="temp_c reading_c untrimmed_c trimmed_c", fmt="%.6f")
     spread, noise_rms = resolution(model, temp, env["SEED"], env["DIR"])
 
-    trips = model.blocks.trips
-    offsets = (trips["trip_pos"] + trips["trip_neg"]) / 2
-    for at, offset, pos, neg in zip(trips["temps"], offsets, trips["trip_pos"], trips["trip_neg"]):
-        label = f"m{-at:.0f}" if at < 0 else f"{at:.0f}"
-        print(f"offset_{label}c_uv = {offset * 1e6:.2f}")
-        print(f"recovery_{label}c_uv = {(neg - pos) * 1e6:.2f}")
-    print(f"offset_drift_uv = {np.ptp(offsets) * 1e6:.2f}")
+    for source, change in breakdown(blocks, temps, trimmed).items():
+        print(f"trimmed_{source}_c = {change:.4f}")
     print(f"trimmed_error_unchopped_c = {np.max(np.abs(unchopped)):.4f}")
     print(f"worst_trimmed_at_c = {temps[np.argmax(np.abs(trimmed))]:.2f}")
+    print(f"trimmed_error_se_c = {standard_error(model, temps, trimmed, mu):.4f}")
     print(f"trimmed_error_c = {np.max(np.abs(trimmed)):.4f}")
     print(f"untrimmed_error_c = {np.max(np.abs(untrimmed)):.4f}")
-    print(f"preamp_band_noise_uv = {model.blocks.noise['band_rms'] * 1e6:.2f}")
+    print(f"preamp_band_noise_uv = {blocks.noise['band_rms'] * 1e6:.2f}")
     print(f"comparator_noise_uv = {noise_rms * 1e6:.2f}")
     print("note: resolution_c is an estimate, the comparator's noise taken from .noise")
     print(f"resolution_c = {spread:.4f}")
