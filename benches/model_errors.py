@@ -13,6 +13,7 @@ from sensor_model import (ALPHA, Blocks, SensorModel, chop_sequence, errors, noi
 from spice import SimulationError  # noqa: E402
 
 BLOCK_TEMPS = (-40.0, 27.0, 85.0)
+RESOLVE_TEMPS = (-40.0, 85.0)
 JUNCTION_TEMPS = np.arange(-42.0, 88.0, 1.0)
 CYCLES = 2048
 CONVERSIONS = 4096
@@ -49,9 +50,20 @@ PACKET_KEYS = ("q0", "q1", "qd", "qa", "qa0", "qa1", "qz", "qz0", "qz1", "qz_v2"
 SPREAD_KEYS = ("qa_error", "qz0_error", "qz1_error")
 
 
-def block_runs(env, junction_temps, block_temps, noise_temps=()):
+def resolve_times(table, temps):
+    """{temp: resolve_ns} from a trip run's table; a temperature without a finite time fails."""
+    try:
+        times = {at: float(table[at]["resolve_ns"]) for at in temps}
+    except (KeyError, TypeError, ValueError):
+        raise SimulationError("the trip run gave no resolve time") from None
+    if not all(np.isfinite(value) and value > 0 for value in times.values()):
+        raise SimulationError("the trip run gave a resolve time that is not a positive number")
+    return times
+
+
+def block_runs(env, junction_temps, block_temps, noise_temps=(), resolve_temps=()):
     """Every parameter of the model, simulated at this corner and seed, with the packets and trip
-    points of both chop states."""
+    points of both chop states, and the comparator's resolve time at resolve_temps."""
     from comparator_run import comparator_trips
     from filter_run import charge_packets
     from frontend_run import junction_voltages
@@ -66,14 +78,15 @@ def block_runs(env, junction_temps, block_temps, noise_temps=()):
         raise SimulationError("the packet runs of the two chop states are at different temperatures")
     packets.update({f"{key}_crossed": crossed[key] for key in PACKET_KEYS + SPREAD_KEYS})
 
-    trips = by_temperature(comparator_trips(header, netlist, folder, float(env["VDD"]), block_temps),
-                           ("trip_pos", "trip_neg", "trip_pos_crossed", "trip_neg_crossed"))
+    table = comparator_trips(header, netlist, folder, float(env["VDD"]), block_temps, resolve_temps)
+    trips = by_temperature(table, ("trip_pos", "trip_neg", "trip_pos_crossed", "trip_neg_crossed"))
+    resolve = resolve_times(table, resolve_temps)
     noise = None
     if noise_temps:
         spectrum = preamp_noise_spectrum(header, netlist, folder, noise_temps)
         noise = {"freq": spectrum["frequency"], "density": spectrum["density"][noise_temps[0]],
                  "band_rms": spectrum["band_rms"][noise_temps[0]]}
-    return Blocks(junction, packets, trips, noise)
+    return Blocks(junction, packets, trips, noise, resolve)
 
 
 def resolution(model, temp, seed, folder):
@@ -188,6 +201,9 @@ def print_blocks(blocks):
             print(f"q1_ratio_{name}_{label(at)}c = {-packets['q1' + suffix][index] / packets['ve1' + suffix][index]:.5f}")
     offsets = (trips["trip_pos"] + trips["trip_neg"]) / 2
     print(f"offset_drift_uv = {np.ptp(offsets) * 1e6:.2f}")
+    for at, value in sorted(blocks.resolve.items()):
+        print(f"resolve_{label(at)}c_ns = {value:.2f}")
+        print(f"resolve_ns = {value:.2f}")
     nearest = int(np.argmin(np.abs(packets["temps"] - TRIM_AT)))
     print(f"ctat_ratio = {-packets['q1'][nearest] / packets['ve1'][nearest]:.5f}")
 
@@ -195,7 +211,11 @@ def print_blocks(blocks):
 def main():
     env = environment()
     temp = float(env["TEMP"])
-    blocks = block_runs(env, JUNCTION_TEMPS, BLOCK_TEMPS, (temp,))
+
+    # The resolve search costs about 70 s, so it runs only with a mismatch seed, where
+    # comparator_resolve_mismatch takes its figure; the nominal corners have the comparator bench.
+    resolve_temps = RESOLVE_TEMPS if env["SEED"] else ()
+    blocks = block_runs(env, JUNCTION_TEMPS, BLOCK_TEMPS, (temp,), resolve_temps)
     model = SensorModel(blocks)
     print_blocks(blocks)
 

@@ -153,6 +153,18 @@ Whole-circuit run slower with the drawn core
 Comparator bench runs
    Cause: once the bench drove its phases with dt_clkgen and loaded it with the extracted loop filter, one comparator run took about 220 CPU seconds with the machine loaded, and the five seeds at every corner came to 36 runs. About a quarter of it was the circuit parsed again for every alterparam and reset, and most of the rest time points forced by a 10 ns largest step. Fix: the clock and input sources are altered in place (``alter @vclk[pwl]``), so the circuit is parsed once, and the largest step is 50 ns; at ss, −40 C the run took 148 s in place of 212 s and gave the same trip points and a resolve time 8 ns shorter.
 
+Chopper wired straight passed every row
+   Cause: every comparator bench tied CHOP low, so a chopper whose crossed outputs were wired straight passed every row and LVS. Fix: the comparator bench measures the trip point with CHOP high and the decision inverted as dt_ctrl does, and prints the chop sign (+1 when the loop's bit follows V2P − V2N); the project row comparator_chop_sign holds it on a one-transient bench at tt, and the planted fault chopper_straight fails it (chop_sign = −1 on a patched copy at tt).
+
+Comparator searches of 53 transients
+   Cause: the comparator bench bisected the trip point from ±20 mV in 13 steps and the resolve time in 11 steps of the phase length, 53 transients and about 213 CPU s a run, and CI made 42 such runs. Fix: the trip is found by the latch-law search of the model's trip run to 10 uV, the resolve time is bracketed from the other sign's result to 80 ns, a sixtieth of the row's 5000 ns, and comparator_resolve_mismatch takes its figure from the model bench's own trip run of each seed. A run is now 25 or 26 transients and 94 s to 109 s at tt and ss (``signoff sim`` at one corner each).
+
+Crossings without the chopper
+   Cause: ``benches/crossings.toml`` did not list dt_chopper, so the comparator and sensor benches of ``make crossings`` could not be built. Fix: it is listed.
+
+Block runs outside signoff
+   Cause: a block run started by hand, without signoff's ngspice start-up file (``ngbehavior=hsa`` and the rest), gave trip points about 1.5 uV off and resolve times up to 190 ns longer. Fix: a block run outside signoff sets SPICE_USERINIT_DIR to signoff's spice folder.
+
 Device bypass shifts the loop
    Cause: ngspice's device bypass sped the 256-cycle run by a third but moved V2P − V2N by about 45 uV against a run without it, about 0.3 C of reading. Fix: no bypass; the charge tolerance is raised to 0.1 fC instead, which moved V2P − V2N by under 12 uV over 11 cycles against a run at reltol 1e-5.
 
@@ -204,6 +216,21 @@ Residual gain error of the drawn filter
 
 Model of errors and noise
 -------------------------
+
+Charge packets at a tolerance of 100 fC
+   Cause: the packet run used chgtol = 1e-13, which is 100 fC, about 2 Cu·V, not the 0.1 fC its comment gave. Against 1e-15 its packets moved by up to 2.3e-4 Cu·V and the trimmed error by 0.07 C to 0.11 C (ss, seed 1). Fix: chgtol = 1e-14 over 14 cycles a state. Against 1e-15 the trimmed error then moves by 0.006 C and 0.033 C at ss, seed 1 (20 and 14 cycles) and by 0.040 C and 0.0002 C at tt, seed 3, all under 0.05 C (packet runs on the extracted core with signoff's headers, the junction and trip runs of the same corner reused). The six packet runs take 210 s to 235 s at 1e-14, against 108 s at 1e-13 and 291 s at 1e-15.
+
+Scatter of the phase-A and C2–CZ shares
+   Cause: qa and qz were taken as one mean over the cycles, but they scattered by 250 uV to 390 uV (qz) and 25 uV to 41 uV (qa) from cycle to cycle, enough to move the trimmed error by several tenths of a degree. qa follows the previous decision (by −85 uV to −138 uV), and qz follows the decision, V2 at the decision (about +1.0 Cu to +1.45 Cu, the preamplifier's gate charge) and the dither step (about −3.4e-4 to −6.2e-4 Cu·V a step). Fix: the packet run fits qa0 and qa1, and qz0, qz1, qz_v2 and qz_step, per chop state; the residuals fall to 8 uV to 14 uV and 10 uV to 16 uV (ss, seed 1, 40 cycles at chgtol 1e-13), and the model bench prints the standard error that is left as trimmed_error_se_c (0.0002 C to 0.0011 C at tt and ss).
+
+Packets and trip points of one chop state
+   Cause: the packets were measured with the chopper straight only, while the comparator's kickback into the C2–CZ share reverses with the chop (qz +1.78e-3 Cu·V straight and −1.37e-3 crossed at ss, seed 1, −40 C), and q0 and q1 move by about 4e-4 Cu·V with it. Fix: the packet run and the trip search run in both chop states, and the model takes each cycle's packets and trip points from its state.
+
+Gate charge returned without being taken
+   Cause: the model gave the preamplifier's gate charge (qz_v2 times V2) back to the filter in phase B without holding it in phase A, so charge was not conserved. Fix: the model holds it in phase A and returns it in phase B. At tt the bits that differ from the transistors' at the nearest trip shift fell from 22 to 10 (agreement bench with the select lines decoded after CLK fall).
+
+Select lines swapped at the chop turn
+   Cause: with the chop decoded from a register clocked at CLK rise, SELP and SELN swapped while PB was still high at the turn at cycle 128. The agreement bench's model_error_c read 0.843 C at tt against its 0.3 C, the crossed half of the run being off while the first 128 cycles matched within −16 uV to +34 uV of trip shift. Fix: chop and FRST for the decoding are registered at CLK fall; the same run then gave 0.092 C.
 
 Comparator offset drift under mismatch
    Cause: with fixed seeds the comparator's trip point moves with temperature, because the latch's offset and the preamplifier's current-factor and load mismatch do not scale alike. In the model bench at tt (five seeds, extracted preamplifier, latch and filter) the offset ran from −4.3 mV to +9.3 mV at −40 C and moved by up to 4.7 mV to 85 C, which left up to 14.5 C after a one-point trim (``model.trimmed_error_unchopped_c``). A latch with eight times larger devices had cut the drift only to 0.3 to 0.7 mV (schematic, two seeds). Fix: the chopper dt_chopper crosses the preamplifier's inputs while CHOP is high, and dt_ctrl inverts the decision in the same cycles; CHOP is bit 9 of the cycle count, so the offset changes sign at cycles 512, 1024 and 1536 of a conversion. The same five seeds then gave 0.92 C to 1.40 C (model bench on revision 1a9c9ad, before the closed-loop packet run).

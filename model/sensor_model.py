@@ -1,5 +1,5 @@
 import json
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
@@ -87,12 +87,15 @@ class Blocks:
     trips: temps (C,), trip_pos after a bit 0, trip_neg after a bit 1, in volts of V2P - V2N as the
     loop sees them, straight and with _crossed.
     noise: freq and density (V per root Hz) of the comparator's input-referred noise, or None.
+    resolve: {temp: ns}, the comparator's resolve time where the trip run searched it; the model
+    does not use it.
     """
 
     junction: dict
     packets: dict
     trips: dict
     noise: dict | None = None
+    resolve: dict = field(default_factory=dict)
 
     def check(self):
         temps = np.asarray(self.junction["temps"], dtype=float)

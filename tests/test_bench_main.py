@@ -193,3 +193,37 @@ def test_agreement_follows_the_chop_turn(monkeypatch, tmp_path):
     unchopped = model.run([27.0], 256)[0]
     printed = run_agreement(monkeypatch, tmp_path, unchopped)
     assert printed["bits_differing"] > 0
+
+
+@pytest.mark.parametrize("seed, asked", [("3", (-40.0, 85.0)), ("0", ())])
+def test_model_bench_prints_each_resolve_time_of_a_seeded_run(tmp_path, monkeypatch, capsys, seed, asked):
+    environment(monkeypatch, tmp_path)
+    monkeypatch.setenv("SIGNOFF_SEED", seed)
+    requests = []
+
+    def runs(env, junction_temps, block_temps, noise_temps=(), resolve_temps=()):
+        requests.append(tuple(resolve_temps))
+        blocks = fake_blocks()
+        blocks.resolve = {at: {-40.0: 1800.0, 85.0: 2450.0}[at] for at in resolve_temps}
+        return blocks
+
+    monkeypatch.setattr(model_errors, "block_runs", runs)
+    monkeypatch.setattr(model_errors, "CONVERSIONS", 8)
+    model_errors.main()
+    out = capsys.readouterr().out
+    assert requests == [asked]
+    printed = sorted(float(value) for value in re.findall(r"^resolve_ns = (\S+)$", out, re.M))
+    assert printed == ([1800.0, 2450.0] if asked else [])
+    if asked:
+        assert "resolve_m40c_ns = 1800.00" in out and "resolve_85c_ns = 2450.00" in out
+
+
+def test_resolve_times_need_a_positive_time_at_every_temperature():
+    table = {-40.0: {"resolve_ns": 1800.0}, 85.0: {"resolve_ns": 2450.0}}
+    assert model_errors.resolve_times(table, (85.0, -40.0)) == {85.0: 2450.0, -40.0: 1800.0}
+    with pytest.raises(model_errors.SimulationError):
+        model_errors.resolve_times({-40.0: {"resolve_ns": 1800.0}}, (-40.0, 85.0))
+    with pytest.raises(model_errors.SimulationError):
+        model_errors.resolve_times({-40.0: {"resolve_ns": "nan"}}, (-40.0,))
+    with pytest.raises(model_errors.SimulationError):
+        model_errors.resolve_times({-40.0: {"resolve_ns": -5.0}}, (-40.0,))
