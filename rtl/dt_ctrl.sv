@@ -27,6 +27,8 @@ module dt_ctrl #(
     logic [15:0] lfsr;
     logic        frst_next;
     logic [15:0] lfsr_next;
+    logic        decode_chop;
+    logic        decode_run;
 
     // x^16 + x^14 + x^13 + x^11 + 1, period 65535
     assign lfsr_next = {lfsr[14:0], lfsr[15] ^ lfsr[13] ^ lfsr[12] ^ lfsr[10]};
@@ -76,8 +78,20 @@ module dt_ctrl #(
         end
     end
 
-    // both select lines low while the filter is held
-    assign sel_p = ~bit_now & ~frst;
-    assign sel_n = bit_now & ~frst;
+    // select decoding
+    // chop and frst move at the clk rise while PB can still be high, so the select lines take
+    // copies made at the fall, when Q changes as well. Both lines stay low while the filter is held.
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            decode_chop <= 1'b0;
+            decode_run  <= 1'b0;
+        end else begin
+            decode_chop <= chop;
+            decode_run  <= ~frst;
+        end
+    end
+
+    assign sel_p = ~(q ^ decode_chop) & decode_run;
+    assign sel_n = (q ^ decode_chop) & decode_run;
 
 endmodule

@@ -76,7 +76,11 @@ module dt_ctrl_tb;
         logic       restart_held;
         logic       chop_before;
         logic       bit_held;
+        logic [1:0] sel_before;
+        logic       chop_now;
+        logic       run_now;
         q_held = q;
+        sel_before = {sel_p, sel_n};
         chop_before = chop;
         bit_held = q_held ^ chop_before;
         dem_before = dem;
@@ -86,6 +90,7 @@ module dt_ctrl_tb;
 
         #(PERIOD / 2) clk = 1'b1;
         #1;
+        check({sel_p, sel_n} === sel_before, "sel moved at the clk rise");
         check(outputs_known(), "unknown output");
         check(bs === bit_held, "bs is not the held q through the chop");
         check($onehot(dem), "dem not one-hot");
@@ -130,19 +135,26 @@ module dt_ctrl_tb;
         if (chop !== chop_before)
             chop_turns++;
 
-        // q moves after the fall, and sel follows it at once
+        // sel holds through phase A, then decodes q with this cycle's chop and frst from the fall on
+        chop_now = ref_cycle[9];
+        run_now = ~restart_held;
         #(PERIOD / 4 - 1) restart = restart_next;
-        #(PERIOD / 4) clk = 1'b0;
-        #(PERIOD / 20) q = q_next;
+        #(PERIOD / 4 - 1);
+        check({sel_p, sel_n} === sel_before, "sel moved in phase A");
+        #1 clk = 1'b0;
         #1;
-        check(sel_p === (~(q ^ chop) & ~frst) && sel_n === ((q ^ chop) & ~frst), "sel does not follow q");
+        check({sel_p, sel_n} === {~(q ^ chop_now) & run_now, (q ^ chop_now) & run_now},
+              "sel at the fall is not the held q decoded with this cycle's chop and frst");
+        #(PERIOD / 20 - 1) q = q_next;
+        #1;
+        check({sel_p, sel_n} === {~(q ^ chop_now) & run_now, (q ^ chop_now) & run_now}, "sel does not follow q");
         #(PERIOD / 20);
         q = ~q;
         #1;
-        check(sel_p === (~(q ^ chop) & ~frst) && sel_n === ((q ^ chop) & ~frst), "sel does not follow a q change");
+        check({sel_p, sel_n} === {~(q ^ chop_now) & run_now, (q ^ chop_now) & run_now}, "sel does not follow a q change");
         q = ~q;
         #1;
-        check(sel_p === (~(q ^ chop) & ~frst) && sel_n === ((q ^ chop) & ~frst), "sel does not follow q back");
+        check({sel_p, sel_n} === {~(q ^ chop_now) & run_now, (q ^ chop_now) & run_now}, "sel does not follow q back");
     endtask
 
     int seed;
