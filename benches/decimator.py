@@ -17,8 +17,20 @@ FULL_SCALE = 1 << 20
 RTL = [ROOT / "rtl" / name for name in ("dt_logic.sv", "dt_ctrl.sv", "dt_decim.sv")]
 STREAMS = sorted((ROOT / "tests" / "cases").glob("stream_*.txt"))
 
-# start modes, as numbered in the testbench
-AFTER_RESET, PULSE, HELD, TOGGLED, FOLLOWING = range(5)
+# start modes, as numbered in the testbench: kind in bits 3:0, a short pulse in 7:4, START while busy in 11:8
+AFTER_RESET, PULSE, HELD, TOGGLED, FOLLOWING, RESET_START = range(6)
+WIDTHS_NS = (100, 1000, 9000)
+DELAYS_NS = (100, 2600, 5100, 9950)
+BUSY_PULSE, BUSY_HELD, BUSY_LATE, BUSY_LAST = 1, 2, 3, 4
+
+
+def short_pulse(width_ns, delay_ns):
+    """Mode of a conversion started by one START pulse of width_ns, delay_ns after a clk rise."""
+    return PULSE | (1 + 4 * WIDTHS_NS.index(width_ns) + DELAYS_NS.index(delay_ns)) << 4
+
+
+def while_busy(mode, during):
+    return mode | during << 8
 
 CONVERSION = re.compile(r"^conversion (\d+) mode (\d+) code (\d+) expected (\d+) cycles (\d+)$", re.M)
 
@@ -81,7 +93,7 @@ def plan(streams=STREAMS):
         raise FileNotFoundError("no recorded streams in tests/cases")
     recorded = [(Path(path).stem,) + read_stream(path) for path in streams]
     name, bits, circuit = recorded[0]
-    rows = [(name, AFTER_RESET, bits, circuit)]
+    rows = [(name, while_busy(AFTER_RESET, BUSY_PULSE), bits, circuit)]
     rows += [(name, PULSE, bits, circuit) for name, bits, circuit in recorded[1:]]
     rows += [
         ("all_ones", PULSE, np.ones(BITS, dtype=np.int8), None),
@@ -97,6 +109,18 @@ def plan(streams=STREAMS):
         ("model_mu_0.36", TOGGLED, model_stream(0.36), None),
         ("model_mu_0.54", FOLLOWING, model_stream(0.54), None),
         ("all_ones_again", PULSE, np.ones(BITS, dtype=np.int8), None),
+    ]
+    seeds = iter(range(0x1001, 0x2000, 0x111))
+    rows += [(f"start_{width}ns_{delay}ns", short_pulse(width, delay), lfsr_stream(next(seeds)), None)
+             for width in WIDTHS_NS for delay in DELAYS_NS]
+    rows += [
+        ("start_in_reset", RESET_START, lfsr_stream(0x2468), None),
+        ("start_held_over_done", while_busy(PULSE, BUSY_HELD), lfsr_stream(0x1357), None),
+        ("start_late_in_busy", while_busy(short_pulse(100, 2600), BUSY_LATE), lfsr_stream(0x0F0F), None),
+        ("start_after_late", short_pulse(100, 100), lfsr_stream(0xF00D), None),
+        ("start_before_done", while_busy(short_pulse(1000, 5100), BUSY_LAST), lfsr_stream(0xBEEF), None),
+        ("start_at_done", FOLLOWING, lfsr_stream(0xCAFE), None),
+        ("start_after_done", short_pulse(100, 9950), lfsr_stream(0x7777), None),
     ]
     return rows
 

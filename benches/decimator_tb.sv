@@ -10,13 +10,26 @@ module decimator_tb #(
     localparam int LIMIT = 2200;
     localparam int IDLE = 40;
     localparam int HOLD = 100;
+    localparam int CHOP_START = 384;
 
-    // how each conversion is started
+    // how each conversion is started (mode bits 3:0)
     localparam logic [3:0] AFTER_RESET = 4'd0;
     localparam logic [3:0] PULSE = 4'd1;
     localparam logic [3:0] HELD = 4'd2;
     localparam logic [3:0] TOGGLED = 4'd3;
     localparam logic [3:0] FOLLOWING = 4'd4;
+    localparam logic [3:0] RESET_START = 4'd5;
+
+    // short START pulses (mode bits 7:4, 1 to 12): width and delay after a clk rise, in ns
+    localparam int WIDTHS [3] = '{100, 1000, 9000};
+    localparam int DELAYS [4] = '{100, 2600, 5100, 9950};
+
+    // START while busy (mode bits 11:8): a pulse early, START held over DONE, a pulse near the end
+    // that is dropped, and one handed on at the DONE rise, which starts the next conversion at once
+    localparam logic [3:0] BUSY_PULSE = 4'd1;
+    localparam logic [3:0] BUSY_HELD = 4'd2;
+    localparam logic [3:0] BUSY_LATE = 4'd3;
+    localparam logic [3:0] BUSY_LAST = 4'd4;
 
     logic        clk = 1'b0;
     logic        rst_n = 1'b1;
@@ -40,7 +53,7 @@ module decimator_tb #(
         .frst(frst), .bs(bs), .code(code), .busy(busy), .done(done), .chop(chop)
     );
 
-    logic [3:0]  modes [CONVERSIONS];
+    logic [11:0] modes [CONVERSIONS];
     logic [20:0] expected [CONVERSIONS];
     logic        stream [CONVERSIONS * BITS];
 
@@ -65,6 +78,7 @@ module decimator_tb #(
     int       episodes = 0;
     logic     frst_before = 1'b0;
     bit [31:0] filler = 32'h2545F491;
+    logic [9:0] chop_count;
 
     always @(posedge clk) begin
         #1;
@@ -81,7 +95,8 @@ module decimator_tb #(
         filler = filler ^ (filler << 5);
         // the chopper crosses the comparator's inputs while chop is high, so q is the bit inverted
         if (position >= 0 && position < BITS && episodes >= 1 && episodes <= CONVERSIONS) begin
-            check(chop === position[9], "chop is not bit 9 of the conversion cycle");
+            chop_count = 10'(position + CHOP_START);
+            check(chop === chop_count[9], "chop is not bit 9 of the conversion cycle counted from 384");
             q = stream[(episodes - 1) * BITS + position] ^ chop;
         end else
             q = filler[0];
@@ -111,6 +126,21 @@ module decimator_tb #(
     int          cycles;
     int          waited;
     logic [20:0] previous;
+    logic [3:0]  kind;
+    logic [3:0]  variant;
+    logic [3:0]  during;
+    bit          last_start = 1'b0;
+
+    // one START pulse of width ns, delay ns after the next clk rise
+    task automatic pulse_after_rise(input int delay, input int width);
+        @(posedge clk);
+        #(delay) start = 1'b1;
+        fork
+            begin
+                #(width) start = 1'b0;
+            end
+        join_none
+    endtask
 
     initial begin
         $readmemh("modes.mem", modes);
@@ -124,22 +154,44 @@ module decimator_tb #(
 
         for (int k = 0; k < CONVERSIONS; k++) begin
             current = k;
+            kind = modes[k][3:0];
+            variant = modes[k][7:4];
+            during = modes[k][11:8];
 
             // start
-            case (modes[k])
+            case (kind)
                 AFTER_RESET: begin
                     check(k == 0, "only the first conversion follows reset");
                     check(busy === 1'b1, "not busy after reset");
                 end
                 PULSE: begin
                     idle(IDLE, previous);
-                    @(negedge clk) start = 1'b1;
-                    fork
-                        begin
-                            repeat (3) @(negedge clk);
-                            start = 1'b0;
-                        end
-                    join_none
+                    if (variant == 4'd0) begin
+                        @(negedge clk) start = 1'b1;
+                        fork
+                            begin
+                                repeat (3) @(negedge clk);
+                                start = 1'b0;
+                            end
+                        join_none
+                    end else if (variant <= 4'd12) begin
+                        pulse_after_rise(DELAYS[(variant - 1) % 4], WIDTHS[(variant - 1) / 4]);
+                    end else
+                        check(1'b0, "unknown pulse");
+                end
+                RESET_START: begin
+                    // a pulse inside reset, then START rising in reset and held over the release
+                    idle(IDLE, previous);
+                    #(PERIOD / 3) rst_n = 1'b0;
+                    #(PERIOD) start = 1'b1;
+                    #100 start = 1'b0;
+                    #(PERIOD) start = 1'b1;
+                    @(posedge clk);
+                    #(PERIOD / 4) rst_n = 1'b1;
+                    previous = '0;
+                    check(busy === 1'b1, "not busy after reset");
+                    repeat (3) @(negedge clk);
+                    start = 1'b0;
                 end
                 HELD: begin
                     idle(IDLE, previous);
@@ -150,14 +202,22 @@ module decimator_tb #(
                     @(negedge clk) toggling = 1'b1;
                 end
                 FOLLOWING: begin
-                    check(toggling, "no toggled START before a following conversion");
+                    check(toggling || last_start, "no START before a following conversion");
+                    // a pulse while the catch is cleared after DONE, which the running conversion drops
+                    if (last_start)
+                        fork
+                            begin
+                                #1000 start = 1'b1;
+                                #100 start = 1'b0;
+                            end
+                        join_none
                 end
                 default: check(1'b0, "unknown start mode");
             endcase
 
             // busy rises at the third rise after START, through the synchroniser
             waited = 0;
-            if (modes[k] != AFTER_RESET) begin
+            if (kind != AFTER_RESET && kind != RESET_START) begin
                 while (busy !== 1'b1 && waited < 6) begin
                     rise();
                     waited++;
@@ -167,30 +227,68 @@ module decimator_tb #(
                     end
                 end
                 check(busy === 1'b1, "busy did not rise after START");
-                if (modes[k] == FOLLOWING)
-                    check(waited >= 1 && waited <= 3, $sformatf("busy rose %0d cycles after done", waited));
+                if (kind == FOLLOWING && last_start)
+                    check(waited == 0, $sformatf("busy rose %0d cycles after done", waited));
+                else if (kind == FOLLOWING)
+                    check(waited <= 3, $sformatf("busy rose %0d cycles after done", waited));
                 else
                     check(waited == 3, $sformatf("busy rose %0d cycles after START", waited));
             end
-            if (modes[k] == FOLLOWING) begin
+            if (kind == FOLLOWING) begin
                 @(negedge clk);
                 toggling = 1'b0;
                 start = 1'b0;
             end
 
-            // conversion: CODE holds until DONE, every cycle busy
+            // conversion: CODE holds until DONE, every cycle busy, and a START meanwhile is dropped
             cycles = 0;
+            if (kind == FOLLOWING && last_start) begin
+                rise();
+                cycles = 1;
+                check(done === 1'b0, "done longer than a cycle");
+            end
             while (done !== 1'b1 && cycles < LIMIT) begin
                 rise();
                 cycles++;
+                if (during == BUSY_PULSE && cycles == 700)
+                    fork
+                        begin
+                            #2600 start = 1'b1;
+                            #100 start = 1'b0;
+                        end
+                    join_none
+                if (during == BUSY_HELD && cycles == 1500)
+                    fork
+                        begin
+                            #2600 start = 1'b1;
+                        end
+                    join_none
+                if (during == BUSY_LAST && cycles == LENGTH - 3)
+                    fork
+                        begin
+                            #2600 start = 1'b1;
+                            #100 start = 1'b0;
+                        end
+                    join_none
+                if (during == BUSY_LATE && cycles == LENGTH - 5)
+                    fork
+                        begin
+                            #9950 start = 1'b1;
+                            #1000 start = 1'b0;
+                        end
+                    join_none
                 if (done !== 1'b1) begin
                     check(busy === 1'b1, "busy fell before done");
                     check(code === previous, "code moved before done");
                 end
             end
             check(done === 1'b1, "no done");
-            check(busy === 1'b0, "busy with done");
-            if (modes[k] != AFTER_RESET)
+            if (during == BUSY_LAST)
+                check(busy === 1'b1, "the edge handed on at done did not start a conversion");
+            else if (!toggling)
+                check(busy === 1'b0, "busy with done");
+            last_start = during == BUSY_LAST;
+            if (kind != AFTER_RESET && kind != RESET_START)
                 check(cycles == LENGTH, $sformatf("conversion took %0d cycles", cycles));
             check(episodes == k + 1, $sformatf("%0d filter resets for %0d conversions", episodes, k + 1));
             check(code === expected[k], "code differs from the model");
@@ -199,14 +297,14 @@ module decimator_tb #(
             previous = code;
 
             // done lasts one cycle
-            if (k + 1 == CONVERSIONS || modes[k + 1] != FOLLOWING) begin
+            if (k + 1 == CONVERSIONS || modes[k + 1][3:0] != FOLLOWING) begin
                 rise();
                 check(done === 1'b0, "done longer than a cycle");
                 check(code === previous, "code moved after done");
             end
 
             // a held START starts nothing more
-            if (modes[k] == HELD) begin
+            if (kind == HELD || during == BUSY_HELD) begin
                 idle(HOLD, previous);
                 @(negedge clk) start = 1'b0;
             end

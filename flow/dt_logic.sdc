@@ -17,14 +17,18 @@ set_load 0.02 [all_outputs]
 set_input_delay -clock clk -max [expr {0.6 * $period}] [get_ports q]
 set_input_delay -clock clk -min [expr {0.5 * $period}] [get_ports q]
 
-# the reset is released between clk rises
-set_input_delay -clock clk -max [expr {0.5 * $period}] [get_ports rst_n]
-set_input_delay -clock clk -min [expr {0.4 * $period}] [get_ports rst_n]
+# Registers take both clk edges, so the reset must be released inside phase A, away from either.
+set_input_delay -clock clk -max [expr {0.3 * $period}] [get_ports rst_n]
+set_input_delay -clock clk -min [expr {0.2 * $period}] [get_ports rst_n]
 
-# start is asynchronous and meets a two-stage synchroniser, so it keeps a setup bound only
-set_input_delay -clock clk -max [expr {0.2 * $period}] [get_ports start]
-set_input_delay -clock clk -min 0 [get_ports start]
-set_false_path -hold -from [get_ports start]
+# START clocks the catch flop, which is asynchronous to clk. The catch must reach the two-stage
+# synchroniser within half a period, and the clear (with the reset) must reach the catch within
+# one. Neither crossing carries a hold or removal check.
+create_clock -name start -period $period [get_ports start]
+set_max_delay [expr {0.5 * $period}] -from [get_clocks start] -to [get_clocks clk]
+set_max_delay $period -from [get_clocks clk] -to [get_clocks start]
+set_false_path -hold -from [get_clocks start] -to [get_clocks clk]
+set_false_path -hold -from [get_clocks clk] -to [get_clocks start]
 
 # switch gates and the register interface take their levels within a fifth of the period
 set_output_delay -clock clk -max [expr {0.2 * $period}] [all_outputs]

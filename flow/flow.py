@@ -48,6 +48,11 @@ def route_violations(log, report):
     return max(int(counts[-1]), listed)
 
 
+def timing_warnings(report):
+    """Warnings of OpenSTA's check_setup: an unclocked register, an untimed endpoint, a loop."""
+    return len(re.findall(r"^Warning", report, re.M))
+
+
 def power_uw(report):
     """Total power in uW from OpenSTA's report_power table."""
     rows = re.findall(rf"^Total\s+{NUMBER}\s+{NUMBER}\s+{NUMBER}\s+{NUMBER}", report, re.M)
@@ -100,10 +105,12 @@ def main():
                 work / "power.log", env, 600)
 
     setup, hold = slacks(timing)
+    checks = (results / "check_setup.rpt").read_text()
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"setup_slack_ns = {setup:.3f}")
     print(f"hold_slack_ns = {hold:.3f}")
     print(f"route_violations = {route_violations(route_log, drc_report)}")
+    print(f"timing_check_warnings = {timing_warnings(checks)}")
     print(f"logic_power_uw = {power_uw(power):.4f}")
     print(f"cpu_s = {children.ru_utime + children.ru_stime:.0f}")
 

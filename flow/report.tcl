@@ -28,3 +28,6 @@ foreach corner {slow fast} {
     puts "slack hold $corner = [format %.4f [worst_slack -corner $corner -min]]"
     report_checks -path_delay min_max -scenes $corner -format full_clock_expanded
 }
+
+# registers without a clock, untimed endpoints, loops and clock conflicts
+check_setup -verbose -unconstrained_endpoints -no_clock -multiple_clock -loops -generated_clocks > $results/check_setup.rpt

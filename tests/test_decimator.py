@@ -242,3 +242,28 @@ def test_missing_signal_fails():
     del table["code7"]
     with pytest.raises(KeyError):
         streams_post.levels_after_rise(table, VDD, PERIOD / 4)
+
+
+# START handling: a pulse that only a level sampler would see, and a catch cleared only when idle
+
+def test_bench_sees_a_start_sampled_at_the_rise(tmp_path):
+    rtl = mutated_rtl(tmp_path, r"\{start_sync\[0\], start_caught\}", "{start_sync[0], start}")
+    assert decimator.model_bench(tmp_path, rtl) > 0
+
+
+def test_bench_sees_a_catch_left_set_by_a_start_while_busy(tmp_path):
+    rtl = mutated_rtl(tmp_path, r"start_taken <= start_edge;", "start_taken <= start_edge & ~busy;")
+    assert decimator.model_bench(tmp_path, rtl) > 0
+
+
+def test_short_pulse_modes():
+    assert decimator.short_pulse(100, 100) == decimator.PULSE | 1 << 4
+    assert decimator.short_pulse(9000, 9950) == decimator.PULSE | 12 << 4
+    assert decimator.short_pulse(1000, 2600) != decimator.short_pulse(100, 9950)
+    with pytest.raises(ValueError):
+        decimator.short_pulse(200, 100)
+
+
+def test_bench_sees_a_start_lost_at_done(tmp_path):
+    rtl = mutated_rtl(tmp_path, r"done <= 1'b1;\n(\s+)if \(start_edge\) begin", r"done <= 1'b1;\n\1if (1'b0) begin")
+    assert decimator.model_bench(tmp_path, rtl) > 0

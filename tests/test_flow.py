@@ -84,3 +84,12 @@ def test_power_without_total_fails():
         flow.power_uw(POWER.replace("Total                6.7", "Tota                 6.7"))
     with pytest.raises(ValueError):
         flow.power_uw("")
+
+
+def test_check_setup_warnings_counted():
+    clean = ""
+    unclocked = "Warning: There is 1 unclocked register/latch pin.\n  decim.start_caught$_DFF_PN0_/CLK\n"
+    both = unclocked + "Warning: There are 2 unconstrained endpoints.\n  code[0]\n  code[1]\n"
+    assert flow.timing_warnings(clean) == 0
+    assert flow.timing_warnings(unclocked) == 1
+    assert flow.timing_warnings(both) == 2
