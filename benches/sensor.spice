@@ -6,7 +6,8 @@ set num_threads=1
 * The d_cosim bridges make ngspice tighten trtol to 1 for the whole circuit. At 3 the extracted
 * run at tt, 27 C took 276 s in place of 425 s and gave the same 256 bits.
 set xtrtol=3
-save v(clk) v(bs) v(xdut.frst) v(xdut.swap) v(xdut.dem0) v(xdut.dem1) v(xdut.dem2) v(xdut.dem3) v(xdut.dem4) v(xdut.dem5) v(xdut.seln) v(vdd) vdd#branch
+save v(clk) v(bs) v(xdut.frst) v(xdut.swap) v(xdut.dem0) v(xdut.dem1) v(xdut.dem2) v(xdut.dem3) v(xdut.dem4) v(xdut.dem5)
+save v(xdut.selp) v(xdut.seln) v(xdut.q) v(xdut.chop) v(xdut.pb) v(xdut.pbe) v(vdd) vdd#branch
 tran 100n 2610u 0 200n
 let supply_power = -v(vdd) * vdd#branch
 meas tran power avg supply_power from=32.5u to=2592.5u
@@ -22,11 +23,20 @@ let dem2 = v(xdut.dem2)
 let dem3 = v(xdut.dem3)
 let dem4 = v(xdut.dem4)
 let dem5 = v(xdut.dem5)
+let selp = v(xdut.selp)
 let seln = v(xdut.seln)
-linearize clk bs frst swap dem0 dem1 dem2 dem3 dem4 dem5 seln
+let q = v(xdut.q)
+let chop = v(xdut.chop)
+let pb = v(xdut.pb)
+let pbe = v(xdut.pbe)
 set wr_singlescale
 set wr_vecnames
-wrdata sensor.dat clk bs frst swap dem0 dem1 dem2 dem3 dem4 dem5 seln
+
+* select lines against the phase-B switches at every time point, because PB outlasts the CLK rise
+wrdata select.dat clk pb pbe selp seln
+
+linearize clk bs frst swap dem0 dem1 dem2 dem3 dem4 dem5 selp seln q chop
+wrdata sensor.dat clk bs frst swap dem0 dem1 dem2 dem3 dem4 dem5 selp seln q chop
 rusage time
 .endc
 

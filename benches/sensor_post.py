@@ -39,13 +39,21 @@ def rising_edges(time, wave, threshold):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
+def crossings(time, wave, threshold):
+    """Times at which wave crosses threshold either way, interpolated."""
+    above = wave > threshold
+    index = np.flatnonzero(above[:-1] != above[1:])
+    fraction = (threshold - wave[index]) / (wave[index + 1] - wave[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
 def sample(time, wave, at, threshold):
     return (np.interp(at, time, wave) > threshold).astype(int)
 
 
 def cycle_table(table, vdd, offset):
     """Logic levels of every registered signal, sampled offset after each CLK rise."""
-    for name in ["time", "clk", "bs", "frst", "swap"] + DEM_BITS:
+    for name in ["time", "clk", "bs", "frst", "swap", "chop"] + DEM_BITS:
         if name not in table:
             raise KeyError(f"signal {name} is missing")
     edges = rising_edges(table["time"], table["clk"], vdd / 2)
@@ -54,7 +62,7 @@ def cycle_table(table, vdd, offset):
     at = edges + offset
     at = at[at < table["time"][-1]]
     levels = {name: sample(table["time"], table[name], at, vdd / 2)
-              for name in ["bs", "frst", "swap"] + DEM_BITS}
+              for name in ["bs", "frst", "swap", "chop"] + DEM_BITS}
     levels["dem"] = np.stack([levels[name] for name in DEM_BITS], axis=1)
     levels["edges"] = edges[:at.size]
     return levels
@@ -90,12 +98,56 @@ def dem_check(levels, first, bits):
     return faults, int(np.unique(position).size)
 
 
-def select_faults(selects, first, bits):
-    """Cycles whose phase-B select line does not carry that cycle's own decision."""
-    seln = selects[first:first + bits.size]
-    if seln.size != bits.size:
+def phase_b(table, levels, vdd):
+    """Levels of SELP, SELN and Q in the middle of each cycle's phase B."""
+    for name in ("selp", "seln", "q"):
+        if name not in table:
+            raise KeyError(f"signal {name} is missing")
+    at = levels["edges"] + 7.5e-6
+    return {name: sample(table["time"], table[name], at, vdd / 2) for name in ("selp", "seln", "q")}
+
+
+def select_faults(selects, first, bits, decisions=None):
+    """Phase-B cycles whose select lines do not carry that cycle's own decision.
+
+    The decision is the bit that BS reports and, where decisions is given, Q decoded
+    through that cycle's chop; SELP must be the complement of SELN.
+    """
+    seln = selects["seln"][first:first + bits.size]
+    selp = selects["selp"][first:first + bits.size]
+    if seln.size != bits.size or selp.size != bits.size:
         raise ValueError("select line ends before the conversion")
-    return int(np.sum(seln != bits))
+    wrong = (seln != bits) | (selp == seln)
+    if decisions is not None:
+        decisions = decisions[first:first + bits.size]
+        if decisions.size != bits.size:
+            raise ValueError("decisions end before the conversion")
+        wrong |= seln != decisions
+    return int(np.sum(wrong))
+
+
+def select_moves(table, vdd):
+    """Cycles in which SELP or SELN crosses VDD/2 while PB or PBE is above it."""
+    for name in ("time", "clk", "pb", "pbe", "selp", "seln"):
+        if name not in table:
+            raise KeyError(f"signal {name} is missing")
+    time = table["time"]
+    edges = rising_edges(time, table["clk"], vdd / 2)
+    if edges.size < 4:
+        raise ValueError("fewer than four clock edges")
+    cycles = set()
+    for name in ("selp", "seln"):
+        for at in crossings(time, table[name], vdd / 2):
+            if np.interp(at, time, table["pb"]) > vdd / 2 or np.interp(at, time, table["pbe"]) > vdd / 2:
+                cycles.add(int(np.searchsorted(edges, at)))
+    return len(cycles)
+
+
+def chop_turns(levels, first, cycles=CYCLES):
+    chop = levels["chop"][first:first + cycles]
+    if chop.size < cycles:
+        raise ValueError("chop ends before the conversion")
+    return int(np.sum(np.diff(chop) != 0))
 
 
 def reading(mu, constants):
@@ -117,9 +169,9 @@ def main():
     table = read_table(folder / "sensor.dat")
     levels = cycle_table(table, vdd, 2.5e-6)
     first, bits = conversion_bits(levels)
-    if "seln" not in table:
-        raise KeyError("signal seln is missing")
-    phase_b = sample(table["time"], table["seln"], levels["edges"] + 7.5e-6, vdd / 2)
+    selects = phase_b(table, levels, vdd)
+    decisions = selects["q"] ^ levels["chop"]
+    moves = select_moves(read_table(folder / "select.dat"), vdd)
     mu = weighted_mean(bits)
     temp_read = reading(mu, load_constants(ROOT / "model" / "constants.json"))
     dem_faults, dem_states = dem_check(levels, first, bits)
@@ -131,7 +183,9 @@ def main():
     print(f"longest_run = {longest_run(bits)}")
     print(f"dem_states = {dem_states}")
     print(f"dem_faults = {dem_faults}")
-    print(f"select_faults = {select_faults(phase_b, first, bits)}")
+    print(f"select_faults = {select_faults(selects, first, bits, decisions)}")
+    print(f"select_moves = {moves}")
+    print(f"chop_turns = {chop_turns(levels, first)}")
     print(f"swap_changes = {int(np.sum(np.diff(levels['swap'][first:first + bits.size]) != 0))}")
 
 

@@ -14,8 +14,8 @@ PERIOD = 10e-6
 VDD = 1.8
 
 
-def synthetic(bits, reset_cycles=3, step_dem=True, double_step_at=None):
-    """Waveforms as the deck writes them: BS holds the previous cycle's bit."""
+def synthetic(bits, reset_cycles=3, step_dem=True, double_step_at=None, turn=128):
+    """Waveforms as the deck writes them: BS holds the previous cycle's bit, CHOP turns at cycle turn."""
     cycles = reset_cycles + len(bits) + 2
     points = 40
     time = np.arange((cycles + 1) * points) * PERIOD / points
@@ -46,9 +46,49 @@ def synthetic(bits, reset_cycles=3, step_dem=True, double_step_at=None):
     table["swap"] = swap[cycle_of] * VDD
     seln = np.zeros(cycles)
     seln[reset_cycles:reset_cycles + len(bits)] = bits
+    selp = np.zeros(cycles)
+    selp[reset_cycles:reset_cycles + len(bits)] = 1 - np.asarray(bits)
+    chop = np.zeros(cycles)
+    chop[reset_cycles + turn:] = 1
     table["seln"] = seln[cycle_of] * VDD
+    table["selp"] = selp[cycle_of] * VDD
+    table["chop"] = chop[cycle_of] * VDD
+    table["q"] = (seln.astype(int) ^ chop.astype(int))[cycle_of] * VDD
     for i in range(6):
         table[f"dem{i}"] = dem[cycle_of, i] * VDD
+    return table
+
+
+def edges_table(cycles, moves=(), edge=2e-9):
+    """Raw waveforms of CLK, PB, PBE, SELP and SELN around each clock edge.
+
+    PB and PBE stay high 11 ns and 0.5 ns past each CLK rise and rise 60 ns and 50 ns after
+    each fall; the select lines move 30 ns after the fall, and moves[(cycle, name, delay)]
+    adds a step delay seconds after that cycle's CLK rise.
+    """
+    points = {name: [(0.0, 0.0)] for name in ("clk", "pb", "pbe", "selp", "seln")}
+    level = {"selp": 0.0, "seln": 0.0}
+    for n in range(cycles):
+        rise = PERIOD / 4 + n * PERIOD
+        fall = rise + PERIOD / 2
+        points["clk"] += [(rise, 0.0), (rise + edge, VDD), (fall, VDD), (fall + edge, 0.0)]
+        for name, late, early in (("pb", 11e-9, 60e-9), ("pbe", 0.5e-9, 50e-9)):
+            if n > 0:
+                points[name] += [(rise + late, VDD), (rise + late + edge, 0.0)]
+            points[name] += [(fall + early, 0.0), (fall + early + edge, VDD)]
+        for cycle, name, delay in moves:
+            if cycle == n:
+                points[name] += [(rise + delay, level[name]), (rise + delay + edge, VDD - level[name])]
+                level[name] = VDD - level[name]
+        for name in ("selp", "seln"):
+            target = VDD * ((n + (name == "selp")) % 2)
+            points[name] += [(fall + 30e-9, level[name]), (fall + 30e-9 + edge, target)]
+            level[name] = target
+    time = np.unique(np.concatenate([[t for t, _ in wave] for wave in points.values()]))
+    table = {"time": time}
+    for name, wave in points.items():
+        wave = sorted(wave, key=lambda point: point[0])
+        table[name] = np.interp(time, [t for t, _ in wave], [v for _, v in wave])
     return table
 
 
@@ -128,6 +168,7 @@ def test_reading_with_the_fitted_constants():
 def test_main_on_a_synthetic_record(tmp_path, monkeypatch, capsys):
     bits = np.tile([0, 1, 1, 0, 1, 0, 0], 40)[:256]
     write_table(tmp_path / "sensor.dat", synthetic(bits))
+    write_table(tmp_path / "select.dat", edges_table(20, [(4, "seln", 3e-9), (9, "selp", 5e-9)]))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
     monkeypatch.setenv("SIGNOFF_TEMP", "27")
@@ -142,8 +183,42 @@ def test_main_on_a_synthetic_record(tmp_path, monkeypatch, capsys):
     assert int(printed["dem_states"]) == 6
     assert int(printed["dem_faults"]) == 0
     assert int(printed["select_faults"]) == 0
+    assert int(printed["select_moves"]) == 2
+    assert int(printed["chop_turns"]) == 1
     assert int(printed["swap_changes"]) >= 1
     assert np.array_equal(np.loadtxt(tmp_path / "bits.txt", dtype=int), bits)
+
+
+def test_main_sees_a_decoding_without_the_chop(tmp_path, monkeypatch, capsys):
+    bits = np.tile([0, 1, 1, 0, 1, 0, 0], 40)[:256]
+    table = synthetic(bits)
+    table["q"] = table["seln"]
+    write_table(tmp_path / "sensor.dat", table)
+    write_table(tmp_path / "select.dat", edges_table(20))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    sensor_post.main()
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert int(printed["select_faults"]) == 128
+    assert int(printed["select_moves"]) == 0
+
+
+@pytest.mark.parametrize("missing", ["select.dat", "chop", "pb"])
+def test_main_without_the_select_record_fails(tmp_path, monkeypatch, missing):
+    bits = np.tile([0, 1, 1, 0, 1, 0, 0], 40)[:256]
+    table = synthetic(bits)
+    edges = edges_table(20)
+    table.pop(missing, None)
+    edges.pop(missing, None)
+    write_table(tmp_path / "sensor.dat", table)
+    if missing != "select.dat":
+        write_table(tmp_path / "select.dat", edges)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    with pytest.raises((FileNotFoundError, KeyError)):
+        sensor_post.main()
 
 
 def test_main_without_a_record_fails(tmp_path, monkeypatch):
@@ -186,11 +261,66 @@ def test_missing_constant_fails(tmp_path):
         sensor_post.load_constants(tmp_path / "constants.json")
 
 
+def lines(seln):
+    seln = np.asarray(seln)
+    return {"seln": seln, "selp": 1 - seln}
+
+
 def test_select_faults_own_cycle_and_late_by_one():
     bits = np.array([0, 1, 1, 0, 1, 0, 0, 1])
     own = np.concatenate(([0, 0], bits, [0]))
-    assert sensor_post.select_faults(own, 2, bits) == 0
+    assert sensor_post.select_faults(lines(own), 2, bits) == 0
     late = np.concatenate(([0, 0, 0], bits))
-    assert sensor_post.select_faults(late, 2, bits) == 5
+    assert sensor_post.select_faults(lines(late), 2, bits) == 5
     with pytest.raises(ValueError):
-        sensor_post.select_faults(own[:6], 2, bits)
+        sensor_post.select_faults(lines(own[:6]), 2, bits)
+
+
+def test_select_faults_both_lines_and_the_decoded_decision():
+    bits = np.array([0, 1, 1, 0, 1, 0, 0, 1])
+    own = np.concatenate(([0, 0], bits, [0]))
+    same = {"seln": own, "selp": own}
+    assert sensor_post.select_faults(same, 2, bits) == 8
+    chop = np.array([0, 0, 0, 0, 0, 0, 1, 1, 1, 1, 1])
+    q = own ^ chop
+    assert sensor_post.select_faults(lines(own), 2, bits, q ^ chop) == 0
+    assert sensor_post.select_faults(lines(own), 2, bits, q) == 4
+    assert sensor_post.select_faults(lines(own), 2, bits, q ^ 1 - chop) == 8
+    with pytest.raises(ValueError):
+        sensor_post.select_faults(lines(own), 2, bits, q[:5])
+
+
+def test_select_moves_inside_pb_only():
+    assert sensor_post.select_moves(edges_table(12), VDD) == 0
+    # a rise and a fall of a select line while PB is high, each counted once per cycle
+    moves = [(3, "seln", 3e-9), (3, "selp", 4e-9), (5, "selp", 8e-9), (7, "seln", 0.2e-9)]
+    assert sensor_post.select_moves(edges_table(12, moves), VDD) == 3
+    # PB has fallen 11 ns after the rise
+    assert sensor_post.select_moves(edges_table(12, [(5, "selp", 20e-9)]), VDD) == 0
+    # PBE alone: a move just before the rise while PB is still high counts
+    assert sensor_post.select_moves(edges_table(12, [(6, "seln", -40e-9)]), VDD) == 1
+
+
+def test_select_moves_counts_both_directions_in_every_cycle():
+    moves = [(n, "seln", 3e-9) for n in range(2, 10)]
+    assert sensor_post.select_moves(edges_table(12, moves), VDD) == 8
+
+
+def test_select_moves_missing_signal_fails():
+    table = edges_table(12)
+    del table["pbe"]
+    with pytest.raises(KeyError):
+        sensor_post.select_moves(table, VDD)
+
+
+def test_chop_turns_known_answer():
+    bits = np.zeros(256, dtype=int)
+    levels = levels_for(synthetic(bits))
+    first, _ = sensor_post.conversion_bits(levels)
+    assert sensor_post.chop_turns(levels, first) == 1
+    levels = levels_for(synthetic(bits, turn=300))
+    assert sensor_post.chop_turns(levels, first) == 0
+    levels["chop"][first + 200] ^= 1
+    assert sensor_post.chop_turns(levels, first) == 2
+    with pytest.raises(ValueError):
+        sensor_post.chop_turns(levels, first, cycles=10000)
