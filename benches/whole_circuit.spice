@@ -3,17 +3,19 @@
 .include $ROOT/netlist/dt_ctrl_cosim.spice
 .model dt_logic_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/dt_logic"] delay=1n
 
-* a charge tolerance of 0.1 fC (ten times the default) cuts the time points by a third; against
-* a run at reltol 1e-5 it moved V2P - V2N by under 12 uV over 11 cycles. Device bypass is
-* not used: it shifted V2P - V2N by 45 uV.
+* chgtol is in coulombs: 1e-13 is 100 fC, ten times the default. In the sensor run at tt, 27 C
+* (extracted core, 256 cycles) it gave the same 256 bits as 1e-14, with V2P - V2N within 0.17 uV
+* at every decision and half the time points. At 1e-12 the fifth decision changed. Device bypass
+* is not used: it shifted V2P - V2N by 45 uV.
 .option klu chgtol=1e-13
 
 * supply, clock and reset through real source impedance
-* RST_N starts high and falls at 1 us, so the asynchronous reset sees an edge as on a chip
+* RST_N starts high and falls at 1 us, so the asynchronous reset sees an edge as on a chip. It is
+* released in the middle of phase A, because the logic has registers on both clock edges.
 vdd vdd 0 {vdd}
 vclk clk_drive 0 pulse(0 {vdd} 2.5u 5n 5n 4.995u 10u)
 xrclk clk_drive clk 0 sky130_fd_pr__res_high_po_0p35 l=10.8
-vrst rst_drive 0 pwl(0 {vdd} 1u {vdd} 1.005u 0 17.5u 0 17.505u {vdd})
+vrst rst_drive 0 pwl(0 {vdd} 1u {vdd} 1.005u 0 15u 0 15.005u {vdd})
 xrrst rst_drive rst_n 0 sky130_fd_pr__res_high_po_0p35 l=10.8
 xrstart start 0 0 sky130_fd_pr__res_high_po_0p35 l=10.8
 
