@@ -4,14 +4,14 @@
 set num_threads=1
 
 * The d_cosim bridges make ngspice tighten trtol to 1 for the whole circuit, and below 1 the run
-* stops with a time step too small. In the run at tt, 27 C (extracted core, select lines still
-* decoded at the rise), xtrtol 5 with a largest step of 1 us kept V2P - V2N within 1.4 uV of
-* xtrtol 1 at every decision up to the first differing bit (cycle 198), and took 368 CPU s in
-* place of 454 s at xtrtol 3, which stayed within 0.2 uV over all 256 cycles.
+* stops with a time step too small. In runs at tt, 27 C (extracted core, select lines still decoded
+* at the rise) xtrtol 5 kept V2P - V2N within 1.2 uV of xtrtol 1 at every decision over 66 cycles,
+* and xtrtol 3 within 0.2 uV over 256 cycles. The largest step stays at 200 ns, because at 1 us
+* the latch's Q flipped at four CLK rises at tt, -40 C.
 set xtrtol=5
 save v(clk) v(bs) v(xdut.frst) v(xdut.swap) v(xdut.dem0) v(xdut.dem1) v(xdut.dem2) v(xdut.dem3) v(xdut.dem4) v(xdut.dem5)
 save v(xdut.selp) v(xdut.seln) v(xdut.q) v(xdut.chop) v(xdut.pb) v(xdut.pbe) v(vdd) vdd#branch
-tran 100n 2610u 0 1u
+tran 100n 2610u 0 200n
 let supply_power = -v(vdd) * vdd#branch
 meas tran power avg supply_power from=32.5u to=2592.5u
 let power_uw = power * 1e6
