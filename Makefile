@@ -4,7 +4,7 @@ NETLISTS := $(LEAVES:%=build/%.spice)
 PYTHON ?= python3
 JOBS ?= 4
 
-.PHONY: all netlist rtl layout packages test loop constants sensor filter-start streams crossings plots clean
+.PHONY: all netlist rtl layout packages test signoff results loop residue constants sensor filter-start streams crossings plots clean
 
 all: netlist rtl
 
@@ -35,8 +35,24 @@ packages:
 test: packages all
 	$(PYTHON) -m pytest -q tests
 
+# the main job: sign-off of every configuration on every core, one after another
+signoff: packages all layout
+	status=0; for config in signoff/*.toml; do \
+		case $$config in *.limits.toml) continue ;; esac; \
+		signoff run $$config -j $$(nproc) || status=1; \
+	done; exit $$status
+
+# generated: doc/results.rst, doc/bench_figures.rst and the README's results table, from the
+# run folders that the last sign-off left in build/signoff; RUN names that run
+results:
+	$(PYTHON) doc/results.py --run "$(RUN)"
+
 loop:
 	cd model && $(PYTHON) loop_design.py
+
+# what the chop leaves of a comparator offset, in the model
+residue:
+	cd model && $(PYTHON) chop_residue.py
 
 # generated: model/constants.json, committed with its generator
 constants: build/dt_bias.spice build/dt_frontend.spice

@@ -41,3 +41,20 @@ def test_missing_or_garbled_values_fail(tmp_path):
     (tmp_path / "other.csv").write_text("a,b\n1,2\n")
     with pytest.raises(ValueError):
         read_values(tmp_path / "other.csv")
+
+
+def test_run_labels_name_corner_temperature_and_seed():
+    from results import run_label
+    assert run_label("tt_temp_-40_sample_2") == "tt, -40 C, seed 2"
+    assert run_label("ss") == "ss, 85 C, nominal"
+    assert run_label("ff_sample_3") == "ff, -40 C, seed 3"
+    with pytest.raises(ValueError):
+        run_label("tt_volt_2")
+
+
+def test_run_figures_take_the_first_value_and_the_analysis_time(tmp_path):
+    from results import run_figures
+    (tmp_path / "run.log").write_text("Total analysis time (seconds) = 338.9\npower_uw = 14.5\n")
+    (tmp_path / "post.log").write_text("mu = 0.371277\nresolve_ns = 1803.25\nresolve_ns = 1945.8\nnote: x = y\n")
+    figures = run_figures(tmp_path)
+    assert figures == {"analysis_s": 338.9, "power_uw": 14.5, "mu": 0.371277, "resolve_ns": 1803.25}

@@ -169,3 +169,13 @@ def test_chopping_cancels_an_offset_in_the_design_filter(trip):
     base = plain.mu(plain.run(TEMPS, 2048, chop=chop))
     assert np.all(np.abs(shifted.mu(shifted.run(TEMPS, 2048)) - base) > 0.015)
     assert np.all(np.abs(shifted.mu(shifted.run(TEMPS, 2048, chop=chop)) - base) < 5e-4)
+
+
+def test_chop_residue_is_small_and_the_plain_offset_is_not():
+    sys.path.insert(0, str(ROOT / "model"))
+    from chop_residue import residue
+    temps = np.array([-40.0, 27.0, 85.0])
+    assert residue((0.0, 0.0), temps) == (0.0, 0.0)
+    chopped = residue((3e-3, 3e-3), temps)
+    plain = residue((3e-3, 3e-3), temps, chop=False)
+    assert chopped[0] < 0.5 and plain[0] > 10.0
