@@ -128,8 +128,15 @@ def resolve_plot(spec):
             marker = "x" if "sample" in name else "o"
             axes.plot(temp, values["resolve_ns"], marker, color=COLOURS.get(corner, "k"))
             plotted += 1
+    # the mismatch seeds are timed inside the model bench's trip run of each seed
+    for corner, name, folder in runs(spec, "model"):
+        values = figures(run_log(folder))
+        for temp, key in ((-40.0, "resolve_m40c_ns"), (85.0, "resolve_85c_ns")):
+            if key in values:
+                axes.plot(temp, values[key], "x", color=COLOURS.get(corner, "k"))
+                plotted += 1
     if not plotted:
-        raise ValueError("no comparator run printed resolve_ns with its temperature")
+        raise ValueError("no comparator or model run printed a resolve time with its temperature")
     for corner, colour in COLOURS.items():
         axes.plot([], [], "o", color=colour, label=corner)
     axes.plot([], [], "x", color="k", label="mismatch seeds")
