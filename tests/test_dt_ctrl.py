@@ -3,11 +3,13 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
 from loop_design import lfsr  # noqa: E402
+from sensor_model import chop_sequence  # noqa: E402
 TOTALS = re.compile(r"^(\d+) passed, (\d+) failed$", re.M)
 
 
@@ -54,14 +56,28 @@ def test_bench_fails_on_select_slip(tmp_path, slip):
     assert result.returncode != 0 or not totals or int(totals[0][1]) > 0
 
 
-def test_model_dither_is_the_logic_dither(tmp_path):
-    binary = tmp_path / "dither_tb"
+@pytest.fixture(scope="module")
+def logic_sequences(tmp_path_factory):
+    """Dither and chop levels of dt_ctrl's first 2048 cycles after FRST, from Icarus."""
+    folder = tmp_path_factory.mktemp("sequence")
+    binary = folder / "sequence_tb"
     subprocess.run(
-        ["iverilog", "-g2012", "-o", str(binary), str(ROOT / "tests/dt_ctrl_dither_tb.sv"), str(ROOT / "rtl/dt_ctrl.sv")],
+        ["iverilog", "-g2012", "-o", str(binary), str(ROOT / "tests/dt_ctrl_sequence_tb.sv"), str(ROOT / "rtl/dt_ctrl.sv")],
         check=True, capture_output=True, text=True, timeout=120)
-    result = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True, timeout=120)
-    found = re.findall(r"^dither = ([01x]+)$", result.stdout, re.M)
-    assert result.returncode == 0 and len(found) == 1, result.stdout[-2000:]
-    logic = [int(level) for level in found[0]]
-    assert len(logic) == 200
-    assert logic == list(lfsr(200))
+    result = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True, timeout=300)
+    found = {name: re.findall(rf"^{name} = ([01x]+)$", result.stdout, re.M) for name in ("dither", "chop")}
+    assert result.returncode == 0 and all(len(levels) == 1 for levels in found.values()), result.stdout[-2000:]
+    return {name: np.array([int(level) for level in levels[0]]) for name, levels in found.items()}
+
+
+def test_model_dither_is_the_logic_dither(logic_sequences):
+    logic = logic_sequences["dither"]
+    assert logic.size == 2048
+    assert list(logic) == list(lfsr(2048))
+
+
+def test_model_chop_is_the_logic_chop(logic_sequences):
+    logic = logic_sequences["chop"]
+    assert logic.size == 2048
+    assert np.array_equal(chop_sequence(2048), 1 - 2 * logic)
+    assert np.array_equal(chop_sequence(256), 1 - 2 * logic[:256])

@@ -1,6 +1,6 @@
 `timescale 1ns/1ns
 
-module dt_ctrl_chop_tb;
+module dt_ctrl_sequence_tb;
     localparam int CYCLES = 2048;
 
     logic       clk = 1'b0;
@@ -9,7 +9,8 @@ module dt_ctrl_chop_tb;
     logic       q = 1'b0;
     logic       sel_p, sel_n, swap, dither, frst, bs, chop;
     logic [5:0] dem;
-    string      levels = "";
+    string      dithers = "";
+    string      chops = "";
 
     dt_ctrl dut (
         .clk(clk), .rst_n(rst_n), .restart(restart), .q(q),
@@ -22,18 +23,20 @@ module dt_ctrl_chop_tb;
     initial begin
         #12000 rst_n = 1'b1;
 
-        // chop level of each cycle from the first one with frst low
+        // dither and chop levels of each cycle from the first one with frst low
         do begin
             @(posedge clk);
             #1;
         end while (frst !== 1'b0);
         repeat (CYCLES) begin
-            levels = {levels, (chop === 1'b1) ? "1" : (chop === 1'b0) ? "0" : "x"};
+            dithers = {dithers, (dither === 1'b1) ? "1" : (dither === 1'b0) ? "0" : "x"};
+            chops = {chops, (chop === 1'b1) ? "1" : (chop === 1'b0) ? "0" : "x"};
             q = ~q;
             @(posedge clk);
             #1;
         end
-        $display("chop = %s", levels);
+        $display("dither = %s", dithers);
+        $display("chop = %s", chops);
         $finish;
     end
 endmodule
