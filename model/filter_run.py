@@ -89,7 +89,7 @@ def select_gates(crossed=False):
     return "\n".join(lines)
 
 
-def deck(header, netlist, vdd, dither=DITHER, crossed=False, chgtol=CHARGE_TOLERANCE):
+def deck(header, netlist, vdd, dither=DITHER, crossed=False, chgtol=CHARGE_TOLERANCE, solver="klu"):
     sources = logic_sources(vdd, dither)
     return f"""loop filter charge packets
 .include {header}
@@ -122,7 +122,7 @@ XLAT vdd vss outp outn strobe q qb dt_latch
 * chgtol 1e-14 (10 fC). Against 1e-15 the trimmed error of ss seed 1 and tt seed 3 (extracted
 * core) moved by 0.04 C or less and the packets by up to 1.2e-4 Cu V. 1e-13 moved the ss seed-1
 * packets by up to 2.3e-4 Cu V and its trimmed error by 0.07 to 0.11 C.
-.option klu chgtol={chgtol:g}
+.option {"klu " if solver == "klu" else ""}chgtol={chgtol:g}
 
 .save {' '.join(PROBES)}
 .control
@@ -377,42 +377,55 @@ def charge_packets(header, netlist, folder, temps=(-40, 27, 85), states=STATES, 
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     dither = tuple(int(level) for level in lfsr(cycles))
-    stop = cycle_start(cycles + 1)
 
     results = {}
     for state in states:
-        crossed = state == "crossed"
-        deck_path = folder / f"packets_{state}.sp"
-        deck_path.write_text(deck(header, netlist, vdd, dither, crossed, chgtol))
-        results[state] = {}
-        session = Session(deck_path, folder / f"packets_{state}.log")
         try:
-            for temp in temps:
-                path = folder / f"packets_{state}_{temp:g}.txt"
-                path.unlink(missing_ok=True)
-                lines = session.command(f"option temp={temp:g}\ndestroy all\ntran 10n {stop:.9e} 0 {MAX_STEP:g}")
-                announced = f"Doing analysis at TEMP = {temp:f}"
-                if not any(line.strip().startswith(announced) for line in lines):
-                    raise SimulationError(f"ngspice did not report a run at {temp:g} C")
-                session.command(f"wrdata {path} {' '.join(PROBES)}")
-                wave = read_waveforms(path)
-                if wave["time"][-1] < stop * (1 - 1e-6):
-                    raise SimulationError(f"the run at {temp:g} C ended at {wave['time'][-1]:.4g} s")
-                samples = phase_samples(wave, cycles, vdd)
-                bits, against = loop_bits(samples, vdd, crossed)
-                if against:
-                    raise SimulationError(f"at {temp:g} C, {state}, the select lines differ from the decision "
-                                          f"in {against} cycles")
-                entry = packets(samples, bits, dither)
-                used = slice(2 * FIRST_USED - 1, None)
-                entry["ve1"], entry["ve5"] = float(np.mean(samples["ve1"][used])), float(np.mean(samples["ve5"][used]))
-                entry["decisions_against"] = against
-                entry["bits"] = "".join(str(bit) for bit in bits)
-                results[state][temp] = check_packets(entry)
-        finally:
-            session.close()
+            results[state] = state_run(header, netlist, folder, vdd, dither, temps, state, chgtol, cycles, "klu")
+        except SimulationError as error:
+            # KLU once stopped at a clock edge with "timestep too small" where ngspice's own sparse
+            # solver, 25 % slower, runs through (tt, seed 4, 85 C, crossed); only then is it used.
+            if "timestep too small" not in str(error).lower():
+                raise
+            results[state] = state_run(header, netlist, folder, vdd, dither, temps, state, chgtol, cycles, "sparse")
 
     write_table(folder / TABLE_NAME, results)
+    return results
+
+
+def state_run(header, netlist, folder, vdd, dither, temps, state, chgtol, cycles, solver):
+    """Packets of one chop state at every temperature, in one ngspice process."""
+    crossed = state == "crossed"
+    stop = cycle_start(cycles + 1)
+    deck_path = folder / f"packets_{state}.sp"
+    deck_path.write_text(deck(header, netlist, vdd, dither, crossed, chgtol, solver))
+    results = {}
+    session = Session(deck_path, folder / f"packets_{state}_{solver}.log")
+    try:
+        for temp in temps:
+            path = folder / f"packets_{state}_{temp:g}.txt"
+            path.unlink(missing_ok=True)
+            lines = session.command(f"option temp={temp:g}\ndestroy all\ntran 10n {stop:.9e} 0 {MAX_STEP:g}")
+            announced = f"Doing analysis at TEMP = {temp:f}"
+            if not any(line.strip().startswith(announced) for line in lines):
+                raise SimulationError(f"ngspice did not report a run at {temp:g} C")
+            session.command(f"wrdata {path} {' '.join(PROBES)}")
+            wave = read_waveforms(path)
+            if wave["time"][-1] < stop * (1 - 1e-6):
+                raise SimulationError(f"the run at {temp:g} C ended at {wave['time'][-1]:.4g} s")
+            samples = phase_samples(wave, cycles, vdd)
+            bits, against = loop_bits(samples, vdd, crossed)
+            if against:
+                raise SimulationError(f"at {temp:g} C, {state}, the select lines differ from the decision "
+                                      f"in {against} cycles")
+            entry = packets(samples, bits, dither)
+            used = slice(2 * FIRST_USED - 1, None)
+            entry["ve1"], entry["ve5"] = float(np.mean(samples["ve1"][used])), float(np.mean(samples["ve5"][used]))
+            entry["decisions_against"] = against
+            entry["bits"] = "".join(str(bit) for bit in bits)
+            results[temp] = check_packets(entry)
+    finally:
+        session.close()
     return results
 
 

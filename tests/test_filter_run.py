@@ -353,3 +353,27 @@ def test_header_without_supply_fails(tmp_path):
     header.write_text(".temp 27\n")
     with pytest.raises(SimulationError):
         filter_run.charge_packets(header, tmp_path / "cells.spice", tmp_path / "run", temps=(27,))
+
+
+@pytest.mark.parametrize("message, solvers", [("ngspice: doAnalyses: TRAN:  Timestep too small; time = 1.25e-05", ["klu", "sparse"]),
+                                              ("ngspice: singular matrix", ["klu"])])
+def test_only_a_stalled_klu_run_is_repeated_with_the_sparse_solver(monkeypatch, tmp_path, message, solvers):
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=1.8\n")
+    asked = []
+
+    def state_run(header, netlist, folder, vdd, dither, temps, state, chgtol, cycles, solver):
+        asked.append(solver)
+        if solver == "klu":
+            raise SimulationError(message)
+        return {temps[0]: {"solver": solver}}
+
+    monkeypatch.setattr(filter_run, "state_run", state_run)
+    monkeypatch.setattr(filter_run, "write_table", lambda path, results: None)
+    if solvers == ["klu"]:
+        with pytest.raises(SimulationError):
+            filter_run.charge_packets(header, header, tmp_path, temps=(85,), states=("crossed",))
+    else:
+        result = filter_run.charge_packets(header, header, tmp_path, temps=(85,), states=("crossed",))
+        assert result == {"crossed": {85.0: {"solver": "sparse"}}}
+    assert asked == solvers
