@@ -135,6 +135,18 @@ Kit cards without the hsa behaviour
 Asynchronous reset with no edge
    Cause: a reset input that is low from time zero gives Icarus no falling edge, so the asynchronous reset branch never ran at time zero. Fix: the Icarus bench starts its inputs at x; in the transient dt_ctrl is reset at the first CLK rise while RST_N is low, and its outputs sit at 0 V until then.
 
+START pulses shorter than a period
+   Cause: dt_decim sampled START only at CLK rises, so a pulse of 0.1 us to 8 us that began 2 us after a rise started nothing. Fix: a flip-flop clocked by START catches its rising edge ahead of the synchroniser; RST_N clears it, and so does the rise that hands its edge on, whether or not BUSY is high, so a START during a conversion leaves nothing set that would block the next one. The decimator bench gives pulses of 100 ns, 1 us and 9 us at 100, 2600, 5100 and 9950 ns after a rise, START in reset and held over its release, START during the first conversion and held over DONE, and START near or at DONE followed by START when idle.
+
+START lost next to DONE
+   Cause: with the catch cleared at the rise that drops an edge during BUSY, an edge dropped at the rise where DONE rises blanked the catch for half a period while BUSY already read low, and a START in that half period was lost. Fix: an edge handed on at the DONE rise starts the next conversion at once.
+
+Reset released against the falling edge
+   Cause: the registers clocked at CLK fall for the select decoding left a reset released at mid-period 0.08 ns of recovery slack at the fast corner. Fix: RST_N is released inside phase A, 0.2 to 0.3 of a period after a rise, as the SDC constrains it and the sensor bench drives it (at 15 us).
+
+Chop check of the decimator bench
+   Cause: once the chop count started at 384, the decimator bench still checked CHOP against bit 9 of the conversion cycle and found 23,040 misses. Fix: it checks bit 9 of the count from 384.
+
 Whole-circuit transient
 -----------------------
 
@@ -164,6 +176,12 @@ Crossings without the chopper
 
 Block runs outside signoff
    Cause: a block run started by hand, without signoff's ngspice start-up file (``ngbehavior=hsa`` and the rest), gave trip points about 1.5 uV off and resolve times up to 190 ns longer. Fix: a block run outside signoff sets SPICE_USERINIT_DIR to signoff's spice folder.
+
+Charge tolerance of 1e-12 in the whole circuit
+   Cause: a tenfold looser charge tolerance halved the time points of the whole-circuit run, but the fifth decision changed while V2P − V2N was only 1.4 uV off, so the comparator's own response was not converged. Fix: chgtol stays at 1e-13 (100 fC), which gave the same 256 bits as 1e-14 with V2P − V2N within 0.17 uV at every decision (tt, 27 C).
+
+Largest step of 1 us
+   Cause: a 1 us largest step passed the comparison of V2P − V2N at 27 C, but at −40 C the latch's Q flipped at four CLK rises, which the new rows select_moves (4) and select_faults (2) caught. Fix: the largest step stays at 200 ns; a deck option is now checked at both ends of the temperature range.
 
 Device bypass shifts the loop
    Cause: ngspice's device bypass sped the 256-cycle run by a third but moved V2P − V2N by about 45 uV against a run without it, about 0.3 C of reading. Fix: no bypass; the charge tolerance is raised to 0.1 fC instead, which moved V2P − V2N by under 12 uV over 11 cycles against a run at reltol 1e-5.
@@ -220,6 +238,9 @@ Model of errors and noise
 Charge packets at a tolerance of 100 fC
    Cause: the packet run used chgtol = 1e-13, which is 100 fC, about 2 Cu·V, not the 0.1 fC its comment gave. Against 1e-15 its packets moved by up to 2.3e-4 Cu·V and the trimmed error by 0.07 C to 0.11 C (ss, seed 1). Fix: chgtol = 1e-14 over 14 cycles a state. Against 1e-15 the trimmed error then moves by 0.006 C and 0.033 C at ss, seed 1 (20 and 14 cycles) and by 0.040 C and 0.0002 C at tt, seed 3, all under 0.05 C (packet runs on the extracted core with signoff's headers, the junction and trip runs of the same corner reused). The six packet runs take 210 s to 235 s at 1e-14, against 108 s at 1e-13 and 291 s at 1e-15.
 
+KLU stalled at a clock edge in the packet run
+   Cause: at tt, seed 4, 85 C, with the chopper crossed, ngspice's KLU solver at chgtol = 1e-14 stopped with "timestep too small" on the clock generator's late_buf node at 12.506 us, where the clock and the release of FRST meet, and the model bench gave no value for that seed (clean-clone run of revision 2964488). The same run passes with ngspice's own sparse solver, with gear integration, or at 1e-13 or 1e-15. Fix: the packet run repeats a chop state that stops this way with the sparse solver, which is about 25 % slower; at 27 C, where both run, the packets of the two solvers agree within 4e-6 Cu·V.
+
 Scatter of the phase-A and C2–CZ shares
    Cause: qa and qz were taken as one mean over the cycles, but they scattered by 250 uV to 390 uV (qz) and 25 uV to 41 uV (qa) from cycle to cycle, enough to move the trimmed error by several tenths of a degree. qa follows the previous decision (by −85 uV to −138 uV), and qz follows the decision, V2 at the decision (about +1.0 Cu to +1.45 Cu, the preamplifier's gate charge) and the dither step (about −3.4e-4 to −6.2e-4 Cu·V a step). Fix: the packet run fits qa0 and qa1, and qz0, qz1, qz_v2 and qz_step, per chop state; the residuals fall to 8 uV to 14 uV and 10 uV to 16 uV (ss, seed 1, 40 cycles at chgtol 1e-13), and the model bench prints the standard error that is left as trimmed_error_se_c (0.0002 C to 0.0011 C at tt and ss).
 
@@ -236,7 +257,7 @@ Comparator offset drift under mismatch
    Cause: with fixed seeds the comparator's trip point moves with temperature, because the latch's offset and the preamplifier's current-factor and load mismatch do not scale alike. In the model bench at tt (five seeds, extracted preamplifier, latch and filter) the offset ran from −4.3 mV to +9.3 mV at −40 C and moved by up to 4.7 mV to 85 C, which left up to 14.5 C after a one-point trim (``model.trimmed_error_unchopped_c``). A latch with eight times larger devices had cut the drift only to 0.3 to 0.7 mV (schematic, two seeds). Fix: the chopper dt_chopper crosses the preamplifier's inputs while CHOP is high, and dt_ctrl inverts the decision in the same cycles; CHOP is bit 9 of the cycle count, so the offset changes sign at cycles 512, 1024 and 1536 of a conversion. The same five seeds then gave 0.92 C to 1.40 C (model bench on revision 1a9c9ad, before the closed-loop packet run).
 
 Chop sequences that correlate with the bits
-   Cause: in the loop model, with a 3 mV offset, a chop that turned every cycle left up to 9.8 C and a pseudo-random chop up to 6.0 C, because the sequence correlates with the bit pattern; a single turn at the middle of the conversion left 0.93 C, the loop's settling step after the turn falling on the largest triangular weight. Fix: turns at each quarter. The four quarters' weights cancel, and so do the settling steps of the three turns (weights 512, 1024 and 512, in opposite directions); a 3 mV offset then moves the reading by at most 0.21 C (``tests/test_sensor_model.py`` holds it under 5e-4 in μ).
+   Cause: in the loop model, with a 3 mV offset, a chop that turned every cycle left up to 9.8 C and a pseudo-random chop up to 6.0 C, because the sequence correlates with the bit pattern; a single turn at the middle of the conversion left 0.93 C, the loop's settling step after the turn falling on the largest triangular weight. Fix: turns at each quarter. The four quarters' weights cancel, and so do the settling steps of the three turns (weights 512, 1024 and 512, in opposite directions); a 3 mV offset then moves the reading by at most 0.21 C (``tests/test_sensor_model.py`` holds it under 5e-4 in μ). The count was later loaded with 384 at FRST, so that every 256-cycle run crosses a turn; the turns now fall at cycles 128, 640, 1152 and 1664, and ``make residue`` gives 0.22 C to 0.42 C after the trim for offsets of ±3 mV and ±10 mV.
 
 Charge packets fitted from a fixed bit pattern
    Cause: the first packet run drove the select lines from a fixed pattern whose mean was 6/11, while the loop wants about 0.36 at −40 C, so V2 drifted to −2.3 mV. Charges that follow V2, above all the preamplifier's gate-to-drain charge of 1.2 to 1.4 Cu, went into the C2-CZ residual, and the model read a slope of +2.2 C over the range after trim that the transistor runs do not show. Fix: the packet run closes the loop, with SELP and SELN made from Q by kit gates as dt_ctrl makes them, and takes each cycle's bit from the circuit. The slope fell to −0.08 C (tt, extracted). Holding STROBE low changed no packet by more than 1e-5 Cu·V, so the latch's kickback carries none of it.
@@ -252,6 +273,53 @@ Chopper inverter on one side
 
 Temperature sweep restarted at every point
    Cause: with the HSPICE compatibility that signoff's ngspice start-up file selects, every point of a ``dc temp`` sweep started again from gmin stepping, about 40 ms a point, so the junction run took 39 s. Fix: the sweep runs in 5 C steps and a cubic spline gives the 1 C table, within 0.07 uV of a 1 C sweep; the run takes about 10 s.
+
+Profile of a CI run
+-------------------
+
+A clean-clone ``.ci/run`` of revision 0f575ea took about 335 CPU-minutes, which a 2-core machine cannot finish inside CI's 120 minutes. Each long bench was profiled alone before it was changed.
+
+The 256-cycle whole-circuit run (sensor bench, tt, 27 C, xtrtol 3, largest step 200 ns, chgtol 1e-13, the machine shared) took 453.6 CPU s: 334 s loading the matrix (72 %), 56 s factoring, 17 s in truncation and 15 s solving, over 90,774 time points (69,544 accepted, 21,229 rejected) and 400,708 Newton iterations. About 80 % of the accepted points lie within 200 ns of a CLK edge. Runs of 66 cycles against that baseline (116.7 s, 24,532 points) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - CPU s
+     - Time points
+     - Kept
+   * - the 23 CODE, BUSY and DONE inverters removed
+     - 116.1
+     - no change
+     - no; they drive ports of the top level
+   * - largest step 1 us
+     - 120.9
+     - 22,405
+     - no; Q flipped at four CLK rises at −40 C
+   * - largest step 100 ns
+     - 136.8
+     - 27,655
+     - no
+   * - xtrtol 5
+     - 101.1
+     - 19,944
+     - yes; V2P − V2N within 1.2 uV of xtrtol 1 at every decision over 66 cycles, and the same bits through cycle 210 at −40 C
+   * - xtrtol 1
+     - 172.1
+     - 36,315
+     - reference; below 1 ngspice stops with "timestep too small"
+   * - chgtol 1e-12
+     - 69.3
+     - 11,174
+     - no; the fifth decision changed
+   * - method gear
+     - 156.4
+     - 33,442
+     - no
+
+With xtrtol 5 a whole run takes about 12 % less, some 360 s alone at tt against 411 s, short of the 240 s that the budget had hoped for; the rest of its time is spread over the clock edges. The comparator bench went from 53 transients and about 213 s a run to 25 or 26 transients and 94 s to 109 s. The model bench grew from about 250 s to 274 s to 319 s at tt and ss, because its packet and trip runs now cover both chop states at a tenfold tighter charge tolerance; the resolve search adds about 70 s to its seeded runs. One run each of the short benches at tt: chop 11.6 s, clkgen 14.0 s, startup 17.0 s, preamp_noise 3.3 s, decimator 13.5 s and flow 236 s (CPU from ``/usr/bin/time``).
+
+The clean-clone ``.ci/run`` of revision 2964488 took 243.2 CPU-minutes and 40.3 minutes on 8 cores, with the flow run three times by a row that lacked its corner (since fixed) and one model run void (the KLU stall above). That of revision 2979c1b took 219.8 CPU-minutes and 36.9 minutes: the 17 model runs 117 minutes (275 s to 514 s each), the 8 sensor runs 45 (313 s to 396 s of analysis time each), the 3 agreement runs 21, the 12 comparator runs about 18, and the rest about 19. The runs that must stay therefore exceed the budget of 200 CPU-minutes by about 20 minutes, or 10 %, and CI's aim of 30 minutes on 8 cores by 7 minutes. A run's CPU grows by 30 % to 40 % when all eight cores are busy, so a 2-core machine should need fewer CPU-minutes; it was not measured there. What would cut the model runs further: KLU in the comparator's trip session, with the sparse fallback of the packet run, and fewer packet cycles where the printed standard error allows.
 
 History of runs
 ---------------
@@ -274,6 +342,9 @@ The sign-off figures of earlier revisions are kept here, so that the datasheet c
    * - 0f575ea
      - clean-clone ``.ci/run``, 8 cores
      - 70.1 minutes, 334.1 CPU-minutes. SIGNOFF PASS for both configurations, every row met and the pending list empty. Chop by quarters, turning at cycles 512, 1024 and 1536, so no 256-cycle run crossed a turn. trimmed_error 0.29 to 2.00 C over 15 seeded model runs (0.34 to 13.60 C without the chop), resolution 0.056 C rms at ss, 85 C, model_agreement 0.00012 to 0.00031. The unchopped 256-cycle whole-circuit runs read −1.52 to −0.84 C untrimmed, most of it the 0.10 fF imbalance between the drawn latch's ON and OP (about 3 mV at the latch, 0.2 to 0.27 mV at the preamplifier input). Power 14.55 uW at tt, 27 C, and 24.43 uW at ff, 85 C, 1.98 V, where the 46 inverters that drive the logic's outputs leak.
+   * - 2964488
+     - clean-clone ``.ci/run``, 8 cores
+     - 40.3 minutes, 243.2 CPU-minutes. SIGNOFF PASS for signoff/core.toml and SIGNOFF FAIL for signoff/deltatherm.toml: the packet run of tt, seed 4 stopped with KLU's "timestep too small", so trimmed_error and comparator_resolve_mismatch lacked one of their 15 values, and logic_timing_checks, which lacked ``corners = ["tt"]``, started the flow at three corners in one build folder, and two of them failed. Both are fixed in revision 2979c1b, whose run is the one the datasheet reports.
    * - 2582ecd
      - ``make streams``, outside CI
      - One 2048-cycle conversion of the whole circuit at tt, −40 C and 85 C with the chop by quarters: μ = 0.37024 and 0.56409, −0.40 C and −0.47 C untrimmed, and CODE equal to the model's sinc² filter of the same bits. These streams are the recorded inputs of the decimator bench.

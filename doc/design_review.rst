@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by readers who had no part in it and were given only the requirements and the plan. Each fault below was shown with a failing case. The table keeps the fault, its severity, the fix now in the design and the run that covers it. Every row is now covered by a run or a test.
+The plan was reviewed before design work by readers who had no part in it and were given only the requirements and the plan. Each fault below was shown with a failing case. The table keeps the fault, its severity, the fix now in the design and the run that covers it. Every row is covered by a run or a test.
 
 Figures in the last column name the run that made them. "Model" is ``make loop`` (the loop model in ``model/loop_design.py``). "Schematic" is a ``signoff`` run on the xschem netlists with estimated wire loads, and "extracted" one with dt_preamp, dt_latch and dt_loopfilter taken from their drawn layouts; unless a line names another run, it is the clean-clone ``.ci/run`` of revision 19dd675, except for the covers of DR2, DR8, DR9, DR12, R2-1, R2-2 and R2-4 and the table on offset cancellation, which come from the clean-clone ``.ci/run`` of revision 2582ecd whose figures stand in the README.
 
@@ -208,7 +208,7 @@ The comparator's offset drift under mismatch (FC8) is removed by a chopper in fr
    * - R3-2
      - A chop that turns every cycle, or with a pseudo-random bit, correlates with the bit pattern: a 3 mV offset still moves the reading by up to 9.8 C and 6.0 C. One turn at the middle of the conversion leaves 0.93 C, because the loop's settling step after the turn falls on the largest triangular weight.
      - serious
-     - Turns at the quarters (+ − + −). The weights of the four quarters cancel, and so do the settling steps of the three turns, which fall on weights 512, 1024 and 512 in opposite directions.
+     - Turns at the quarters (+ − + −). The weights of the four quarters cancel, and so do the settling steps of the three turns, which fall on weights 512, 1024 and 512 in opposite directions. The count was later loaded with 384 at FRST, so the turns fall at cycles 128, 640, 1152 and 1664 (SR1, RP1).
      - Model: a 3 mV offset moves the reading by 0.21 C at most over −40 to 85 C; ``tests/test_sensor_model.py`` holds it under 5e-4 in μ.
    * - R3-3
      - If the chop in the logic and the chop at the comparator differ by a cycle, or the decision is not inverted with it, the loop's feedback turns positive for half of the conversion.
@@ -228,8 +228,8 @@ The comparator's offset drift under mismatch (FC8) is removed by a chopper in fr
    * - R3-6
      - The whole-circuit runs of 256 cycles (sensor and agreement benches) end before the first turn at cycle 512, so they never see the chopped state.
      - minor
-     - Not changed: the rows are stated over 256 cycles. The chopped state is run at transistor level by the streams bench (``make streams``) and is carried by the model.
-     - Streams runs (recorded in the datasheet).
+     - At first not changed, the chopped state being run only by the streams bench (``make streams``) and the model. Later fixed by loading the chop count with 384 at FRST (SR1).
+     - Row chop_turns in every sensor run (SR1).
 
 Review of the signed-off IP
 ---------------------------
@@ -249,52 +249,52 @@ The IP that first ended in SIGNOFF PASS on both configurations was read as at a 
      - The chop never turned in any transistor run that CI made: CHOP was bit 9 of the cycle count, so its first turn came at cycle 512, while the sensor and agreement runs stop after 256 cycles, and the comparator, noise and packet benches tied CHOP low. trimmed_error passed only through the chop (2.00 C with it, 13.6 C without), yet a chopper whose crossed outputs were wired straight passed every row and LVS.
      - serious
      - The chop count is loaded with 384 at FRST, so the turns fall at cycles 128, 640, 1152 and 1664 and every 256-cycle run crosses one. The comparator bench and the model's trip search measure the trip point with CHOP high as well as low. A planted fault wires the chopper's crossed outputs straight in the schematic and the layout.
-     - SR1_COVER
+     - Project rows chop_turns (at least 1 in every sensor run of conversion_corners), comparator_chop_residual (within ±50 uV at every corner, −40 and 85 C) and comparator_chop_sign (+1, one transient at tt). The planted fault chopper_straight gave chop_sign = −1 at tt on a patched copy and must fail comparator_chop_sign in every sign-off run. ``tests/test_dt_ctrl.py`` holds the model's chop and dither to dt_ctrl's over 2048 cycles in Icarus.
    * - SR2
      - The select lines swapped inside phase B at every chop turn: SELP and SELN followed Q XOR CHOP with CHOP registered at CLK rise, while PB stays high 11 ns after the CLK midpoint (ff, −40 C). Only d_cosim's 1 ns delay kept the wrong packet out, 0.31 to 0.63 C per lost race.
      - serious
      - The decoding of SELP and SELN takes the chop and FRST from registers clocked at CLK fall. The chopper's own CHOP still turns at CLK rise, so the preamplifier settles in phase A.
-     - SR2_COVER
+     - Project row select_moves (0 at every corner, −40 and 85 C), counted on every time point of the sensor run; select_faults now also decodes Q through each cycle's CHOP. The dt_ctrl Icarus bench checks that SELP and SELN hold at every CLK rise and through phase A, and ``tests/test_dt_ctrl.py`` runs it against four decoding slips (chop or FRST taken at the rise, the next cycle's FRST, an inverted chop), each of which fails it.
    * - SR3
      - The model held the charge packets fixed while part of them reverses with the chop: at ss, seed 1 the C2–CZ share qz was +1.78e-3 Cu·V straight and −1.37e-3 crossed at −40 C (comparator kickback). Packets per chop state took that seed's trimmed error from 1.51 C to 0.25 C.
      - serious
      - The packet run and the trip search run in both chop states, and the model uses the packets and trip points of each cycle's state.
-     - SR3_COVER
+     - The model bench prints the packets and trip points of both states for every run. ``tests/test_model_terms.py`` holds the per-state terms. Before the select fix the agreement bench's model_error_c read 0.843 C at tt, the crossed half of the run being off; after it, 0.092 C (agreement bench, tt, a scratch run on the merged logic).
    * - SR4
      - The packet run had not converged: its charge tolerance was 100 fC, about 2 Cu·V; at 1e-16 the packets moved by 2 to 3e-4 Cu·V and the ss, seed 1 trimmed error from 1.51 C to 0.69 C. qz scattered by 0.25 to 0.41e-3 from cycle to cycle.
      - serious
-     - SR4_FIX
-     - SR4_COVER
+     - chgtol = 1e-14 over 14 cycles a state, which moves the trimmed error by 0.0002 C to 0.040 C against 1e-15 at ss, seed 1 and tt, seed 3. qa is fitted per previous decision, and qz per decision with its slopes on V2 at the decision and on the dither step, which brings the scatter from 250 to 390 uV down to 10 to 16 uV; what is left is printed as a standard error of the trimmed error.
+     - The convergence runs in the design notes (charge packets at a tolerance of 100 fC; scatter of the phase-A and C2–CZ shares). Every model run prints trimmed_error_se_c (datasheet, model table).
    * - SR5
      - The agreement row could not see a model error of the size of the margin: 0.01 of μ is 6.3 to 6.6 C, and a comparator offset wrong by 1 mV moved μ by 0.006 and passed. The row ran before the first chop turn. At one seed a block run and the whole circuit are different dies, because mismatch is drawn in instance order.
      - serious
-     - SR5_FIX
-     - SR5_COVER
+     - The agreement bench runs the model on the logic's chop sequence, across the turn at cycle 128. A project row model_error (at most 0.3 C) takes, from 801 model copies with trip points shifted over ±400 uV, the shift whose bits come nearest the transistors' bits, as reading error. The agreement runs have no mismatch, and the datasheet says where a seed's block runs and whole circuit are different dies.
+     - Rows model_agreement and model_error at tt, ss and ff. ``tests/test_bench_main.py`` plants a model error of 0.5 C (70 uV of offset), which must exceed the bound, while the plain model passes. The select race of SR2 was the first slip that this row caught (SR3).
    * - SR6
      - 155 tests passed with trimmed_error_c, resolution_c or resolve_ns printed halved, resolution noiseless, mu_difference divided by 10, recovery ignored or swapped, qa dropped, qz0 and qz1 swapped, or kT/C noise doubled.
      - serious
      - Known-answer tests that run each bench's main() on small fake block tables, and tests of the model's recovery, qa, qz and kT/C terms.
-     - SR6_COVER
+     - ``tests/test_bench_main.py`` (main() of the model and agreement benches on fake block tables), ``tests/test_model_terms.py``, ``tests/test_comparator.py``, ``tests/test_comparator_run.py`` and ``tests/test_sensor_post.py``. Each slip of the model and agreement benches in the failing case was made by hand on a scratch copy and failed at least one test. The comparator tests hold resolve_ns to a known answer printed whole, the slower sign in either order, the edges, and a missing, garbled or short waveform.
    * - SR7
      - CI could not finish on a 2-core machine: a clean-clone run took about 335 to 400 CPU-minutes, 167 to 205 minutes on 2 cores against CI's 120.
      - serious
-     - SR7_FIX
-     - SR7_COVER
+     - Comparator searches of 25 or 26 transients in place of 53, bracketed only to what the rows need; comparator_resolve_mismatch takes its figure from the model bench's own trip run of each seed; the CTAT and chopper faults fail rows of one run; xtrtol = 5 in the whole-circuit deck; the two configurations run one after another, each on every core; .ci/run prints its CPU and wall time.
+     - The CPU and wall time that .ci/run prints (README), and the profile in the design notes.
    * - SR8
      - A START pulse shorter than one CLK period was lost without a trace: pulses of 0.1 to 8 us 2 us after a rise started nothing.
      - serious
-     - SR8_FIX
-     - SR8_COVER
+     - A flip-flop clocked by START catches its edge ahead of the synchroniser; RST_N clears it, and so does the rise that hands its edge on, busy or not.
+     - Decimator bench (row logic_bench): pulses of 100 ns, 1 us and 9 us at four phases of the clock, START in reset, during BUSY and around DONE, each followed by START when idle; pytest runs the bench against a START sampled at the rise, a catch cleared only when idle and an edge lost at DONE, each of which fails it.
    * - SR9
      - The drawn latch's ON and OP differ by 0.10 fF of wiring, about 3 mV at the latch and 0.2 to 0.27 mV at the preamplifier input, 1.4 to 1.9 C in every unchopped 256-cycle run.
      - minor
-     - SR9_FIX
-     - SR9_COVER
+     - ON's crossing track runs 0.58 um past its mirror image; extraction gives ON 49.304 fF and OP 49.303 fF.
+     - ``signoff extract signoff/core.toml dt_latch``; DRC and LVS in signoff/core.toml; the conversion rows, whose 256-cycle runs now also cross a chop turn.
    * - SR10
      - Comments gave chgtol = 1e-13 as 0.1 fC and as moving the packets by under 2e-5 Cu·V; it is 100 fC and moves them by ten times that.
      - minor
      - Comments corrected, each with the run that shows the value.
-     - SR10_COVER
+     - The comments in ``model/filter_run.py`` and ``benches/whole_circuit.spice``, each with its run in the design notes.
    * - SR11
      - The documents did not serve an integrator: the README had no ports, timing, reading recipe or trim steps, and the datasheet mixed the reference with the history of runs.
      - minor
@@ -319,24 +319,24 @@ The fixes above were read before they were built by one more reader who had no p
      - Chop blocks of 128 cycles or fewer multiply the loop's settling residue, which has the same sign for both offset polarities: with the ff, seed 5 offsets (9.4 mV at −40 C, 4.7 mV at 85 C) the added trimmed error is 0.29 C for 512-cycle blocks, 0.38 C for 256, 1.11 C for 128 and 1.99 C for 64.
      - serious
      - 512-cycle blocks with the count loaded with 384 at FRST: the triangular weights of the five blocks sum to exactly zero, and every 256-cycle run crosses the turn at cycle 128.
-     - RP1_COVER
+     - ``tests/test_sensor_model.py``: the weights sum to zero, and a 3 mV offset moves μ by under 5e-4. ``make residue`` (model, design filter, ideal junctions, 1 C steps): 0.22 C and 0.28 C after the trim for ±3 mV, 0.42 C and 0.41 C for ±10 mV, 0.34 C for 9.4 mV at −40 C falling to 4.7 mV at 85 C. Row chop_turns in every sensor run.
    * - RP2
      - A row "select moves while PB is high = 0" would fail in every run, because FRST is registered at CLK rise and gates SELP and SELN.
      - serious
      - Every input of the select decoding, chop and FRST alike, takes effect after CLK fall.
-     - RP2_COVER
+     - Project row select_moves, held at 0, and the dt_ctrl Icarus bench (SR2).
    * - RP3
      - A START catcher cleared only by the restart sticks after a START during BUSY (the first conversion after reset), and every later START is lost until RST_N.
      - serious
-     - RP3_FIX
-     - RP3_COVER
+     - The catch is cleared by the rise that hands its edge on, whether or not BUSY is high; an edge handed on at the rise where DONE rises starts the next conversion at once.
+     - Decimator bench: START during the first conversion after reset, then START when idle; START held over DONE and near or at DONE (SR8).
    * - RP4
      - The runs that must stay came to about 205 CPU-minutes before any addition, and converging qa and qz to 0.05 C by cycles alone would take 80 to 215 packet cycles per state and temperature. A deck option proved by "256-cycle μ moves under 1e-4" fails by chance: a 5 uV trip shift changes μ by more than 1e-4 at 27 of 126 temperatures.
      - serious
-     - RP4_FIX
-     - RP4_COVER
+     - The budget was recounted from a profile of each long bench (design notes). The whole-circuit deck was made faster where a check of V2P − V2N at every decision up to the first differing bit allowed it, at both ends of the temperature range. qa and qz are modelled by what makes them scatter rather than converged by cycles.
+     - The profile and the options tried in the design notes; the CPU and wall time printed by .ci/run.
    * - RP5
      - A 0.0008 bound on one 256-cycle μ lies inside the window's own chaos: two model loops 20 to 50 uV of offset apart differ by more than 8e-4 at 1.4 to 7.6 % of temperatures.
      - serious
-     - RP5_FIX
-     - RP5_COVER
+     - The row compares bits, not μ: the model copy, out of 801 with trip points shifted over ±400 uV, whose bits come nearest the transistors' gives the model's error as a trip shift and, through the copies' reading slope, in C.
+     - Project row model_error (SR5). On synthetic dies the plain model gave at most 0.15 C and a planted 0.5 C error at least 0.36 C; ``tests/test_bench_main.py`` holds both.
