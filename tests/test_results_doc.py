@@ -27,9 +27,10 @@ def test_worst_is_nearest_the_bound_in_either_order(order):
 def test_summary_counts_misses_and_names_the_worst(tmp_path):
     values = read_values(write(tmp_path / "v.csv", ["power,tt temp=27,14.5,uW,extracted",
                                                      "power,tt temp=-40,24.0,uW,extracted"]))
-    line = summary("power", ROW, values["power"])
+    line = summary("power", ROW, values["power"], "extracted")
     assert line["missed"] == 1
-    assert line["result"].startswith("24 at tt temp=-40")
+    assert line["result"].startswith("24 uW at tt temp=-40")
+    assert line["source"] == "extracted"
     assert line["limit"] == "at most 23 uW"
 
 
@@ -58,3 +59,12 @@ def test_run_figures_take_the_first_value_and_the_analysis_time(tmp_path):
     (tmp_path / "post.log").write_text("mu = 0.371277\nresolve_ns = 1803.25\nresolve_ns = 1945.8\nnote: x = y\n")
     figures = run_figures(tmp_path)
     assert figures == {"analysis_s": 338.9, "power_uw": 14.5, "mu": 0.371277, "resolve_ns": 1803.25}
+
+
+def test_every_row_has_a_known_source():
+    from results import rows_of, source_of
+    for config in ("deltatherm", "core"):
+        for row in rows_of(config).values():
+            assert source_of(config, row)
+    with pytest.raises(ValueError):
+        source_of("deltatherm", {"figure": "nobench.value"})
