@@ -142,6 +142,17 @@ module decimator_tb #(
         join_none
     endtask
 
+    // one START pulse of width ns (held where width is 0), delay ns from now, while the bench runs on
+    task automatic start_later(input int delay, input int width);
+        fork
+            begin
+                #(delay) start = 1'b1;
+                if (width > 0)
+                    #(width) start = 1'b0;
+            end
+        join_none
+    endtask
+
     initial begin
         $readmemh("modes.mem", modes);
         $readmemh("expected.mem", expected);
@@ -251,32 +262,13 @@ module decimator_tb #(
                 rise();
                 cycles++;
                 if (during == BUSY_PULSE && cycles == 700)
-                    fork
-                        begin
-                            #2600 start = 1'b1;
-                            #100 start = 1'b0;
-                        end
-                    join_none
+                    start_later(2600, 100);
                 if (during == BUSY_HELD && cycles == 1500)
-                    fork
-                        begin
-                            #2600 start = 1'b1;
-                        end
-                    join_none
+                    start_later(2600, 0);
                 if (during == BUSY_LAST && cycles == LENGTH - 3)
-                    fork
-                        begin
-                            #2600 start = 1'b1;
-                            #100 start = 1'b0;
-                        end
-                    join_none
+                    start_later(2600, 100);
                 if (during == BUSY_LATE && cycles == LENGTH - 5)
-                    fork
-                        begin
-                            #9950 start = 1'b1;
-                            #1000 start = 1'b0;
-                        end
-                    join_none
+                    start_later(9950, 1000);
                 if (done !== 1'b1) begin
                     check(busy === 1'b1, "busy fell before done");
                     check(code === previous, "code moved before done");
