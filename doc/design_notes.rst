@@ -319,7 +319,7 @@ The 256-cycle whole-circuit run (sensor bench, tt, 27 C, xtrtol 3, largest step 
 
 With xtrtol 5 a whole run takes about 12 % less, some 360 s alone at tt against 411 s, short of the 240 s that the budget had hoped for; the rest of its time is spread over the clock edges. The comparator bench went from 53 transients and about 213 s a run to 25 or 26 transients and 94 s to 109 s. The model bench grew from about 250 s to 274 s to 319 s at tt and ss, because its packet and trip runs now cover both chop states at a tenfold tighter charge tolerance; the resolve search adds about 70 s to its seeded runs. One run each of the short benches at tt: chop 11.6 s, clkgen 14.0 s, startup 17.0 s, preamp_noise 3.3 s, decimator 13.5 s and flow 236 s (CPU from ``/usr/bin/time``).
 
-The clean-clone ``.ci/run`` of revision 2964488 took 243.2 CPU-minutes and 40.3 minutes on 8 cores, with the flow run three times by a row that lacked its corner (since fixed) and one model run void (the KLU stall above). That of revision 2979c1b took 219.8 CPU-minutes and 36.9 minutes: the 17 model runs 117 minutes (275 s to 514 s each), the 8 sensor runs 45 (313 s to 396 s of analysis time each), the 3 agreement runs 21, the 12 comparator runs about 18, and the rest about 19. The runs that must stay therefore exceed the budget of 200 CPU-minutes by about 20 minutes, or 10 %, and CI's aim of 30 minutes on 8 cores by 7 minutes. A run's CPU grows by 30 % to 40 % when all eight cores are busy, so a 2-core machine should need fewer CPU-minutes; it was not measured there. What would cut the model runs further: KLU in the comparator's trip session, with the sparse fallback of the packet run, and fewer packet cycles where the printed standard error allows.
+The clean-clone ``.ci/run`` of revision 2964488 took 243.2 CPU-minutes and 40.3 minutes on 8 cores, with the flow run three times by a row that lacked its corner (since fixed) and one model run void (the KLU stall above). That of revision 2979c1b took 219.8 CPU-minutes and 36.9 minutes: the 17 model runs 117 minutes (275 s to 514 s each), the 8 sensor runs 45 (313 s to 396 s of analysis time each), the 3 agreement runs 21, the 12 comparator runs about 18, and the rest about 19. The clean-clone run of revision 897a7c8, which gave the same 191 values, took 198.3 CPU-minutes and 33.8 minutes, with no other work on the machine. The runs that must stay therefore sit at the budget of 200 CPU-minutes, up to 10 % over it from run to run, and over CI's aim of 30 minutes on 8 cores by 4 to 7 minutes. A run's CPU grows by 30 % to 40 % when all eight cores are busy, so a 2-core machine should need fewer CPU-minutes; it was not measured there. What would cut the model runs further: KLU in the comparator's trip session, with the sparse fallback of the packet run, and fewer packet cycles where the printed standard error allows.
 
 History of runs
 ---------------
@@ -345,6 +345,9 @@ The sign-off figures of earlier revisions are kept here, so that the datasheet c
    * - 2964488
      - clean-clone ``.ci/run``, 8 cores
      - 40.3 minutes, 243.2 CPU-minutes. SIGNOFF PASS for signoff/core.toml and SIGNOFF FAIL for signoff/deltatherm.toml: the packet run of tt, seed 4 stopped with KLU's "timestep too small", so trimmed_error and comparator_resolve_mismatch lacked one of their 15 values, and logic_timing_checks, which lacked ``corners = ["tt"]``, started the flow at three corners in one build folder, and two of them failed. Both are fixed in revision 2979c1b, whose run is the one the datasheet reports.
+   * - 2979c1b
+     - clean-clone ``.ci/run``, 8 cores
+     - 36.9 minutes, 219.8 CPU-minutes, with other work on the machine. SIGNOFF PASS for both configurations, with the same 191 values as the run of revision 897a7c8 that the datasheet reports.
    * - 2582ecd
      - ``make streams``, outside CI
      - One 2048-cycle conversion of the whole circuit at tt, −40 C and 85 C with the chop by quarters: μ = 0.37024 and 0.56409, −0.40 C and −0.47 C untrimmed, and CODE equal to the model's sinc² filter of the same bits. These streams are the recorded inputs of the decimator bench.
