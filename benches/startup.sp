@@ -70,23 +70,25 @@ xcvcm vcm 0 sky130_fd_pr__cap_mim_m3_1 w={vcm_side} l={vcm_side}
 .control
 set num_threads=1
 
-* runs: 0 and 1 are ramps from 0 V in 10 us and 1 ms, 2 to 7 are dips after a first start
-* and 8 steps the supply from 1.62 V to 1.98 V
-let runs = 9
-let depths = vector(6)
+* runs: 0 and 1 are ramps from 0 V in 10 us and 1 ms, 2 to 7 are dips held 30 us after a first
+* start, 8 to 11 dips held 1 ms, and 12 steps the supply from 1.62 V to 1.98 V
+let runs = 13
+let depths = vector(10)
 let depths[0] = 0
 let depths[1] = 0.3
 let depths[2] = 0.5
 let depths[3] = 0.7
 let depths[4] = 0.9
 let depths[5] = 1.1
+let depths[6] = 0.86
+let depths[7] = 0.88
+let depths[8] = 0.9
+let depths[9] = 0.92
 let window = 200u
 let settle_first = 190u
 let fall_now = 1u
-let hold_now = 30u
 let back_now = 10u
 alterparam fall = $&fall_now
-alterparam hold = $&hold_now
 alterparam back = $&back_now
 let settle = vector(runs - 1)
 let branch = vector(runs - 1)
@@ -106,23 +108,28 @@ while run < runs
   let ramp_now = 10u
   let event_now = 1
   let depth_now = 0
+  let hold_now = 30u
   if run = 1
     let ramp_now = 1m
+  end
+  if run ge 8
+    let hold_now = 1m
   end
   let done = ramp_now
   if run ge 2
     let event_now = ramp_now + settle_first
     let done = event_now + fall_now + hold_now + back_now
   end
-  if run ge 2 & run < 8
+  if run ge 2 & run < 12
     let depth_now = depths[run - 2]
   end
   alterparam ramp = $&ramp_now
   alterparam event = $&event_now
   alterparam depth = $&depth_now
+  alterparam hold = $&hold_now
 
   * the supply step is the last run, so the plateaus need not be set back
-  if run = 8
+  if run = 12
     let done = event_now
     alterparam level_start = 1.62
     alterparam depth = 1.98
@@ -137,7 +144,7 @@ while run < runs
   let last = length(unit) - 1
   let final = unit[last]
 
-  if run = 8
+  if run = 12
     let cascoded = @m.xfrontend.xmp_unit0.msky130_fd_pr__pfet_01v8[id]
     let before_step = time le event_now
     let unit_low = abs(cascoded[mean(before_step) * length(before_step) - 1])
@@ -197,6 +204,11 @@ let time_dip_0v5_us = settle[4] * 1e6
 let time_dip_0v7_us = settle[5] * 1e6
 let time_dip_0v9_us = settle[6] * 1e6
 let time_dip_1v1_us = settle[7] * 1e6
+let time_hold_0v86_us = settle[8] * 1e6
+let time_hold_0v88_us = settle[9] * 1e6
+let time_hold_0v90_us = settle[10] * 1e6
+let time_hold_0v92_us = settle[11] * 1e6
+let time_hold_us = vecmax(settle[8,11]) * 1e6
 echo "time_us = $&time_us"
 echo "time_fast_us = $&time_fast_us"
 echo "time_slow_us = $&time_slow_us"
@@ -206,6 +218,11 @@ echo "time_dip_0v5_us = $&time_dip_0v5_us"
 echo "time_dip_0v7_us = $&time_dip_0v7_us"
 echo "time_dip_0v9_us = $&time_dip_0v9_us"
 echo "time_dip_1v1_us = $&time_dip_1v1_us"
+echo "time_hold_0v86_us = $&time_hold_0v86_us"
+echo "time_hold_0v88_us = $&time_hold_0v88_us"
+echo "time_hold_0v90_us = $&time_hold_0v90_us"
+echo "time_hold_0v92_us = $&time_hold_0v92_us"
+echo "time_hold_us = $&time_hold_us"
 
 let branch_na = vecmax(branch) * 1e9
 echo "branch_na = $&branch_na"
