@@ -125,7 +125,7 @@ Cells
      - Content
    * - dt_bias
      - VDD VSS PBIAS VCM
-     - weak-inversion beta multiplier (density ratio 8, res_high_po W = 0.35 um, L = 159 um) with low-threshold self-cascodes on both core NMOS devices, a start-up re-armed by a VCM-gated sink whenever the core current is missing, VCM from a 0.2 uA diode branch with a lift that charges the loop filter's 26 pF, 3.2 pF on PBIAS; 0.89 uA at tt, 27 C
+     - weak-inversion beta multiplier (density ratio 8, res_high_po W = 0.35 um, L = 159 um) with low-threshold self-cascodes on both core NMOS devices, a start-up held armed while the supply is too low for the core to run (so it restarts the core after a dip of any depth and length) with a VCM-gated sink for a core that stops with the supply up, VCM from a 0.2 uA diode branch with a lift that charges the loop filter's 26 pF, 3.2 pF on PBIAS; 0.89 uA at tt, 27 C
    * - dt_frontend
      - VDD VSS PBIAS DEM[5:0] SWAP VE1 VE5
      - six cascoded pfet_01v8 W = 2 um, L = 4 um units, steering switches driven straight from DEM, SWAP steering and output select on low-threshold NMOS, 1.9 pF on each emitter
@@ -295,7 +295,9 @@ Preamplifier, start-up and clock generator
 
 The preamp_noise deck carries the chopper in series with the inputs, which are held at VCM through inductors (a short at DC, open above about 0.2 mHz), and Q tied to VSS through 2 kΩ, so that the latch sits in one state at every corner. The noise is integrated over 50 Hz to 100 MHz and referred to the input by the low-frequency gain. The load resistors' noise is checked in every run on a copy of one load: its thermal noise at 1 kHz is within a factor of two of 4kTR.
 
-The startup bench ramps the supply from 0 V in 10 us and in 1 ms, dips it to 0, 0.3, 0.5, 0.7, 0.9 and 1.1 V for 30 us with a 10 us ramp back, and steps it from 1.62 V to 1.98 V, with the loop filter's 26.2 pF on VCM. startup.time_us is the worst time until the bias current is within 1 % of its final value and stays there.
+The startup bench ramps the supply from 0 V in 10 us and in 1 ms, dips it to 0, 0.3, 0.5, 0.7, 0.9 and 1.1 V for 30 us and to 0.86, 0.88, 0.90 and 0.92 V for 1 ms, each with a 10 us ramp back, and steps it from 1.62 V to 1.98 V, with the loop filter's 26.2 pF on VCM. startup.time_us is the worst time until the bias current is within 1 % of its final value and stays there.
+
+While the supply is too low for the core to carry its current, PBIAS is pulled to VSS and NCORE stays a few hundred millivolts up. A low-threshold device between the start-up node and PBIAS, gated by NCORE, then holds the start-up node on PBIAS for as long as the dip lasts, so the start-up device has the whole supply when it returns. In operation NCORE is at most 0.16 V above PBIAS (ss, −40 C, 1.62 V), and that device is off. The VCM-gated sink matters only for a core that stops with the supply up, which no supply event causes and no bench covers. In a run outside CI (schematic, PBIAS pulled to VDD for 5 us) such a core restarted after 77 us at ff, 85 C, 185 us at tt, 27 C and 308 us at ss, 85 C, and not within 700 us at ss, −40 C.
 
 The clkgen bench drives dt_clkgen through a kit resistor, loaded by dt_loopfilter, the preamplifier's EQ input and the latch, and prints the gaps, the leads of the top-plate phases, STROBE against PAE, EQ's release against PAE, the decision time and the block's current. STROBE rises a fraction of a nanosecond before PAE falls, so the latch decides while CR2 still shares with C2. This is kept: V2 is fully shared by then and no switch edge is in flight, and the differential kick of the decision on V2P − V2N is 0.05 uV (schematic, tt, −40 C, comparator deck with a 50 mV prior decision and a 300 uV step).
 
@@ -392,7 +394,7 @@ Crossings of the specification's ranges
 
 Each block's shortest bench was run once outside CI at the crossings that the ranges allow: slow devices cold, fast devices hot at the low supply, and the passives against the transistors (resistors and capacitors high with fast devices, low with slow ones). The front end and the loop filter have no bench of their own, so the 256-cycle sensor bench stands for them.
 
-This run was not repeated for revision 2582ecd. The figures below come from ``make crossings`` (corners in ``benches/crossings.toml``, extracted core) on revision d29ed31, with preamp_noise run again on revision 6e25d82. The circuit has changed since then. The chopper was added in front of the preamplifier and drawn, dt_decim joined dt_ctrl in the transient, the chop entered dt_ctrl, the sensor bench took its xtrtol setting and the comparator bench its in-place sources.
+This run was not repeated for revision 2582ecd. The figures below come from ``make crossings`` (corners in ``benches/crossings.toml``, extracted core) on revision d29ed31, with preamp_noise run again on revision 6e25d82 and the startup bench (start-up, VCM and unit-current columns) run again on the present dt_bias with its 1 ms dips (schematic). The circuit has changed since then. The chopper was added in front of the preamplifier and drawn, dt_decim joined dt_ctrl in the transient, the chop entered dt_ctrl, the sensor bench took its xtrtol setting and the comparator bench its in-place sources.
 
 .. list-table::
    :header-rows: 1
@@ -458,43 +460,43 @@ This run was not repeated for revision 2582ecd. The figures below come from ``ma
      - Lead
      - Q before phase B
    * - ss, 1.62 V, −40 C, R and C high
-     - 26.4 us
-     - 36.1 us
+     - 14.3 us
+     - 33.2 us
      - 0.42 %
      - 113 ns
      - 20.9 ns
      - 210 ns
    * - ff, 1.62 V, 85 C, R and C low
-     - 10.1 us
-     - 17.6 us
+     - 7.3 us
+     - 15.7 us
      - 0.29 %
      - 66 ns
      - 13.7 ns
      - 127 ns
    * - ff, 1.98 V, −40 C, R and C high
-     - 11.5 us
-     - 30.1 us
+     - 11.2 us
+     - 31.6 us
      - 0.35 %
      - 103 ns
      - 15.4 ns
      - 200 ns
    * - ff, 1.98 V, 85 C, R and C high
-     - 11.7 us
-     - 28.7 us
+     - 4.7 us
+     - 22.2 us
      - 0.30 %
      - 119 ns
      - 16.4 ns
      - 201 ns
    * - ss, 1.62 V, −40 C, R and C low
-     - 16.8 us
-     - 21.9 us
+     - 9.5 us
+     - 22.0 us
      - 0.42 %
      - 66 ns
      - 15.5 ns
      - 124 ns
    * - ss, 1.62 V, 85 C, R and C low
-     - 11.9 us
-     - 17.5 us
+     - 7.6 us
+     - 16.3 us
      - 0.39 %
      - 69 ns
      - 14.8 ns

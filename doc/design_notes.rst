@@ -40,7 +40,10 @@ Slow VCM after a fast ramp
    Cause: the VCM node's 7 pF charged through 0.1 uA took 74 us after a 10 us supply ramp at ss, −40 C. Fix: a precharge device gated by the start-up node lifts VCM while the start-up circuit is active, which brings this to 15 us.
 
 Start-up that never re-armed
-   Cause: the start-up node was charged to VDD by the core's own current after the first start and nothing discharged it, so after a 30 us dip of VDD to 0.3 V or 0.5 V at ss, −40 C the unit current stayed at 5 nA and 0.2 nA, and a dip to 0 V restarted only 84 us after the supply was back. Fix: a long low-threshold sink (W = 0.42 um, L = 16 um) with its gate on VCM pulls the start-up node down whenever the core current is missing; VCM keeps its charge on the loop filter's 26 pF for milliseconds, so the start-up re-arms after any dip. It costs 2 nA to 4 nA once the core runs. The startup bench now dips the supply to 0, 0.3, 0.5, 0.7, 0.9 and 1.1 V and restarts within 26.4 us at every corner (schematic, ss, −40 C worst).
+   Cause: the start-up node was charged to VDD by the core's own current after the first start and nothing discharged it, so after a 30 us dip of VDD to 0.3 V or 0.5 V at ss, −40 C the unit current stayed at 5 nA and 0.2 nA, and a dip to 0 V restarted only 84 us after the supply was back. Fix: a long low-threshold sink (W = 0.42 um, L = 16 um) with its gate on VCM pulls the start-up node down while VCM holds its charge on the loop filter's 26 pF. It costs 2 nA to 4 nA once the core runs. The startup bench then dipped the supply to 0, 0.3, 0.5, 0.7, 0.9 and 1.1 V for 30 us and restarted within 26.4 us at every corner (schematic, ss, −40 C worst). Dips held longer were not covered (next entry).
+
+Start-up disarmed by a long dip
+   Cause: a dip to 0.86 V to 0.92 V held 1 ms at ss, −40 C starves the core, and VCM, which nothing feeds then, sagged from 0.47 V to 0.33 V. The VCM-gated sink fell from 2 nA to 15 pA, so the start-up node followed the supply down and stayed there. When the supply came back, the 3.2 pF on PBIAS lifted PBIAS with it (0.70 V against 0.398 V settled), the core restarted from under 1 nA, and the start-up device, with only the 0.7 V between the supply and the dip on its gate, added 0.25 nA. The bias took 73.4 us to settle after the dip to 0.88 V, 55.8 us at 0.90 V and 38.7 us at tt, −40 C (startup bench with 1 ms dips), and 56.2 us with the real blocks as loads (a run outside CI). The bench's dips had been held 30 us only. Fix: MN_STARVE (nfet_01v8_lvt, W = L = 1 um) from the start-up node to PBIAS, gated by NCORE. A starved core holds PBIAS at VSS while NCORE stays 0.3 V to 0.55 V up, so the start-up node sits on PBIAS for as long as the dip lasts and the start-up device has the whole supply when it returns, whatever VCM did. In operation NCORE is at most 0.16 V above PBIAS (ss, −40 C, 1.62 V), and the device carries femtoamperes. The held dips now restart within 6.4 us and the worst of the bench is the 10 us ramp at ss, −40 C, 14.3 us (schematic, every corner). Tried first, in runs outside CI: a low-threshold start-up device alone, which still let go at a few nA and took 26 us after a dip to 0.94 V held 1 ms, and a latch on the start-up node, which either never let go or, with a sense device matched to the reference, no longer set at 0.90 V (50.9 us). MN_STARVE conducts backwards from PBIAS into the start-up node during a fast ramp, which raises that node by about 0.13 V and slows the 10 us ramp at ss, −40 C from 8.0 us to 14.3 us. A 7 um × 7 um start-up capacitor brought the ramp back to 9.9 us but left a core stopped with the supply up without a restart at tt, 27 C and ss, 85 C, so the 5 um × 5 um capacitor stays.
 
 Precharge of VCM held the start-up on
    Cause: the VCM precharge device gated by the start-up node fought the new VCM-gated sink, and a dip to 0.7 V took 78.6 us to recover. Fix: the precharge is removed and VCM gets a lift of its own (below).

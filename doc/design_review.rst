@@ -133,7 +133,7 @@ The first whole circuit was read as at a design review, with short runs at one c
    * - FC1
      - The bias start-up did not re-arm after a brown-out: at ss, −40 C, dips of VDD to 0.3 V and 0.5 V for 30 us left the unit current at 5 nA and 0.2 nA, and a dip to 0 V restarted 84 us after the supply returned.
      - serious
-     - A long low-threshold sink with its gate on VCM discharges the start-up node whenever the core current is missing; VCM holds its charge on the filter's 26 pF for milliseconds.
+     - A long low-threshold sink with its gate on VCM discharges the start-up node while VCM holds its charge. Longer dips are covered by SR12.
      - The startup bench adds dips to 0, 0.3, 0.5, 0.7, 0.9 and 1.1 V (30 us, 10 us ramp back) and a step from 1.62 V to 1.98 V; ``startup.time_us`` is the worst of all. Worst 26.4 us at ss, −40 C (a dip to 0.9 V); every corner within 50 us (schematic).
    * - FC2
      - The NBIAS branch fed no block and drew 0.29 to 0.42 uA at ss.
@@ -300,6 +300,11 @@ The IP that first ended in SIGNOFF PASS on both configurations was read as at a 
      - minor
      - The README gives the IP, its diagram, its interface, the reading and trim, the results and the two commands; the datasheet is a reference manual, and the history of runs is in the design notes.
      - Reading.
+   * - SR12
+     - A 1 ms dip to 0.88 V restarted in 73.4 us at ss, −40 C, because VCM sagged.
+     - serious
+     - MN_STARVE holds the start-up node on PBIAS while the core starves.
+     - Startup bench with 1 ms dips, at most 6.4 us (schematic).
 
 Review of the revised plan
 --------------------------

@@ -52,7 +52,7 @@ BENCH_TABLES = (
     ("Preamplifier (preamp_noise bench, .noise estimate)", "preamp_noise",
      ("vn_uv", "gain", "bw_khz", "vout_cm", "pair_vsd", "tail_vds", "preamp_ua")),
     ("Bias start-up (startup bench)", "startup",
-     ("time_us", "time_fast_us", "time_dip_0v7_us", "time_dip_0v9_us", "vcm_time_us", "bias_ua", "unit_supply_pct")),
+     ("time_us", "time_fast_us", "time_dip_0v7_us", "time_dip_0v9_us", "time_hold_us", "vcm_time_us", "bias_ua", "unit_supply_pct")),
     ("Clock generator (clkgen bench)", "clkgen",
      ("gap_ns", "lead_ns", "strobe_before_pae_ns", "eq_before_pae_ns", "decide_ns", "q_before_pb_ns", "current_na")),
     ("Comparator (comparator bench)", "comparator",
