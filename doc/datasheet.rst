@@ -53,7 +53,7 @@ Interface and timing
    * - RST_N
      - input
      - CMOS, active low
-     - Asserted at any time, it clears the logic and holds the filter at VCM at once. It is released inside phase A, 0.2 to 0.3 of a period after a CLK rise, because the select decoding has registers on the falling edge.
+     - Asserted at any time, it clears the logic and holds the filter at VCM at once. It is released inside phase A, 0.2 to 0.3 of a period after a CLK rise, because the select decoding has registers on the falling edge. In RTL or d_cosim simulation RST_N must fall after time 0. Held low from time 0 without an edge, it leaves dt_decim's START catch unknown, and no START is taken after the first conversion.
    * - START
      - input
      - CMOS
