@@ -64,7 +64,7 @@ xcvcm vcm 0 sky130_fd_pr__cap_mim_m3_1 w={vcm_side} l={vcm_side}
 .save v(vcm) i(vsense) @m.xtail0.msky130_fd_pr__pfet_01v8[id]
 + @m.xfrontend.xmp_unit0.msky130_fd_pr__pfet_01v8[id]
 + @m.xbias.xmp_start.msky130_fd_pr__pfet_01v8[id] @m.xbias.xmp_sense.msky130_fd_pr__pfet_01v8[id]
-+ @m.xbias.xmn_sink.msky130_fd_pr__nfet_01v8_lvt[id]
++ @m.xbias.xmn_starve.msky130_fd_pr__nfet_01v8_lvt[id]
 .option noinit
 
 .control

@@ -125,7 +125,7 @@ Cells
      - Content
    * - dt_bias
      - VDD VSS PBIAS VCM
-     - weak-inversion beta multiplier (density ratio 8, res_high_po W = 0.35 um, L = 159 um) with low-threshold self-cascodes on both core NMOS devices, a start-up held armed while the supply is too low for the core to run (so it restarts the core after a dip of any depth and length) with a VCM-gated sink for a core that stops with the supply up, VCM from a 0.2 uA diode branch with a lift that charges the loop filter's 26 pF, 3.2 pF on PBIAS; 0.89 uA at tt, 27 C
+     - weak-inversion beta multiplier (density ratio 8, res_high_po W = 0.35 um, L = 159 um) with low-threshold self-cascodes on both core NMOS devices, a start-up held armed while the supply is too low for the core to run, so that it restarts the core after a dip of any depth and length, VCM from a 0.2 uA diode branch with a lift that charges the loop filter's 26 pF, 3.2 pF on PBIAS; 0.89 uA at tt, 27 C
    * - dt_frontend
      - VDD VSS PBIAS DEM[5:0] SWAP VE1 VE5
      - six cascoded pfet_01v8 W = 2 um, L = 4 um units, steering switches driven straight from DEM, SWAP steering and output select on low-threshold NMOS, 1.9 pF on each emitter
@@ -297,7 +297,7 @@ The preamp_noise deck carries the chopper in series with the inputs, which are h
 
 The startup bench ramps the supply from 0 V in 10 us and in 1 ms, dips it to 0, 0.3, 0.5, 0.7, 0.9 and 1.1 V for 30 us and to 0.86, 0.88, 0.90 and 0.92 V for 1 ms, each with a 10 us ramp back, and steps it from 1.62 V to 1.98 V, with the loop filter's 26.2 pF on VCM. startup.time_us is the worst time until the bias current is within 1 % of its final value and stays there.
 
-While the supply is too low for the core to carry its current, PBIAS is pulled to VSS and NCORE stays a few hundred millivolts up. A low-threshold device between the start-up node and PBIAS, gated by NCORE, then holds the start-up node on PBIAS for as long as the dip lasts, so the start-up device has the whole supply when it returns. In operation NCORE is at most 0.16 V above PBIAS (ss, −40 C, 1.62 V), and that device is off. The VCM-gated sink matters only for a core that stops with the supply up, which no supply event causes and no bench covers. In a run outside CI (schematic, PBIAS pulled to VDD for 5 us) such a core restarted after 77 us at ff, 85 C, 185 us at tt, 27 C and 308 us at ss, 85 C, and not within 700 us at ss, −40 C.
+While the supply is too low for the core to carry its current, PBIAS is pulled to VSS and NCORE stays a few hundred millivolts up. A low-threshold device between the start-up node and PBIAS, gated by NCORE, then holds the start-up node on PBIAS for as long as the dip lasts, so the start-up device has the whole supply when it returns. In operation NCORE is at most 0.16 V above PBIAS (ss, −40 C, 1.62 V), and that device is off. Nothing discharges the start-up node while the supply is up, so a core that stops without a dip stays off. No supply event causes that state and no bench covers it. In a run outside CI (schematic, PBIAS pulled to VDD for 5 us) the core stayed off for the 700 us that followed at ss, −40 C, ss, 85 C, tt, 27 C and ff, 85 C.
 
 The clkgen bench drives dt_clkgen through a kit resistor, loaded by dt_loopfilter, the preamplifier's EQ input and the latch, and prints the gaps, the leads of the top-plate phases, STROBE against PAE, EQ's release against PAE, the decision time and the block's current. STROBE rises a fraction of a nanosecond before PAE falls, so the latch decides while CR2 still shares with C2. This is kept: V2 is fully shared by then and no switch edge is in flight, and the differential kick of the decision on V2P − V2N is 0.05 uV (schematic, tt, −40 C, comparator deck with a 50 mV prior decision and a 300 uV step).
 

@@ -133,7 +133,7 @@ The first whole circuit was read as at a design review, with short runs at one c
    * - FC1
      - The bias start-up did not re-arm after a brown-out: at ss, −40 C, dips of VDD to 0.3 V and 0.5 V for 30 us left the unit current at 5 nA and 0.2 nA, and a dip to 0 V restarted 84 us after the supply returned.
      - serious
-     - A long low-threshold sink with its gate on VCM discharges the start-up node while VCM holds its charge. Longer dips are covered by SR12.
+     - A long low-threshold sink with its gate on VCM discharged the start-up node while VCM held its charge. SR12's fix took its place.
      - The startup bench adds dips to 0, 0.3, 0.5, 0.7, 0.9 and 1.1 V (30 us, 10 us ramp back) and a step from 1.62 V to 1.98 V; ``startup.time_us`` is the worst of all. Worst 26.4 us at ss, −40 C (a dip to 0.9 V); every corner within 50 us (schematic).
    * - FC2
      - The NBIAS branch fed no block and drew 0.29 to 0.42 uA at ss.

@@ -65,12 +65,13 @@ C {devices/lab_pin.sym} 580 0 0 0 {name=l31 lab=PBIAS}
 C {devices/lab_pin.sym} 620 -30 0 1 {name=l32 lab=VDD}
 C {devices/lab_pin.sym} 620 0 0 1 {name=l33 lab=VDD}
 T {about 50 na of core current} 540 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 200 0 0 {name=MN_SINK L=16 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 200 0 0 {name=MN_STARVE L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 620 170 0 1 {name=l34 lab=STARTUP}
-C {devices/lab_pin.sym} 580 200 0 0 {name=l35 lab=VCM}
-C {devices/lab_pin.sym} 620 230 0 1 {name=l36 lab=VSS}
+C {devices/lab_pin.sym} 580 200 0 0 {name=l35 lab=NCORE}
+C {devices/lab_pin.sym} 620 230 0 1 {name=l36 lab=PBIAS}
 C {devices/lab_pin.sym} 620 200 0 1 {name=l37 lab=VSS}
-T {a few na from vcm} 540 250 0 0 0.2 0.2 {}
+T {on only while the core starves} 540 250 0 0 0.2 0.2 {}
+T {w 1 l 1 outruns mp_sense at 85 c} 540 275 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 850 0 0 0 {name=MP_START L=2 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 870 30 0 1 {name=l38 lab=NCORE}
 C {devices/lab_pin.sym} 830 0 0 0 {name=l39 lab=STARTUP}
@@ -82,17 +83,10 @@ format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L m=@MF"}
 C {devices/lab_pin.sym} 850 170 0 0 {name=l42 lab=STARTUP}
 C {devices/lab_pin.sym} 850 230 0 0 {name=l43 lab=VSS}
 T {holds startup low on a fast ramp} 790 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 850 400 0 0 {name=MN_STARVE L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 870 370 0 1 {name=l78 lab=STARTUP}
-C {devices/lab_pin.sym} 830 400 0 0 {name=l79 lab=NCORE}
-C {devices/lab_pin.sym} 870 430 0 1 {name=l80 lab=PBIAS}
-C {devices/lab_pin.sym} 870 400 0 1 {name=l81 lab=VSS}
-T {on only while the core starves} 790 450 0 0 0.2 0.2 {}
-T {w 1 l 1 outruns mp_sense at 85 c} 790 475 0 0 0.2 0.2 {}
-T {A supply too low for the core pulls PBIAS to VSS while NCORE stays a few hundred mV up.} 540 680 0 0 0.2 0.2 {}
-T {MN_STARVE then holds STARTUP on PBIAS however long the dip lasts, so MP_START has the} 540 705 0 0 0.2 0.2 {}
-T {whole supply when it returns. In operation NCORE is at most 0.16 V above PBIAS (ss, -40 C).} 540 730 0 0 0.2 0.2 {}
-T {MN_SINK from VCM acts only if the core stops with the supply up, and too weakly at ss, -40 C.} 540 755 0 0 0.2 0.2 {}
+T {A supply too low for the core pulls PBIAS to VSS while NCORE stays a few hundred mV up.} 540 520 0 0 0.2 0.2 {}
+T {MN_STARVE then holds STARTUP on PBIAS however long the dip lasts, so MP_START has the} 540 545 0 0 0.2 0.2 {}
+T {whole supply when it returns. In operation NCORE is at most 0.16 V above PBIAS (ss, -40 C).} 540 570 0 0 0.2 0.2 {}
+T {Nothing discharges STARTUP with the supply up, so a core stopped without a dip stays off.} 540 595 0 0 0.2 0.2 {}
 T {vcm and its lift} 1200 -120 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=MP_VCM L=8 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 30 0 1 {name=l44 lab=VCM}
