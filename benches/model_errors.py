@@ -204,12 +204,31 @@ def print_blocks(blocks):
     for at, value in sorted(blocks.resolve.items()):
         print(f"resolve_{label(at)}c_ns = {value:.2f}")
         print(f"resolve_ns = {value:.2f}")
+    print(f"ctat_ratio = {ctat_ratio(packets):.5f}")
+
+
+def ctat_ratio(packets):
+    """The bit-1 packet against Cu times VE1 at the packet temperature nearest the trim, straight."""
     nearest = int(np.argmin(np.abs(packets["temps"] - TRIM_AT)))
-    print(f"ctat_ratio = {-packets['q1'][nearest] / packets['ve1'][nearest]:.5f}")
+    ratio = -packets["q1"][nearest] / packets["ve1"][nearest]
+    if not np.isfinite(ratio) or ratio <= 0:
+        raise SimulationError("the packet run gave no positive bit-1 packet")
+    return float(ratio)
+
+
+def ctat_only(env):
+    """ctat_ratio from one packet run at the trim temperature, chopper straight."""
+    from filter_run import charge_packets
+
+    runs = charge_packets(env["HEADER"], env["NETLIST"], Path(env["DIR"]), (TRIM_AT,), states=("straight",))
+    print(f"ctat_ratio = {ctat_ratio(by_temperature(runs.get('straight'), ('q1', 've1'))):.5f}")
 
 
 def main():
     env = environment()
+    if "--ctat" in sys.argv[1:]:
+        ctat_only(env)
+        return
     temp = float(env["TEMP"])
 
     # The resolve search costs about 70 s, so it runs only with a mismatch seed, where

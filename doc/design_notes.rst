@@ -43,7 +43,7 @@ Start-up that never re-armed
    Cause: the start-up node was charged to VDD by the core's own current after the first start and nothing discharged it, so after a 30 us dip of VDD to 0.3 V or 0.5 V at ss, −40 C the unit current stayed at 5 nA and 0.2 nA, and a dip to 0 V restarted only 84 us after the supply was back. Fix: a long low-threshold sink (W = 0.42 um, L = 16 um) with its gate on VCM pulls the start-up node down while VCM holds its charge on the loop filter's 26 pF. It costs 2 nA to 4 nA once the core runs. The startup bench then dipped the supply to 0, 0.3, 0.5, 0.7, 0.9 and 1.1 V for 30 us and restarted within 26.4 us at every corner (schematic, ss, −40 C worst). Dips held longer were not covered (next entry).
 
 Start-up disarmed by a long dip
-   Cause: a dip to 0.86 V to 0.92 V held 1 ms at ss, −40 C starves the core, and VCM, which nothing feeds then, sagged from 0.47 V to 0.33 V. The VCM-gated sink fell from 2 nA to 15 pA, so the start-up node followed the supply down and stayed there. When the supply came back, the 3.2 pF on PBIAS lifted PBIAS with it (0.70 V against 0.398 V settled), the core restarted from under 1 nA, and the start-up device, with only the 0.7 V between the supply and the dip on its gate, added 0.25 nA. The bias took 73.4 us to settle after the dip to 0.88 V, 55.8 us at 0.90 V and 38.7 us at tt, −40 C (startup bench with 1 ms dips), and 56.2 us with the real blocks as loads (a run outside CI). The bench's dips had been held 30 us only. Fix: MN_STARVE (nfet_01v8_lvt, W = L = 1 um) from the start-up node to PBIAS, gated by NCORE. A starved core holds PBIAS at VSS while NCORE stays 0.3 V to 0.55 V up, so the start-up node sits on PBIAS for as long as the dip lasts and the start-up device has the whole supply when it returns, whatever VCM did. In operation NCORE is at most 0.16 V above PBIAS (ss, −40 C, 1.62 V), and the device carries femtoamperes. The held dips now restart within 6.4 us and the worst of the bench is the 10 us ramp at ss, −40 C, 14.3 us (schematic, every corner). Tried first, in runs outside CI: a low-threshold start-up device alone, which still let go at a few nA and took 26 us after a dip to 0.94 V held 1 ms, and a latch on the start-up node, which either never let go or, with a sense device matched to the reference, no longer set at 0.90 V (50.9 us). MN_STARVE conducts backwards from PBIAS into the start-up node during a fast ramp, which raises that node by about 0.13 V and slows the 10 us ramp at ss, −40 C from 8.0 us to 14.3 us. A 7 um × 7 um start-up capacitor brought the ramp back to 9.9 us but left a core stopped with the supply up without a restart at tt, 27 C and ss, 85 C, so the 5 um × 5 um capacitor stays.
+   Cause: a dip to 0.86 V to 0.92 V held 1 ms at ss, −40 C starves the core, and VCM, which nothing feeds then, sagged from 0.47 V to 0.33 V. The VCM-gated sink fell from 2 nA to 15 pA, so the start-up node followed the supply down and stayed there. When the supply came back, the 3.2 pF on PBIAS lifted PBIAS with it (0.70 V against 0.398 V settled), the core restarted from under 1 nA, and the start-up device, with only the 0.7 V between the supply and the dip on its gate, added 0.25 nA. The bias took 73.4 us to settle after the dip to 0.88 V, 55.8 us at 0.90 V and 38.7 us at tt, −40 C (startup bench with 1 ms dips), and 56.2 us with the real blocks as loads (a run outside CI). The bench's dips had been held 30 us only. Fix: MN_STARVE (nfet_01v8_lvt, W = L = 1 um) from the start-up node to PBIAS, gated by NCORE, in the place of the VCM-gated sink. A starved core holds PBIAS at VSS while NCORE stays 0.3 V to 0.55 V up, so the start-up node sits on PBIAS for as long as the dip lasts and the start-up device has the whole supply when it returns, whatever VCM did. In operation NCORE is at most 0.16 V above PBIAS (ss, −40 C, 1.62 V), and the device carries femtoamperes. The held dips now restart within 6.4 us and the worst of the bench is the 10 us ramp at ss, −40 C, 14.4 us (schematic, every corner). With MN_STARVE in, the sink acted only on a core stopped with the supply up, which it restarted after 77 us to 308 us at ff, 85 C, tt, 27 C and ss, 85 C and not at all at ss, −40 C (runs outside CI, PBIAS pulled to VDD for 5 us); without it such a core stays off at every corner, and the 2 nA to 4 nA that the sink drew are saved. Taking its place also keeps the number of devices ahead of the front end, and so the mismatch draws of every later device: with MN_STARVE added after the start-up capacitor instead, the ss, seed 1 die's front end left saturation at −42 C (VE1 0.8 mV low in the state with SWAP and DEM[1] high, whether MN_STARVE was on or held off), and the model bench stopped on its check that VE5 − VE1 rises. The front end's headroom at the cold end under mismatch is therefore thinner on some dies than the signed-off seeds show. Tried first, in runs outside CI: a low-threshold start-up device alone, which still let go at a few nA and took 26 us after a dip to 0.94 V held 1 ms, and a latch on the start-up node, which either never let go or, with a sense device matched to the reference, no longer set at 0.90 V (50.9 us). MN_STARVE conducts backwards from PBIAS into the start-up node during a fast ramp, which raises that node by about 0.13 V and slows the 10 us ramp at ss, −40 C from 8.0 us to 14.4 us. A 7 um × 7 um start-up capacitor brought the ramp back to 9.9 us but, with the sink still in, left a core stopped with the supply up without a restart at tt, 27 C and ss, 85 C, so the 5 um × 5 um capacitor stays.
 
 Precharge of VCM held the start-up on
    Cause: the VCM precharge device gated by the start-up node fought the new VCM-gated sink, and a dip to 0.7 V took 78.6 us to recover. Fix: the precharge is removed and VCM gets a lift of its own (below).
@@ -323,6 +323,8 @@ The 256-cycle whole-circuit run (sensor bench, tt, 27 C, xtrtol 3, largest step 
 With xtrtol 5 a whole run takes about 12 % less, some 360 s alone at tt against 411 s, short of the 240 s that the budget had hoped for; the rest of its time is spread over the clock edges. The comparator bench went from 53 transients and about 213 s a run to 25 or 26 transients and 94 s to 109 s. The model bench grew from about 250 s to 274 s to 319 s at tt and ss, because its packet and trip runs now cover both chop states at a tenfold tighter charge tolerance; the resolve search adds about 70 s to its seeded runs. One run each of the short benches at tt: chop 11.6 s, clkgen 14.0 s, startup 17.0 s, preamp_noise 3.3 s, decimator 13.5 s and flow 236 s (CPU from ``/usr/bin/time``).
 
 The clean-clone ``.ci/run`` of revision 2964488 took 243.2 CPU-minutes and 40.3 minutes on 8 cores, with the flow run three times by a row that lacked its corner (since fixed) and one model run void (the KLU stall above). That of revision 2979c1b took 219.8 CPU-minutes and 36.9 minutes: the 17 model runs 117 minutes (275 s to 514 s each), the 8 sensor runs 45 (313 s to 396 s of analysis time each), the 3 agreement runs 21, the 12 comparator runs about 18, and the rest about 19. The clean-clone run of revision 897a7c8, which gave the same 191 values, took 198.3 CPU-minutes and 33.8 minutes, with no other work on the machine. The runs that must stay therefore sit at the budget of 200 CPU-minutes, up to 10 % over it from run to run, and over CI's aim of 30 minutes on 8 cores by 4 to 7 minutes. A run's CPU grows by 30 % to 40 % when all eight cores are busy, so a 2-core machine should need fewer CPU-minutes; it was not measured there. What would cut the model runs further: KLU in the comparator's trip session, with the sparse fallback of the packet run, and fewer packet cycles where the printed standard error allows.
+
+The clean-clone ``.ci/run`` of revision 88017cd ran on a slower machine (AMD EPYC at 2.0 GHz, 8 cores, an 8 MB L3 shared by all of them) and took 424.9 CPU-minutes and 92.9 minutes, with most runs cut short. A 256-cycle whole-circuit run took 1203 s to 1408 s of analysis time with all eight cores busy, against 274 s to 333 s in the run of revision 897a7c8, and 40 cycles of it took 114.5 s alone and 167 s beside seven others. Every model run with a mismatch seed passed its 15-minute time-out and two of the three agreement runs their 20 minutes, so trimmed_error, resolution, comparator_resolve_mismatch, model_agreement and model_error had no value, and ``.ci/run`` failed. The time-outs of the model, agreement and sensor benches are now 45 minutes. The model run at tt without mismatch, which served only ctat_packet, is replaced by the model bench's packet run alone at 27 C with the chopper straight (``model_errors.py --ctat``, 78 s alone at tt on that machine, the same 0.97082), which also shortens the planted CTAT fault from a whole model run to one packet run. That run's other failure, the ss, seed 1 die's front end at −42 C, came from the draws that an added device had moved (Bias and front end, above). No whole clean-clone run of the revision with these changes was made on that machine.
 
 History of runs
 ---------------

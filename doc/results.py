@@ -21,6 +21,7 @@ CORNER_TEMPS = {"tt": 27, "ss": 85, "ff": -40}
 # "schematic" wherever one leaf is, and the drawn leaves are extracted in every bench that has them
 SOURCES = {
     ("deltatherm", "model"): "model, block runs on the extracted core",
+    ("deltatherm", "packet"): "model bench's packet run on the extracted core",
     ("deltatherm", "agreement"): "model against the extracted core",
     ("deltatherm", "sensor"): "extracted core, schematic bias, front end and clock generator",
     ("deltatherm", "comparator"): "extracted core, schematic bias and clock generator",

@@ -227,3 +227,32 @@ def test_resolve_times_need_a_positive_time_at_every_temperature():
         model_errors.resolve_times({-40.0: {"resolve_ns": "nan"}}, (-40.0,))
     with pytest.raises(model_errors.SimulationError):
         model_errors.resolve_times({-40.0: {"resolve_ns": -5.0}}, (-40.0,))
+
+
+def test_ctat_ratio_is_the_bit_one_packet_over_ve1_at_the_trim():
+    packets = {"temps": np.array([-40.0, 27.0, 85.0]), "q1": np.array([-0.5, -0.6305, -0.4]),
+               "ve1": np.array([0.8, 0.65, 0.5])}
+    assert model_errors.ctat_ratio(packets) == pytest.approx(0.97, rel=1e-12)
+    for bad in (np.array([-0.5, 0.6305, -0.4]), np.array([-0.5, np.nan, -0.4])):
+        with pytest.raises(model_errors.SimulationError):
+            model_errors.ctat_ratio(dict(packets, q1=bad))
+
+
+def test_ctat_bench_runs_one_straight_packet_run_at_the_trim(monkeypatch, tmp_path, capsys):
+    import filter_run
+    environment(monkeypatch, tmp_path)
+    monkeypatch.setattr(sys, "argv", ["model_errors.py", "--ctat"])
+    asked = []
+
+    def packets(header, netlist, folder, temps, states):
+        asked.append((tuple(temps), tuple(states)))
+        return {"straight": {27.0: {"q1": -0.6305, "ve1": 0.65}}}
+
+    monkeypatch.setattr(filter_run, "charge_packets", packets)
+    model_errors.main()
+    assert asked == [((27.0,), ("straight",))]
+    assert figures(capsys.readouterr().out) == {"ctat_ratio": 0.97}
+
+    monkeypatch.setattr(filter_run, "charge_packets", lambda *args, **kwargs: {"straight": {}})
+    with pytest.raises(model_errors.SimulationError):
+        model_errors.main()
