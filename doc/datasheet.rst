@@ -262,7 +262,7 @@ The modulator then runs in Python cycle by cycle. It uses the packets of each DE
 
 The error sweep covers −40 to 85 C in 1 C steps, with 0.05 C steps over ±1 C around the temperatures where μ is 2/5, 3/7 and 1/2, so that a dead zone would show as a step. The trimmed error is the worst error after subtracting the error at 27 C, and the untrimmed error is the worst error with no trim. The same sweep without the chop gives the unchopped figure. Resolution is the standard deviation of 4096 back-to-back 2048-cycle conversions at the corner's temperature, with the comparator's noise drawn as one continuous record from the .noise spectrum and kT/C noise in every cycle; it is a .noise estimate. The error by source is, for each term, the smooth (cubic) part of the change in the trimmed error when that term alone is set to its ideal: the comparator's offset, its recovery, the ratio of the bit-0 and bit-1 packets, the junction voltages after DEM and SWAP, qa and qz. "Curvature" is what remains with every term ideal, the constants' fit at that corner.
 
-ctat_ratio is the bit-1 packet against Cu·VE1 at 27 C, straight. It sits below 1 by the extra capacitance on V1, and the project row ctat_packet holds it between 0.95 and 0.985 at tt.
+ctat_ratio is the bit-1 packet against Cu·VE1 at 27 C, straight. It sits below 1 by the extra capacitance on V1, and the project row ctat_packet holds it between 0.95 and 0.985 at tt. For that row the packet bench runs the packet run alone at 27 C with the chopper straight (``model_errors.py --ctat``), so neither the row nor its planted fault needs a whole model run.
 
 Mismatch is drawn in instance order, so at one seed a device gets the same draw in two decks only if the same devices come before it in both. The model bench's block runs, the comparator bench and the whole circuit at one seed are therefore different dies, and no figure here compares a seed across benches; the agreement bench runs without mismatch.
 
@@ -326,7 +326,7 @@ Each planted fault is a patch in ``tests/faults`` that signoff applies to a copy
      - 6
    * - ctat_bottom_plate
      - the CTAT unit's phase-A bottom plate on VE5 in place of VE1, in the schematic and the layout
-     - ctat_packet (model bench, tt)
+     - ctat_packet (packet bench, tt)
      - 1
    * - chopper_straight
      - dt_chopper's crossed outputs wired straight, in the schematic and the layout
@@ -460,7 +460,7 @@ This run was not repeated for revision 2582ecd. The figures below come from ``ma
      - Lead
      - Q before phase B
    * - ss, 1.62 V, −40 C, R and C high
-     - 14.3 us
+     - 14.4 us
      - 33.2 us
      - 0.42 %
      - 113 ns
@@ -481,14 +481,14 @@ This run was not repeated for revision 2582ecd. The figures below come from ``ma
      - 15.4 ns
      - 200 ns
    * - ff, 1.98 V, 85 C, R and C high
-     - 4.7 us
-     - 22.2 us
+     - 4.8 us
+     - 22.3 us
      - 0.30 %
      - 119 ns
      - 16.4 ns
      - 201 ns
    * - ss, 1.62 V, −40 C, R and C low
-     - 9.5 us
+     - 9.6 us
      - 22.0 us
      - 0.42 %
      - 66 ns
@@ -496,7 +496,7 @@ This run was not repeated for revision 2582ecd. The figures below come from ``ma
      - 124 ns
    * - ss, 1.62 V, 85 C, R and C low
      - 7.6 us
-     - 16.3 us
+     - 16.4 us
      - 0.39 %
      - 69 ns
      - 14.8 ns
