@@ -92,6 +92,8 @@ Figures from one run of `.ci/run` on a clean clone of revision 897a7c8 with an e
 
 Both configurations ended in SIGNOFF PASS, and each of the five planted faults failed its row. The run took 198.3 CPU-minutes and 33.8 minutes of wall time on 8 cores, and the run of revision 2979c1b 219.8 CPU-minutes and 36.9 minutes, most of it the 17 model runs. The CPU sits at the budget of 200 CPU-minutes and the wall time over CI's aim of 30 minutes; `signoff/pending` lists this and nothing else.
 
+Since that run dt_bias holds its start-up armed while the supply starves the core, in the place of its VCM-gated sink, the startup bench adds supply dips held 1 ms, and ctat_packet comes from the model bench's packet run alone. For the present revision the startup bench was run at every corner, −40 and 85 C, and the packet bench at tt (`signoff sim`, schematic dt_bias): startup at most 14.4 us at ss, −40 C (the 10 us ramp; the dips held 1 ms at most 6.4 us), vcm_settle at most 33.2 us, unit_supply at most 0.42 %, ctat_packet 0.97082. The other rows were not run again whole on the present revision, whose dt_bias keeps the device count, and so the mismatch draws, of revision 897a7c8. The clean-clone `.ci/run` of revision 88017cd, on a slower 8-core machine (AMD EPYC, 2.0 GHz), took 424.9 CPU-minutes and 92.9 minutes and ended in SIGNOFF FAIL, because the model and agreement runs passed their time-outs, now 45 minutes, and an added device had moved the mismatch draws of the ss, seed 1 die (design notes).
+
 ## Commands
 
 Both commands install the Python packages they need (numpy, scipy, matplotlib, pytest) and build what they use from source first. The EDA tools are taken from the machine: ngspice 45 with d_cosim, xschem, Magic, Netgen, KLayout, Icarus Verilog, Verilator, Yosys, OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME`, the sky130A PDK in `$PDK_ROOT`, and `signoff`.
